@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""Whole-loop bench: coarse trim from the free-running frequency, then cold wakes from reset."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path.cwd()
+STEP_NS = 0.2
+TAIL_CODE = 90
+KP, KI = 7, 0
+INDUCTANCE = 550e-9
+STEP_DOWN = 0.996
+DENSITY_AIM = 0.4
+DENSITY_RANGE = (0.1, 0.9)
+COARSE_TO_FINE_GUESS = 0.47
+FIRST_CODE = 19
+WAKE_US = 52.0
+PD_RELEASE_US = 1.0
+TRIM_US = 8.0
+TRIM_WINDOW_US = 3.0
+PARALLEL = 2
+
+LEVELS_ABOVE = ["spice/dco.spice", "spice/analog_top.spice"]
+BENCH_LIBRARY = ["benches/lib/coil.spice", "benches/lib/reference.spice"]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COSIM = "build/cosim/logic_cosim.so"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {' '.join(missing)} unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vddd": float(os.environ["SIGNOFF_VDDD"]),
+    }
+
+
+def includes(names):
+    return "\n".join(f".include {ROOT / name}" for name in names)
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def pin_sources(prefix, value, count, level, suffix=""):
+    """Static pins through 1 kohm, as a board would drive them."""
+    lines = []
+    for index, bit in enumerate(bits(value, count)):
+        node = f"{prefix}{index}{suffix}"
+        lines.append(f"V{node} {node}_src 0 {level * bit}")
+        lines.append(f"R{node} {node}_src {node} 1k")
+    return "\n".join(lines)
+
+
+def ref_clock(level, start_ns=0.0):
+    # 6 MHz, 50 % duty, 200 ps edges, through 50 ohm
+    return (f"Vref_clk ref_clk_src 0 pulse(0 {level} {start_ns}n 200p 200p 83.13n 166.667n)\n"
+            "Rref_clk ref_clk_src ref_clk 50")
+
+
+def common(env, inductance):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    return f"""
+.include {env['header']}
+.include {env['netlist']}
+.include {kit}
+{includes(LEVELS_ABOVE + BENCH_LIBRARY)}
+
+* supplies and reference
+Vdda vdda 0 {env['vdd']}
+Vddd vddd 0 {env['vddd']}
+Vref vref 0 {env['vdd']}
+Xref ibias vdda vref 0 reference
+
+* coil
+Xcoil tank_p tank_n 0 coil inductance={inductance:.6e}
+"""
+
+
+ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
+          "t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 dec vdda 0 teatouchlock_analog")
+
+
+def trim_deck(env, code, fine):
+    """Open loop at one coarse code with the fine DAC held, kicked once, comparator clocked."""
+    level = env["vddd"]
+    return f"""* teatouchlock coarse trim, code {code}, fine {fine}
+{common(env, INDUCTANCE)}
+{includes(['benches/lib/drivers.spice'])}
+{ANALOG}
+Xdrive clk_in kick_in en_in bs_in c0_in c1_in c2_in c3_in c4_in t0_in t1_in t2_in t3_in t4_in t5_in t6_in t7_in
++ clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
++ t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vddd 0 drivers
+
+* control pins
+Ven en_src 0 pwl(0 0 0.2u 0 0.2002u {level})
+Ren en_src en_in 1k
+Vkick kick_src 0 pwl(0 0 1.333u 0 1.3332u {level})
+Rkick kick_src kick_in 1k
+Vclk clk_src 0 pulse(0 {level} 1.333u 200p 200p 166.47n 333.333n)
+Rclk clk_src clk_in 50
+Vbs bs_src 0 {level * fine}
+Rbs bs_src bs_in 1k
+{pin_sources('c', code, 5, level, '_in')}
+{pin_sources('t', TAIL_CODE, 8, level, '_in')}
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n)
+tran {STEP_NS}n {TRIM_US}u 0 {STEP_NS}n
+let differential = v(tank_p) - v(tank_n)
+set wr_singlescale
+wrdata trim.txt differential
+.endc
+.end
+"""
+
+
+def wake_deck(env, code, inductance):
+    level = env["vddd"]
+    pd_ns = PD_RELEASE_US * 1e3
+    stop_us = PD_RELEASE_US + WAKE_US
+    cosim = (ROOT / COSIM).resolve()
+    logic = (ROOT / "benches/lib/logic.spice").read_text().replace("$ROOT", str(ROOT))
+    return f"""* teatouchlock cold wake, code {code}, inductance {inductance:.4e}
+{common(env, inductance)}
+{logic}
+.model logic_cosim d_cosim(simulation="{cosim}")
+{ANALOG}
+Xlogic ref_clk pd rst_n dec coarse0 coarse1 coarse2 coarse3 coarse4
++ tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 kp0 kp1 kp2 kp3 ki0 ki1 ki2 ki3
++ clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
++ t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 ready vddd 0 logic
+
+* reference and control pins
+{ref_clock(level)}
+Vrst rst_src 0 pwl(0 0 200n 0 200.2n {level})
+Rrst rst_src rst_n 1k
+Vpd pd_src 0 pwl(0 {level} {pd_ns}n {level} {pd_ns + 0.2}n 0)
+Rpd pd_src pd 1k
+{pin_sources('coarse', code, 5, level)}
+{pin_sources('tail', TAIL_CODE, 8, level)}
+{pin_sources('kp', KP, 4, level)}
+{pin_sources('ki', KI, 4, level)}
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) v(clk_cmp)
+tran {STEP_NS}n {stop_us}u 0 {STEP_NS}n
+let differential = v(tank_p) - v(tank_n)
+set wr_singlescale
+wrdata wake.txt differential v(clk_cmp)
+.endc
+.end
+"""
+
+
+def ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder}: {(bad or ['exit %d' % result.returncode])[0]}")
+    return folder
+
+
+def columns(path, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != count:
+        raise BenchError(f"{path}: expected {count} columns")
+    return data.T
+
+
+def free_running_hz(folder):
+    time, differential = columns(folder / "trim.txt", 2)
+    keep = time >= (TRIM_US - TRIM_WINDOW_US) * 1e-6
+    crossings = measure.rising_crossings(time[keep], differential[keep])
+    if len(crossings) < 20:
+        raise BenchError(f"{folder}: the oscillator did not start ({len(crossings)} crossings)")
+    cycles = np.arange(len(crossings))
+    return float(np.polyfit(crossings, cycles, 1)[0])
+
+
+def trim(env, pool):
+    """Coarse code whose density at 24 MHz is nearest the aim, from free-running frequencies."""
+    found = {}
+
+    def measure_code(code):
+        runs = [pool.submit(lambda fine=fine: free_running_hz(
+            ngspice(env["folder"] / f"trim_{code:02d}_{fine}", trim_deck(env, code, fine)))) for fine in (0, 1)]
+        f_off, f_on = (run.result() for run in runs)
+        found[code] = (f_off, f_on, measure.trim_density(f_off, f_on))
+        print(f"trim code {code}: {f_off / 1e6:.5f} MHz fine off, {f_on / 1e6:.5f} MHz fine on, "
+              f"density {found[code][2]:.3f}", flush=True)
+        return found[code][2]
+
+    code = FIRST_CODE
+    first = measure_code(code)
+    code = int(np.clip(code + round((DENSITY_AIM - first) / COARSE_TO_FINE_GUESS), 0, 31))
+    for _ in range(4):
+        if code not in found:
+            measure_code(code)
+        neighbour = code + (1 if found[code][2] < DENSITY_AIM else -1)
+        if 0 <= neighbour <= 31 and neighbour not in found:
+            measure_code(neighbour)
+        best = measure.nearest_code({key: value[2] for key, value in found.items()}, DENSITY_AIM)
+        if best == code:
+            break
+        code = best
+    return code, found
+
+
+def wake(env, code, inductance, label):
+    folder = ngspice(env["folder"] / f"wake_{label}", wake_deck(env, code, inductance))
+    trace = measure.read_trace(folder / "logic_trace.txt")
+    time, differential, clock = columns(folder / "wake.txt", 3)
+    lock = measure.lock_cycle(trace["integrator"])
+    lock_us = float("inf") if lock is None else (trace["cycle"][lock] + 1) * measure.CYCLE_US
+    bs_density = measure.density(trace["bs"])
+    drift = measure.final_slope(trace["integrator"])
+
+    # sampling instants: the last 64 rising edges of clk_cmp
+    instants = measure.rising_crossings(time, clock - env["vddd"] / 2)[-64:]
+    error_hz = measure.frequency_error_hz(time, differential, instants)
+    print(f"wake {label}: lock {lock_us:.2f} us, density {bs_density:.4f}, "
+          f"frequency error {error_hz / 1e3:.3f} kHz, integrator drift {drift:.3f} LSB a cycle, "
+          f"ready {int(trace['ready'][-1])}", flush=True)
+    return {"lock_us": lock_us, "density": bs_density, "error_hz": error_hz, "drift": drift}
+
+
+def main():
+    env = corner()
+    if not (ROOT / COSIM).exists():
+        raise BenchError(f"{COSIM} is not built (make cosim)")
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        code, found = trim(env, pool)
+        print(f"trim_code = {code}")
+        print(f"trim_density = {found[code][2]:.4f}")
+        labels = {"step": INDUCTANCE * STEP_DOWN}
+        if env["name"] == "tt":
+            labels["trim"] = INDUCTANCE
+        runs = {label: pool.submit(wake, env, code, inductance, label) for label, inductance in labels.items()}
+        results = {label: run.result() for label, run in runs.items()}
+
+    for label, result in results.items():
+        print(f"density_{label} = {result['density']:.4f}")
+        print(f"drift_lsb_per_cycle_{label} = {result['drift']:.4f}")
+    print(f"lock_time_us = {measure.worst(r['lock_us'] for r in results.values()):.3f}")
+    print(f"freq_error_khz = {measure.worst(abs(r['error_hz']) / 1e3 for r in results.values()):.4f}")
+    if "trim" in results:
+        print(f"density_step = {results['step']['density'] - results['trim']['density']:.4f}")
+
+    outside = [label for label, result in results.items()
+               if not DENSITY_RANGE[0] <= result["density"] <= DENSITY_RANGE[1]]
+    if outside:
+        raise BenchError(f"density outside {DENSITY_RANGE} in wake {' '.join(outside)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

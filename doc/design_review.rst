@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked
+concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3.
+Every finding is kept below with the test or run that covers it. "Exists" says whether that test is
+built and run in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R1
+     - The tank common mode is vdda less the PMOS source-gate voltage, about 0.55 V at ss_cold and
+       1.0 V at ff_hot. A PMOS-input comparator benched at 0.5 to 0.7 V passes and then fails at ff_hot.
+     - high
+     - NMOS input pair of L 0.3 to 0.5 um, benched at both ends of the real range.
+     - comparator bench at 0.5 and 1.05 V common mode, every corner and sample
+     - yes
+   * - R2
+     - A pair sized for gm/Id of 15 at L = 10 um adds 20 to 30 pF, so 24 MHz is out of reach at every code.
+     - high
+     - At most 4 pF for the pair with its wiring, and a frequency plan that counts it.
+     - steps bench prints the free-running frequency at codes 0 and 31; the loop run's trim at every corner
+     - yes
+   * - R3
+     - With thresholds at ss and -20 C the stack needs about 1.06 V of 1.08 V, so the tail DAC falls
+       into triode.
+     - high
+     - Tail units in weak inversion, pair at an inversion coefficient of 1 to 2, footer at most 15 mV.
+     - startup bench prints the tail compliance at ss_cold; lock row at ss_cold
+     - yes
+   * - R4
+     - Start-up margin near 2.0 instead of 2.5 once MIM at wcs, switch loss, fine-DAC bias and mirror
+       mismatch are counted.
+     - high
+     - Rp,diff budgeted at 1.9 kohm, tail code 90, coarse switch Q of 200, weak fine-DAC bias.
+     - startup bench at ss_cold, code 31, 30 samples, bs in its worse state; loading bench at mid code
+     - yes
+   * - R5
+     - The power-down row could neither pass nor be measured (clamped tail, a 10 uA ideal reference,
+       uncut DAC units, a free-running delta-sigma toggling bs).
+     - high
+     - Series footer as the only cut, kit PMOS reference from vdda, ibias path opened, clk_dlf gated,
+       bs forced to 0.
+     - powerdown bench at ff_hot from a transient with the logic in the deck, printing the bs edges
+     - yes
+   * - R6
+     - The wake steps the tank common mode by about -0.5 V, which couples into the coarse switch nodes.
+     - medium
+     - None in the plan. The lock row starts every corner from a real power-down operating point.
+     - loop bench, cold wake after reset
+     - yes
+   * - R7
+     - Acquisition from a bad start phase takes about 35 us, and one transistor run sees one phase.
+     - high
+     - Single-edge kick on a clk_cmp edge, gears stepped down on a lock detect, saturating words.
+     - lock_time at every corner (exists); start-phase sweep over a whole cycle in the model (not built)
+     - partly
+   * - R8
+     - A -0.4 % inductance step is a large-signal event at tracking gains and takes about 0.9 ms to settle.
+     - high
+     - CI runs are cold wakes with the inductance already stepped. A long run of equal decisions
+       re-enters acquisition. The long step response is a make target.
+     - function_typical and function_locked from the cold wakes (exist); model_agreement and the logic
+       bench's re-acquisition case (not built)
+     - partly
+   * - R9
+     - Centred trims and the step push the density to 1, and a wrapping PI sum drives the loop away.
+     - high
+     - Trim to the density nearest 0.4, ratio below 0.5, saturating words, one maximum time step of
+       0.2 ns in trim and loop, and a bench that fails if a density leaves 0.1 to 0.9.
+     - loop bench range check (exists); saturation cases in the logic bench (not built)
+     - partly
+   * - R10
+     - State held through power-down is trusted without a check.
+     - medium
+     - Every wake now starts the integrator from mid-scale (see S2), and the pins are latched at pd release.
+     - logic bench cases for pd during acquisition and pins changed while running
+     - no
+   * - R11
+     - The dither criterion fails by 6 to 15 times at kp of 11 or 12 with the plan's noise.
+     - high
+     - Only random time error counts, tracking kp of 7 or less, lock speed from the gears.
+     - dither_criterion from the model at every corner
+     - no
+   * - R12
+     - Decision quantisation is 8 to 16 Hz in 3 kHz, not under 5 Hz.
+     - low
+     - Budget corrected, root sum square near 36 Hz.
+     - resolution from the model, printing each contribution
+     - no
+   * - R13
+     - The CI time budget left out build, trim and the model's block simulations.
+     - medium
+     - Cold wakes of about 52 us, a short trim search, long runs as make targets.
+     - wall time of each bench printed by CI and kept in the README
+     - yes
+   * - S1
+     - At tracking gains the integrator can still be moving slowly when the gears end, so the mean of
+       the last 64 cycles is not the settled value and the lock row passes early.
+     - high
+     - Not fixed yet. The gears are sized so the integrator has settled when they end, and the loop
+       bench prints the integrator's slope over the last 64 cycles. A settled 1 ms reference run per
+       corner is planned as a make target.
+     - loop bench; 1 ms reference run (not built)
+     - partly
+   * - S2
+     - A wake that reuses an integrator held near full scale after an interrupted acquisition can slip
+       cycles and miss 30 us.
+     - high
+     - Every wake starts the integrator from mid-scale, and the held value is never reused.
+     - loop bench wakes from reset (exists); logic bench case of a wake after an interrupted
+       acquisition (not built)
+     - partly
+   * - S3
+     - The user cannot measure the free-running frequency, so a scan upwards from code 0 can accept a
+       lock at 27 MHz, nine times the reference.
+     - high
+     - The user trim scans down from code 31, takes only the first group of codes that lock, and picks
+       the density nearest 0.4. This rule is part of the integration notes and is to be tested on the
+       model.
+     - model trim test (not built)
+     - no

@@ -1,0 +1,145 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+# lock time
+
+def settling(cycles, start, final=1000.0, step=-40.0):
+    """An integrator ramping by step per cycle until it reaches final at cycle start, then flat."""
+    values = final - step * (start - np.arange(cycles))
+    values[start:] = final
+    return values
+
+
+def test_lock_cycle_of_a_ramp():
+    assert measure.lock_cycle(settling(160, 50)) == 50
+
+
+def test_lock_cycle_moves_with_the_ramp():
+    assert measure.lock_cycle(settling(160, 90)) == 90
+    assert measure.lock_cycle(settling(160, 25)) == 25
+
+
+def test_lock_cycle_ignores_sign_of_error():
+    assert measure.lock_cycle(settling(160, 50, step=40.0)) == 50
+
+
+def test_dither_inside_tolerance_is_locked():
+    values = settling(160, 40)
+    values[40:] += np.tile([1.0, -1.0], 60)
+    assert measure.lock_cycle(values) == 40
+
+
+def test_late_excursion_counts():
+    values = settling(160, 40)
+    values[60:68] += 40
+    assert measure.lock_cycle(values) == 68
+
+
+def test_unsettled_end_is_no_lock():
+    values = np.arange(160, dtype=float) * 3
+    assert measure.lock_cycle(values) is None
+
+
+def test_short_trace_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycle(np.zeros(40))
+
+
+def test_final_slope_known_answer():
+    values = np.r_[np.zeros(100), 0.25 * np.arange(64)]
+    assert measure.final_slope(values) == pytest.approx(0.25)
+    assert measure.final_slope(-values) == pytest.approx(-0.25)
+
+
+# density
+
+def test_density_of_last_64():
+    bits = np.r_[np.ones(100, dtype=int), np.tile([1, 0, 0, 0], 16)]
+    assert measure.density(bits) == pytest.approx(0.25)
+
+
+def test_density_rejects_non_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.density(np.r_[np.zeros(63, dtype=int), 2])
+
+
+# frequency error
+
+def sine_run(f_tank, phase=0.1, cycles=64, ref_hz=3e6, points_per_cycle=40):
+    span = (cycles + 2) / ref_hz
+    time = np.arange(0, span, 1 / (f_tank * points_per_cycle))
+    voltage = 0.4 * np.sin(2 * np.pi * (f_tank * time + phase))
+    instants = (np.arange(cycles) + 1) / ref_hz
+    return time, voltage, instants
+
+
+@pytest.mark.parametrize("offset_hz", [10e3, -10e3, 2.5e3])
+def test_frequency_error_known_offset(offset_hz):
+    time, voltage, instants = sine_run(24e6 + offset_hz)
+    assert measure.frequency_error_hz(time, voltage, instants) == pytest.approx(offset_hz, abs=300)
+
+
+def test_frequency_error_uses_rising_crossings():
+    time = np.linspace(0, 1, 11)
+    voltage = np.array([-1, 1, 1, -1, -1, 1, 1, -1, -1, 1, 1], dtype=float)
+    assert measure.rising_crossings(time, voltage) == pytest.approx([0.05, 0.45, 0.85])
+
+
+def test_frequency_error_needs_crossings_around_samples():
+    time, voltage, instants = sine_run(24e6)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_error_hz(time, voltage, instants + 1e-3)
+
+
+# trim
+
+def test_trim_density_known_answer():
+    assert measure.trim_density(24.1e6, 23.85e6) == pytest.approx(0.4)
+
+
+def test_trim_density_rejects_swapped_fine_states():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_density(23.85e6, 24.1e6)
+
+
+def test_nearest_code_both_orders():
+    assert measure.nearest_code({18: 0.15, 19: 0.62, 20: 0.37}) == 20
+    assert measure.nearest_code({20: 0.37, 19: 0.62, 18: 0.15}) == 20
+
+
+def test_worst_both_orders():
+    assert measure.worst([12.0, 27.0]) == 27.0
+    assert measure.worst([27.0, 12.0]) == 27.0
+    assert measure.worst([0.3, -4.0], larger_is_worse=False) == -4.0
+
+
+def test_worst_refuses_a_missing_figure():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([12.0, None])
+
+
+# trace files
+
+def test_read_trace_case():
+    trace = measure.read_trace(CASES / "trace_small.txt")
+    assert list(trace["cycle"]) == [0, 1, 2]
+    assert list(trace["integrator"]) == [32768, 33024, 32896]
+
+
+def test_read_trace_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_trace(CASES / "trace_garbled.txt")
+
+
+def test_read_trace_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_trace(tmp_path / "absent.txt")
