@@ -1,0 +1,36 @@
+* tail current DAC, 2 uA per LSB, with power-down footer
+.subckt taildac tail nbias code0 code1 code2 code3 code4 code5 code6 code7 en vssa
+
+* footer, 13 mV at full code (510 uA) at ss_cold
+* Four 7 um fingers, not one, because a single 7 um device drops 55 mV at
+* full code. Leakage in power-down is set by the off DAC stack below it.
+XFOOT tail en dac vssa sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+
+* binary units, 6.3u/0.7u fingers, one fifth of the bias diode
+* Weak inversion keeps the saturation voltage near 100 mV. Every bit is its
+* own instance so bits mismatch independently.
+XU0 d0 nbias vssa vssa sg13_lv_nmos w=6.3u l=0.7u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
+XU1 d1 nbias vssa vssa sg13_lv_nmos w=12.6u l=0.7u ng=2 as=4.284p ad=2.394p ps=26.56u pd=13.36u
+XU2 d2 nbias vssa vssa sg13_lv_nmos w=25.2u l=0.7u ng=4 as=6.678p ad=4.788p ps=39.92u pd=26.72u
+XU3 d3 nbias vssa vssa sg13_lv_nmos w=50.4u l=0.7u ng=8 as=11.47p ad=9.576p ps=66.64u pd=53.44u
+XU4 d4 nbias vssa vssa sg13_lv_nmos w=100.8u l=0.7u ng=16 as=21.04p ad=19.15p ps=120.1u pd=106.9u
+XU5 d5 nbias vssa vssa sg13_lv_nmos w=201.6u l=0.7u ng=32 as=40.19p ad=38.3p ps=227u pd=213.8u
+XU6 d6 nbias vssa vssa sg13_lv_nmos w=403.2u l=0.7u ng=64 as=78.5p ad=76.61p ps=440.7u pd=427.5u
+XU7 d7 nbias vssa vssa sg13_lv_nmos w=806.4u l=0.7u ng=128 as=155.1p ad=153.2p ps=868.2u pd=855u
+
+* bit switches in the drains, about 2 mV at each bit's full current
+* A series switch needs no complement and no gate steering, which keeps the
+* static code lines to one driver each. Widths scale with the bit current.
+XS0 dac code0 d0 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1 dac code1 d1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2 dac code2 d2 vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3 dac code3 d3 vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS4 dac code4 d4 vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=1.52p ps=13.06u pd=6.76u
+XS5 dac code5 d5 vssa sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=24.12u pd=12.76u
+XS6 dac code6 d6 vssa sg13_lv_nmos w=32u l=0.13u ng=8 as=7.84p ad=6.08p ps=44.24u pd=24.56u
+XS7 dac code7 d7 vssa sg13_lv_nmos w=64u l=0.13u ng=16 as=15.04p ad=12.16p ps=84.48u pd=49.12u
+
+* wire-load estimates
+CWT tail vssa 30f
+CWD dac vssa 150f
+.ends
