@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,17 +15,17 @@ import measure
 ROOT = Path.cwd()
 STEP_NS = 0.2
 TAIL_CODE = 90
-KP, KI = 7, 0
+KP, KI = 12, 0
 INDUCTANCE = 550e-9
 STEP_DOWN = 0.996
 DENSITY_AIM = 0.4
 DENSITY_RANGE = (0.1, 0.9)
 COARSE_TO_FINE_GUESS = 0.47
-FIRST_CODE = 19
+FIRST_CODE = 21
 WAKE_US = 52.0
 PD_RELEASE_US = 1.0
-TRIM_US = 8.0
-TRIM_WINDOW_US = 3.0
+TRIM_US = 6.0
+TRIM_WINDOW_US = 2.5
 PARALLEL = 2
 
 LEVELS_ABOVE = ["spice/dco.spice", "spice/analog_top.spice"]
@@ -60,22 +61,6 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def pin_sources(prefix, value, count, level, suffix=""):
-    """Static pins through 1 kohm, as a board would drive them."""
-    lines = []
-    for index, bit in enumerate(bits(value, count)):
-        node = f"{prefix}{index}{suffix}"
-        lines.append(f"V{node} {node}_src 0 {level * bit}")
-        lines.append(f"R{node} {node}_src {node} 1k")
-    return "\n".join(lines)
-
-
-def ref_clock(level, start_ns=0.0):
-    # 6 MHz, 50 % duty, 200 ps edges, through 50 ohm
-    return (f"Vref_clk ref_clk_src 0 pulse(0 {level} {start_ns}n 200p 200p 83.13n 166.667n)\n"
-            "Rref_clk ref_clk_src ref_clk 50")
-
-
 def common(env, inductance):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     return f"""
@@ -83,20 +68,28 @@ def common(env, inductance):
 .include {env['netlist']}
 .include {kit}
 {includes(LEVELS_ABOVE + BENCH_LIBRARY)}
-
-* supplies and reference
-Vdda vdda 0 {env['vdd']}
-Vddd vddd 0 {env['vddd']}
-Vref vref 0 {env['vdd']}
-Xref ibias vdda vref 0 reference
-
-* coil
-Xcoil tank_p tank_n 0 coil inductance={inductance:.6e}
+.param inductance={inductance:.6e}
+{includes(["benches/lib/board.spice"])}
 """
 
 
-ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
-          "t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 dec vdda 0 teatouchlock_analog")
+ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b charge_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
+          "t0 t1 t2 t3 t4 t5 t6 t7 dec vdda 0 teatouchlock_analog")
+
+
+def driver(line, source, level, strength=1):
+    """One kit inverter fed with the inverse of the line, as the logic drives it."""
+    return (f"V{line}_n {line}_n 0 {source}\n"
+            f"X{line}_drv {line} {line}_n vddd 0 sg13g2_inv_{strength}")
+
+
+def static_drivers(prefix, value, count, level, complement=False):
+    lines = []
+    for index, bit in enumerate(bits(value, count)):
+        lines.append(driver(f"{prefix}{index}", level * (1 - bit), level))
+        if complement:
+            lines.append(driver(f"{prefix}b{index}", level * bit, level))
+    return "\n".join(lines)
 
 
 def trim_deck(env, code, fine):
@@ -104,23 +97,18 @@ def trim_deck(env, code, fine):
     level = env["vddd"]
     return f"""* teatouchlock coarse trim, code {code}, fine {fine}
 {common(env, INDUCTANCE)}
-{includes(['benches/lib/drivers.spice'])}
 {ANALOG}
-Xdrive clk_in kick_in en_in bs_in c0_in c1_in c2_in c3_in c4_in t0_in t1_in t2_in t3_in t4_in t5_in t6_in t7_in
-+ clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
-+ t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vddd 0 drivers
 
-* control pins
-Ven en_src 0 pwl(0 0 0.2u 0 0.2002u {level})
-Ren en_src en_in 1k
-Vkick kick_src 0 pwl(0 0 1.333u 0 1.3332u {level})
-Rkick kick_src kick_in 1k
-Vclk clk_src 0 pulse(0 {level} 1.333u 200p 200p 166.47n 333.333n)
-Rclk clk_src clk_in 50
-Vbs bs_src 0 {level * fine}
-Rbs bs_src bs_in 1k
-{pin_sources('c', code, 5, level, '_in')}
-{pin_sources('t', TAIL_CODE, 8, level, '_in')}
+* control lines, inverted sources into kit inverters
+{driver("en", f"pwl(0 {level} 0.2u {level} 0.2002u 0)", level)}
+{driver("en_b", f"pwl(0 0 0.2u 0 0.2002u {level})", level)}
+{driver("kick", f"pwl(0 {level} 1.333u {level} 1.3332u 0)", level)}
+{driver("clk_cmp", f"pulse({level} 0 1.333u 200p 200p 166.47n 333.333n)", level, 4)}
+{driver("bs", level * (1 - fine), level, 4)}
+{driver("bs_b", level * fine, level, 4)}
+{driver("charge_b", 0, level)}
+{static_drivers("c", code, 5, level, complement=True)}
+{static_drivers("t", TAIL_CODE, 8, level)}
 
 .control
 set num_threads=1
@@ -138,28 +126,18 @@ def wake_deck(env, code, inductance):
     level = env["vddd"]
     pd_ns = PD_RELEASE_US * 1e3
     stop_us = PD_RELEASE_US + WAKE_US
-    cosim = (ROOT / COSIM).resolve()
     logic = (ROOT / "benches/lib/logic.spice").read_text().replace("$ROOT", str(ROOT))
     return f"""* teatouchlock cold wake, code {code}, inductance {inductance:.4e}
 {common(env, inductance)}
 {logic}
-.model logic_cosim d_cosim(simulation="{cosim}")
-{ANALOG}
-Xlogic ref_clk pd rst_n dec coarse0 coarse1 coarse2 coarse3 coarse4
-+ tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 kp0 kp1 kp2 kp3 ki0 ki1 ki2 ki3
-+ clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
-+ t0 t1 t2 t3 t4 t5 t6 t7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 ready vddd 0 logic
+{includes(["benches/lib/macro.spice"])}
+.param coarse_code={code} tail_code={TAIL_CODE} kp_code={KP} ki_code={KI}
 
-* reference and control pins
-{ref_clock(level)}
+* reset, then a wake from the power-down operating point
 Vrst rst_src 0 pwl(0 0 200n 0 200.2n {level})
 Rrst rst_src rst_n 1k
 Vpd pd_src 0 pwl(0 {level} {pd_ns}n {level} {pd_ns + 0.2}n 0)
 Rpd pd_src pd 1k
-{pin_sources('coarse', code, 5, level)}
-{pin_sources('tail', TAIL_CODE, 8, level)}
-{pin_sources('kp', KP, 4, level)}
-{pin_sources('ki', KI, 4, level)}
 
 .control
 set num_threads=1
@@ -218,11 +196,12 @@ def trim(env, pool):
 
     code = FIRST_CODE
     first = measure_code(code)
-    code = int(np.clip(code + round((DENSITY_AIM - first) / COARSE_TO_FINE_GUESS), 0, 31))
+    # a higher code adds capacitance, so the density falls by about the step ratio a code
+    code = int(np.clip(code + round((first - DENSITY_AIM) / COARSE_TO_FINE_GUESS), 0, 31))
     for _ in range(4):
         if code not in found:
             measure_code(code)
-        neighbour = code + (1 if found[code][2] < DENSITY_AIM else -1)
+        neighbour = code + (1 if found[code][2] > DENSITY_AIM else -1)
         if 0 <= neighbour <= 31 and neighbour not in found:
             measure_code(neighbour)
         best = measure.nearest_code({key: value[2] for key, value in found.items()}, DENSITY_AIM)
@@ -254,26 +233,27 @@ def main():
     env = corner()
     if not (ROOT / COSIM).exists():
         raise BenchError(f"{COSIM} is not built (make cosim)")
+    start = time.monotonic()
     with ThreadPoolExecutor(PARALLEL) as pool:
         code, found = trim(env, pool)
+        trimmed = time.monotonic()
         print(f"trim_code = {code}")
         print(f"trim_density = {found[code][2]:.4f}")
-        labels = {"step": INDUCTANCE * STEP_DOWN}
+        # wake names must not collide with the figure density_step
+        labels = {"stepped": INDUCTANCE * STEP_DOWN}
         if env["name"] == "tt":
-            labels["trim"] = INDUCTANCE
+            labels["at_trim"] = INDUCTANCE
         runs = {label: pool.submit(wake, env, code, inductance, label) for label, inductance in labels.items()}
         results = {label: run.result() for label, run in runs.items()}
 
-    for label, result in results.items():
-        print(f"density_{label} = {result['density']:.4f}")
-        print(f"drift_lsb_per_cycle_{label} = {result['drift']:.4f}")
-    print(f"lock_time_us = {measure.worst(r['lock_us'] for r in results.values()):.3f}")
-    print(f"freq_error_khz = {measure.worst(abs(r['error_hz']) / 1e3 for r in results.values()):.4f}")
-    if "trim" in results:
-        print(f"density_step = {results['step']['density'] - results['trim']['density']:.4f}")
+    for name, value in measure.loop_figures(results).items():
+        print(f"{name} = {value:.4f}")
 
-    outside = [label for label, result in results.items()
-               if not DENSITY_RANGE[0] <= result["density"] <= DENSITY_RANGE[1]]
+    # wall time, recorded for the CI budget and gating nothing
+    print(f"wall_trim_s = {trimmed - start:.0f}")
+    print(f"wall_total_s = {time.monotonic() - start:.0f}")
+
+    outside = measure.densities_outside(results, *DENSITY_RANGE)
     if outside:
         raise BenchError(f"density outside {DENSITY_RANGE} in wake {' '.join(outside)}")
 

@@ -133,3 +133,26 @@ def worst(values, larger_is_worse=True):
     if not values or any(value is None or not np.isfinite(value) for value in values):
         raise MeasureError(f"a figure is missing among {values}")
     return max(values) if larger_is_worse else min(values)
+
+
+def loop_figures(wakes):
+    """Figures of one corner's cold wakes, keyed 'stepped' and, at tt, 'at_trim'.
+
+    Each wake holds lock_us, density, error_hz and drift. The lock time and the frequency error are
+    the worst of the wakes, and density_step is the stepped wake's density less the trimmed one's.
+    """
+    if "stepped" not in wakes or set(wakes) - {"stepped", "at_trim"}:
+        raise MeasureError(f"unexpected wakes {sorted(wakes)}")
+    figures = {}
+    for label, wake in wakes.items():
+        figures[f"density_{label}"] = wake["density"]
+        figures[f"drift_lsb_per_cycle_{label}"] = wake["drift"]
+    figures["lock_time_us"] = worst(wake["lock_us"] for wake in wakes.values())
+    figures["freq_error_khz"] = worst(abs(wake["error_hz"]) / 1e3 for wake in wakes.values())
+    if "at_trim" in wakes:
+        figures["density_step"] = wakes["stepped"]["density"] - wakes["at_trim"]["density"]
+    return figures
+
+
+def densities_outside(wakes, low, high):
+    return sorted(label for label, wake in wakes.items() if not low <= wake["density"] <= high)

@@ -143,3 +143,44 @@ def test_read_trace_garbled_fails():
 def test_read_trace_missing_fails(tmp_path):
     with pytest.raises(OSError):
         measure.read_trace(tmp_path / "absent.txt")
+
+
+# loop figures
+
+def wake(lock_us, density, error_hz, drift=0.0):
+    return {"lock_us": lock_us, "density": density, "error_hz": error_hz, "drift": drift}
+
+
+def test_loop_figures_known_answer():
+    figures = measure.loop_figures({"stepped": wake(14.0, 0.45, -3000.0), "at_trim": wake(21.0, 0.25, 1000.0)})
+    assert figures["density_step"] == pytest.approx(0.20)
+    assert figures["lock_time_us"] == 21.0
+    assert figures["freq_error_khz"] == pytest.approx(3.0)
+    assert figures["density_stepped"] == 0.45 and figures["density_at_trim"] == 0.25
+
+
+def test_loop_figures_both_orders():
+    first = measure.loop_figures({"at_trim": wake(9.0, 0.3, 10.0), "stepped": wake(12.0, 0.5, -20.0)})
+    second = measure.loop_figures({"stepped": wake(12.0, 0.5, -20.0), "at_trim": wake(9.0, 0.3, 10.0)})
+    assert first == second
+    assert first["lock_time_us"] == 12.0 and first["density_step"] == pytest.approx(0.2)
+
+
+def test_loop_figures_without_trim_wake():
+    figures = measure.loop_figures({"stepped": wake(18.0, 0.6, 500.0)})
+    assert "density_step" not in figures and figures["lock_time_us"] == 18.0
+
+
+def test_loop_figures_refuse_unknown_wake():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"step": wake(1.0, 0.5, 0.0)})
+
+
+def test_loop_figures_refuse_unlocked_wake():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"stepped": wake(float("inf"), 0.5, 0.0)})
+
+
+def test_densities_outside():
+    wakes = {"stepped": wake(1.0, 0.95, 0.0), "at_trim": wake(1.0, 0.4, 0.0)}
+    assert measure.densities_outside(wakes, 0.1, 0.9) == ["stepped"]
