@@ -81,7 +81,7 @@ built and run in CI today.
    * - R10
      - State held through power-down is trusted without a check.
      - medium
-     - Every wake now starts the integrator from mid-scale (see S2), and the pins are latched at pd release.
+     - Every wake starts the integrator from mid-scale (see S2), and the pins are latched at pd release.
      - logic bench cases for pd during acquisition and pins changed while running
      - no
    * - R11
@@ -106,16 +106,19 @@ built and run in CI today.
      - At tracking gains the integrator can still be moving slowly when the gears end, so the mean of
        the last 64 cycles is not the settled value and the lock row passes early.
      - high
-     - Not fixed yet. The gears are sized so the integrator has settled when they end, and the loop
-       bench prints the integrator's slope over the last 64 cycles. A settled 1 ms reference run per
-       corner is planned as a make target.
-     - loop bench; 1 ms reference run (not built)
+     - Still open. The delta-sigma pattern spreads the sampled phase over about 0.08 cycle, so no gear
+       schedule we tried settles the integrator to 2 LSB within 30 us. The filter now parks the
+       integrator in the tracking gear (six fraction bits, 1/64 LSB a cycle) and the proportional path
+       holds the remaining error, so the lock row measures a parked integrator. The model puts the
+       parked value up to about 3000 LSB from the settled one, and the loop bench prints the
+       integrator's drift over the last 64 cycles. A settled 1 ms reference run per corner is not built.
+     - loop bench drift figure (exists); 1 ms reference run (not built)
      - partly
    * - S2
      - A wake that reuses an integrator held near full scale after an interrupted acquisition can slip
        cycles and miss 30 us.
      - high
-     - Every wake starts the integrator from mid-scale, and the held value is never reused.
+     - Fixed. Every wake starts the integrator from mid-scale and the held value is never reused.
      - loop bench wakes from reset (exists); logic bench case of a wake after an interrupted
        acquisition (not built)
      - partly
@@ -123,8 +126,8 @@ built and run in CI today.
      - The user cannot measure the free-running frequency, so a scan upwards from code 0 can accept a
        lock at 27 MHz, nine times the reference.
      - high
-     - The user trim scans down from code 31, takes only the first group of codes that lock, and picks
-       the density nearest 0.4. This rule is part of the integration notes and is to be tested on the
-       model.
+     - Not built. The user trim is to scan down from code 31, take only the first group of codes that
+       lock, and pick the density nearest 0.4. It is written into the integration notes of the
+       README and is to be tested on the model.
      - model trim test (not built)
      - no
