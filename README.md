@@ -24,44 +24,43 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
-`signoff sim` runs are single benches at one corner during design; the CI run of `signoff run`
-repeats every row at its corners and mismatch samples and is the reference.
+Every figure below is from the schematic (no block is drawn yet). Unless a row says otherwise it
+comes from one CI run of `.ci/run`, which runs `signoff run signoff/teatouchlock.toml` over every
+corner and the 30 fixed-seed mismatch samples where a row asks for them.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| comparator_regeneration | at most 10 ns | 1.43 ns tt, 2.07 ns ss_cold, 1.37 ns ff_hot (worst of 30 samples) | `signoff sim ... comparator --corner C`, schematic |
-| startup_margin | at least 2 | 3.45 at ss_cold, code 31, nominal; 3.38 to 3.63 over 30 samples with the first-cut tail DAC | `signoff sim ... startup --corner ss_cold`, schematic |
-| coarse_step_ratio | at most 0.6 | 0.482 tt, 0.483 ss_cold, 0.482 ff_hot (worst of 30 samples, first-cut banks) | `signoff sim ... steps --corner C`, schematic |
-| analog_power | at most 360 uW | 306 uW at tt | `signoff sim ... power --corner tt`, schematic |
-| powerdown_current | at most 1 uA | 0.08 uA at ff_hot, no bs edge | `signoff sim ... powerdown --corner ff_hot`, schematic |
-| lock_time | at most 30 us | 14.3 us tt, 18.0 us ss_cold, 19.3 us ff_hot | `signoff sim ... loop --corner C`, schematic |
-| function_typical | 0.12 to 0.30 | 0.188 at tt | `signoff sim ... loop --corner tt`, schematic |
-| function_locked | at most 5 kHz | 0.04 kHz tt, 0.07 kHz ss_cold, 0.03 kHz ff_hot | `signoff sim ... loop --corner C`, schematic |
-| tank_loading (stretch) | at most 5 % | 2.5 % tt, 3.0 % ss_cold, 2.8 % ff_hot (first-cut banks) | `signoff sim ... loading --corner C`, schematic |
-| resolution, dither_criterion, model_agreement | | not built | |
-| logic_bench, logic_reset, flow rows | | not built | |
+| row | limit | figure (worst over corners and samples) |
+|---|---|---|
+| comparator_regeneration | at most 10 ns | 2.07 ns, ss_cold sample 22 (90 values from 1.29 to 2.07 ns) |
+| startup_margin | at least 2 | 3.32, ss_cold sample 14 (30 values from 3.32 to 3.59) |
+| coarse_step_ratio | at most 0.6 | 0.483, ss_cold sample 10 (90 values from 0.480 to 0.483) |
+| analog_power | at most 360 uW | 304 uW at tt |
+| powerdown_current | at most 1 uA | 0.084 uA at ff_hot, no bs edge |
+| lock_time | at most 30 us | 19.3 us at ff_hot (14.3 us tt, 18.0 us ss_cold) |
+| function_typical | 0.12 to 0.30 | 0.188 at tt |
+| function_locked | at most 5 kHz | 0.074 kHz at ss_cold (0.043 tt, 0.029 ff_hot) |
+| tank_loading (stretch) | at most 5 % | 2.95 % at ss_cold |
+| resolution, dither_criterion, model_agreement | | not built (no model yet) |
+| logic_bench, logic_reset, flow rows | | not built |
 
-Whole loop at tt (`make loop`, schematic, kp = 12, ki = 0, tail code 90):
+Whole loop, from the same CI run (loop bench, kp = 12, ki = 0, tail code 90):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trim code | 22 | 20 | 23 |
 | density at 24 MHz from the trim runs | 0.271 | 0.617 | 0.485 |
-| lock time (worst wake) | 14.3 us | 18.0 us | 19.3 us |
+| lock time of the wake at the trim point | 14.3 us | not run | not run |
+| lock time of the wake 0.4 % below it | 14.0 us | 18.0 us | 19.3 us |
 | density of the wake at the trim point | 0.219 | not run | not run |
 | density of the wake 0.4 % below it | 0.406 | 0.766 | 0.625 |
 | frequency error over the last 64 cycles | 0.04 kHz | 0.07 kHz | 0.03 kHz |
-| wall time of the bench | 31 min | 21 min | 21 min |
-
-The wall times were taken with four to six simulations sharing the machine, so they overstate a quiet
-run. They are still above the 15 minutes a corner that the design aims for, because every kit
-transistor (about 100 in the loop, 40 of them in the driver cells of the logic) costs about 0.15 s per
-simulated microsecond at the 0.2 ns step.
+| wall time of the bench (trim) | 1599 s (370 s) | 1565 s (372 s) | 1708 s (550 s) |
 
 The lock time is met because the filter parks its integrator in the tracking gear and the
 proportional path holds the rest, not because the integrator has reached its settled value; the
-design review table (finding S1) gives the details.
+design review table (finding S1) gives the details. The wall times were taken with every CI
+simulation sharing the eight cores. They are above the 15 minutes a corner that the design aims for,
+because every kit transistor (about 100 in the loop, 40 of them in the driver cells of the logic)
+costs about 0.15 s per simulated microsecond at the 0.2 ns step.
 
 What is not met or not built stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -109,8 +108,9 @@ everything that failed stands in `signoff/pending` with its reason.
 
 ## Bench wall times
 
-Single thread, one sample, on this project's machine while other runs shared it (R13 of the design
-review). The CI log prints the wall time of the whole `signoff run`.
+Single thread, one sample, while other runs shared the machine (finding R13 of the design review).
+The whole `signoff run` in CI took 1978 s on eight cores, of which the loop benches are the critical
+path.
 
 | bench | wall time |
 |---|---|
@@ -120,4 +120,4 @@ review). The CI log prints the wall time of the whole `signoff run`.
 | loading, one sample | about 10 s |
 | power (14 us transient) | about 5 min |
 | powerdown (6 us transient, 1 ns step) | about 40 s |
-| loop at tt (trim and two 52 us wakes) | 31 min, see above |
+| loop, one corner (trim and one or two 52 us wakes) | 1565 to 1708 s in CI |
