@@ -8,14 +8,14 @@ The oscillator is a complementary cross-coupled pair on an off-chip tank. The PM
 |---|---|---|
 | pair | NMOS 80u/1u (20 fingers), PMOS 300u/1u (80 fingers) | gm/Id near 20 at 90 uA, which is an inversion coefficient of 1 to 2 at ss_cold. L = 1 um adds pair capacitance that the frequency plan counts. |
 | pair, kick | NMOS 0.3u/6u from tank_n to vssa | a current step of a few uA when kick rises |
-| taildac | footer 28u/0.13u, units 6.3u/0.7u, bit switches 1u to 64u at 0.13u | footer drop 13 mV at full code at ss_cold, units in weak inversion, about 2 mV across each bit switch |
+| taildac | footer 28u/0.13u, units 6.3u/0.7u, bit switches 1u to 64u at 0.13u | footer drop 13 mV at full code at ss_cold, units in weak inversion, about 2 mV across each bit switch by hand estimate |
 | bias | diode 31.5u/0.7u (5 units), 22 um2 of gate | 1:5 into the DAC units |
 | coarsedac | 2 x 1.5 pF MIM per unit, switch 22u/0.13u per unit, 1.25 Mohm rhigh per switch node | about 33 ohm per unit at ss_cold |
 | finedac | 2 x 3.2 pF MIM, switch 24u/0.13u, 250 kohm rhigh, two 1u clamps, two 8u PMOS recharge devices | loss under 1 % of Rp in both states |
 
 We keep PMOS fingers under 4 um. A single wide finger of the kit model shows a threshold about 0.2 V higher at ss_cold (Vsg 0.79 V against 0.56 V at 90 uA), and the ss_cold stack cannot afford it.
 
-The tail DAC units share nbias on their gates, and each bit has a series switch in its drain, sized for about 2 mV at the bit's full current. An earlier cut steered the unit gates between nbias and ground, which needed a complement line and two devices for every bit. With the static code lines driven by kit cells in the whole-loop run, those 24 extra transistors cost about a fifth of the run time, and the drain switch costs only a few mV of the 218 mV compliance at ss_cold. Each bit is one instance with its weight in fingers, so bits mismatch independently of each other.
+The tail DAC units share nbias on their gates, and each bit has a series switch in its drain, sized by hand for about 2 mV at the bit's full current (not simulated on its own; the compliance at ss_cold moved from 218 to 219 mV with the change). An earlier cut steered the unit gates between nbias and ground, which needed a complement line and two devices for every bit. With the static code lines driven by kit cells in the whole-loop run, those 24 extra transistors cost about a fifth of the run time, and the drain switch costs only a few mV of the 218 mV compliance at ss_cold. Each bit is one instance with its weight in fingers, so bits mismatch independently of each other.
 
 The coarse switch nodes are biased through rhigh to the complement bit. An on unit has its nodes at 0 V and its gate at vdd. An off unit has its nodes at vdd and its gate at 0 V, so the coupled tank swing (about 0.4 V peak on each pin) neither turns it on nor forward-biases a junction. Note that the drain of an off switch then peaks at about vdd plus the pin swing (1.7 V at ff_hot) against a gate at 0 V, which is above the nominal rating of sg13_lv. This has not been checked against the kit's reliability rules.
 
