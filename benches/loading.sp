@@ -122,8 +122,17 @@ while fine_state < 2
   let ycoil = 1/(2.76 + j(w)*550n)
   let btot = imag(j(w)*60.5p + ycoil + ypair + ybank)
   let share = 100*real(ybank)/real(ycoil)
+* A failed meas keeps its old value, so each result starts at -1 and is checked.
+  let f0 = -1
+  let loss_now = -1
   meas ac f0 when btot=0 > /dev/null
+  if f0 < 0
+    echo "Error: no resonance between 20 and 30 MHz with fine_on $&fine_state"
+  end
   meas ac loss_now find share at=$&f0 > /dev/null
+  if loss_now < 0
+    echo "Error: no loss figure at f0 with fine_on $&fine_state"
+  end
   echo "fine_on $&fine_state: f0 $&f0 loss $&loss_now %"
   if loss_now > loss_worst
     let loss_worst = loss_now

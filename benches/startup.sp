@@ -132,10 +132,21 @@ while fine_state < 2
   let gpair = real(ypair)
   let gload = real(ycoil) + real(ybank)
   let ratio = -gpair/gload
+* A failed meas keeps its old value, so each result starts at -1 and is checked.
+  let f0 = -1
+  let margin_now = -1
+  let gp = -1
+  let gl = -1
   meas ac f0 when btot=0 > /dev/null
+  if f0 < 0
+    echo "Error: no resonance between 20 and 30 MHz with fine_on $&fine_state"
+  end
   meas ac margin_now find ratio at=$&f0 > /dev/null
   meas ac gp find gpair at=$&f0 > /dev/null
   meas ac gl find gload at=$&f0 > /dev/null
+  if margin_now < 0
+    echo "Error: no margin at f0 with fine_on $&fine_state"
+  end
   echo "fine_on $&fine_state: f0 $&f0 gpair $&gp gload $&gl margin $&margin_now"
   if margin_now < margin_worst
     let margin_worst = margin_now

@@ -86,7 +86,9 @@ module loopfilter (
     // gear schedule
     // count holds the sign changes seen while capturing and the cycles spent in
     // the averaging and refine gears.
-    logic [3:0] count;
+    logic [3:0] count, last_count;
+
+    assign last_count = (gear == AVERAGE) ? 4'd15 : 4'd7;
 
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) begin
@@ -113,15 +115,9 @@ module loopfilter (
                             end else
                                 count <= count + 4'd1;
                         end
-                    AVERAGE:
-                        if (count == 4'd15) begin
-                            gear  <= REFINE;
-                            count <= 4'd0;
-                        end else
-                            count <= count + 4'd1;
-                    REFINE:
-                        if (count == 4'd7) begin
-                            gear  <= TRACK;
+                    AVERAGE, REFINE:
+                        if (count == last_count) begin
+                            gear  <= gear + 2'd1;
                             count <= 4'd0;
                         end else
                             count <= count + 4'd1;

@@ -104,3 +104,8 @@ operating point had the oscillator enabled and every coarse bit on. After reset 
 recharged through 1.25 Mohm and pumped the floating tank to 1.8 V, where the PMOS drain junctions
 conducted into vdda. The wrapper now codes each output vector so that 0 is the reset level of its
 lines, and the first operating point is the real power-down state (0.08 uA at ff_hot).
+
+**The startup and loading benches could pass on a stale measure.** Both loop over the two fine
+states, and a `meas` that finds nothing keeps its old value, so a failed second state would have
+reported the first state's margin or loss. Each result now starts at -1 and the bench prints an error
+when it is still negative, which voids the run.
