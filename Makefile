@@ -5,9 +5,9 @@ VPY := $(VENV)/bin/python
 CONFIG := signoff/teatouchlock.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim test loop signoff pending clean
+.PHONY: all setup cosim layout extract layout-png test loop crossed signoff pending clean
 
-all: setup cosim
+all: setup cosim layout extract
 
 setup: $(VENV)/.done
 
@@ -21,14 +21,40 @@ cosim: build/cosim/logic_cosim.so
 build/cosim/logic_cosim.so: scripts/build_cosim.sh $(wildcard rtl/*.sv) $(wildcard benches/cosim/*.sv)
 	bash scripts/build_cosim.sh build/cosim
 
+# drawn core, one klayout.db script a block, GDS under build/gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := comparator pair finedac
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT_PYTHON) layout/$*.py $@
+
+# Magic's extraction of each drawn block, and the same netlist with its parallel
+# fingers merged, which the whole-loop configuration simulates
+extract: layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/core.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+# layout pictures for doc/, generated from the built GDS
+layout-png: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
 test: setup
 	$(VPY) -m pytest -q tests
 
 # whole loop at tt: trim, both cold wakes, lock time and densities
-loop: setup cosim
+loop: setup cosim extract
 	signoff sim $(CONFIG) loop --corner tt
 
-signoff: setup cosim
+# each block's shortest bench at the crossed corners, outside CI; table in build/crossed/results.md
+crossed: setup cosim layout
+	$(VPY) scripts/crossed.py
+
+signoff: setup cosim extract
 	signoff run $(CONFIG)
 
 pending:

@@ -62,7 +62,7 @@ foreach cm 0.5 1.05
     tran 10p 18n 0 10p
     let q_late = -1
     meas tran q_late find v(q) at=17.9n
-    if q_late < 0
+    if q_late < -0.5
       echo "Error: bisection trial at $&trial V gave no value of q"
       quit 1
     end
@@ -96,7 +96,7 @@ foreach cm 0.5 1.05
   meas tran q_start find v(q) at=9.9n
   meas tran clock_edge when v(clk)=$&mid_level rise=2
   meas tran q_done when v(q)=$&high_level rise=1 from=$&clock_edge
-  if q_start < 0 | clock_edge < 0
+  if q_start < -0.5 | clock_edge < 0
     echo "Error: the rising trial gave no start level or no clock edge"
     quit 1
   end
@@ -128,7 +128,7 @@ foreach cm 0.5 1.05
   meas tran q_start find v(q) at=9.9n
   meas tran clock_edge when v(clk)=$&mid_level rise=2
   meas tran q_done when v(q)=$&low_level fall=1 from=$&clock_edge
-  if q_start < 0 | clock_edge < 0
+  if q_start < -0.5 | clock_edge < 0
     echo "Error: the falling trial gave no start level or no clock edge"
     quit 1
   end

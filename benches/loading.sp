@@ -4,6 +4,7 @@
 .include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
+.include spice/finepulse.spice
 
 .param coarse_code=16 tail_code=90 fine_on=0
 .csparam coarse_code=coarse_code
@@ -24,11 +25,13 @@ CPADN tank_n 0 1p
 * differential test current for the .ac, no common mode
 IAC tank_n tank_p dc 0 ac 1
 
-* sense sources, pair and banks
+* sense sources, pair, coarse bank and fine bank
 VSP tank_p pair_p 0
 VSN tank_n pair_n 0
 VBP tank_p bank_p 0
 VBN tank_n bank_n 0
+VFP tank_p fine_p 0
+VFN tank_n fine_n 0
 
 * control bits, bench sources into kit cells
 * Each bit source drives a buffer and an inverter through 1 kohm, so the
@@ -44,11 +47,6 @@ VBS bs_in 0 {vdd*fine_on}
 RBS bs_in bs_drv 1k
 XBBS bs bs_drv vddd 0 sg13g2_buf_1
 XIBS bs_b bs_drv vddd 0 sg13g2_inv_1
-
-* fine-DAC recharge held off
-VCH charge_in 0 {vdd}
-RCH charge_in charge_drv 1k
-XBCH charge_b charge_drv vddd 0 sg13g2_buf_1
 
 VC0 c0_in 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 VC1 c1_in 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
@@ -103,13 +101,15 @@ Xtaildac tail nbias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 Xbias ibias nbias en en_b 0 bias
 Xcoarse bank_p bank_n coarse0 coarse1 coarse2 coarse3 coarse4
 + coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b 0 coarsedac
-Xfine bank_p bank_n bs bs_b charge_b vdda 0 finedac
+Xfine fine_p fine_n bs bs_b charge_b vdda 0 finedac
+Xpulse bs bs_b charge_b vdda 0 finepulse
 
 .control
 set num_threads=1
 
 * worse of the two fine states, as a share of the coil Rp at f0
 let loss_worst = 0
+let fine_worst = 0
 let fine_state = 0
 while fine_state < 2
   alterparam fine_on = $&fine_state
@@ -117,11 +117,13 @@ while fine_state < 2
   ac lin 401 20meg 30meg
   let vd = v(tank_p) - v(tank_n)
   let ypair = (i(vsp) - i(vsn))/2/vd
-  let ybank = (i(vbp) - i(vbn))/2/vd
+  let yfine = (i(vfp) - i(vfn))/2/vd
+  let ybank = (i(vbp) - i(vbn))/2/vd + yfine
   let w = 2*pi*frequency
   let ycoil = 1/(2.76 + j(w)*550n)
   let btot = imag(j(w)*60.5p + ycoil + ypair + ybank)
   let share = 100*real(ybank)/real(ycoil)
+  let fine_share = 100*real(yfine)/real(ycoil)
 * A failed meas keeps its old value, so each result starts at -1 and is checked.
   let f0 = -1
   let loss_now = -1
@@ -129,17 +131,26 @@ while fine_state < 2
   if f0 < 0
     echo "Error: no resonance between 20 and 30 MHz with fine_on $&fine_state"
   end
+  let fine_now = -1
   meas ac loss_now find share at=$&f0 > /dev/null
+  meas ac fine_now find fine_share at=$&f0 > /dev/null
   if loss_now < 0
     echo "Error: no loss figure at f0 with fine_on $&fine_state"
   end
-  echo "fine_on $&fine_state: f0 $&f0 loss $&loss_now %"
+  if fine_now < 0
+    echo "Error: no fine-bank loss at f0 with fine_on $&fine_state"
+  end
+  echo "fine_on $&fine_state: f0 $&f0 loss $&loss_now % fine bank $&fine_now %"
   if loss_now > loss_worst
     let loss_worst = loss_now
+  end
+  if fine_now > fine_worst
+    let fine_worst = fine_now
   end
   let fine_state = fine_state + 1
 end
 
 echo "rp_loss_pct = $&loss_worst"
+echo "fine_loss_pct = $&fine_worst"
 .endc
 .end

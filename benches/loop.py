@@ -12,10 +12,13 @@ import numpy as np
 
 import measure
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loop_model  # noqa: E402
+
 ROOT = Path.cwd()
 STEP_NS = 0.2
 TAIL_CODE = 90
-KP, KI = 12, 0
+KP, KI = loop_model.TRACK_KP, loop_model.TRACK_KI
 INDUCTANCE = 550e-9
 STEP_DOWN = 0.996
 DENSITY_AIM = 0.4
@@ -27,6 +30,9 @@ PD_RELEASE_US = 1.0
 TRIM_US = 6.0
 TRIM_WINDOW_US = 2.5
 PARALLEL = 2
+LOCK_LSB = 2.0
+# comparator time noise for the window proof, beside a noise-free run
+WINDOW_NOISE_PS = 30.0
 
 LEVELS_ABOVE = ["spice/dco.spice", "spice/analog_top.spice"]
 BENCH_LIBRARY = ["benches/lib/coil.spice", "benches/lib/reference.spice"]
@@ -73,7 +79,7 @@ def common(env, inductance):
 """
 
 
-ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b charge_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
+ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
           "t0 t1 t2 t3 t4 t5 t6 t7 dec vdda 0 teatouchlock_analog")
 
 
@@ -84,11 +90,14 @@ def driver(line, source, level, strength=1):
 
 
 def static_drivers(prefix, value, count, level, complement=False):
+    """Static code lines through the 1.5 kohm output resistance of their driver, as in the logic library."""
     lines = []
     for index, bit in enumerate(bits(value, count)):
-        lines.append(driver(f"{prefix}{index}", level * (1 - bit), level))
+        names = [(f"{prefix}{index}", bit)]
         if complement:
-            lines.append(driver(f"{prefix}b{index}", level * bit, level))
+            names.append((f"{prefix}b{index}", 1 - bit))
+        for line, high in names:
+            lines.append(f"V{line}_s {line}_s 0 {level * high}\nR{line} {line}_s {line} 1.5k")
     return "\n".join(lines)
 
 
@@ -106,7 +115,6 @@ def trim_deck(env, code, fine):
 {driver("clk_cmp", f"pulse({level} 0 1.333u 200p 200p 166.47n 333.333n)", level, 4)}
 {driver("bs", level * (1 - fine), level, 4)}
 {driver("bs_b", level * fine, level, 4)}
-{driver("charge_b", 0, level)}
 {static_drivers("c", code, 5, level, complement=True)}
 {static_drivers("t", TAIL_CODE, 8, level)}
 
@@ -211,21 +219,36 @@ def trim(env, pool):
     return code, found
 
 
-def wake(env, code, inductance, label):
-    folder = ngspice(env["folder"] / f"wake_{label}", wake_deck(env, code, inductance))
+def window_proof(fine_hz):
+    """The model's lock grid at this corner's fine step: worst window gap and lock time over two noise levels."""
+    gap, lock = 0.0, 0.0
+    for noise in (0.0, WINDOW_NOISE_PS):
+        result = loop_model.sweep([fine_hz], noise_ps=noise)[fine_hz]
+        gap = max(gap, result["window_gap_lsb"])
+        lock = max(lock, result["worst_us"])
+    return gap, lock
+
+
+def wake_run(env, code, inductance, label):
+    return ngspice(env["folder"] / f"wake_{label}", wake_deck(env, code, inductance))
+
+
+def wake_figures(env, folder, label, tolerance):
     trace = measure.read_trace(folder / "logic_trace.txt")
     time, differential, clock = columns(folder / "wake.txt", 3)
-    lock = measure.lock_cycle(trace["integrator"])
-    lock_us = float("inf") if lock is None else (trace["cycle"][lock] + 1) * measure.CYCLE_US
+    lock = measure.lock_cycle(trace["word"], tolerance, tracking=trace["ready"])
+    # A wake that never settles is reported at its full length, which the row refuses.
+    cycles = trace["cycle"][-1] + 1 if lock is None else trace["cycle"][lock] + 1
+    lock_us = cycles * measure.CYCLE_US
     bs_density = measure.density(trace["bs"])
-    drift = measure.final_slope(trace["integrator"])
+    drift = measure.final_slope(trace["word"])
 
     # sampling instants: the last 64 rising edges of clk_cmp
     instants = measure.rising_crossings(time, clock - env["vddd"] / 2)[-64:]
     error_hz = measure.frequency_error_hz(time, differential, instants)
-    print(f"wake {label}: lock {lock_us:.2f} us, density {bs_density:.4f}, "
-          f"frequency error {error_hz / 1e3:.3f} kHz, integrator drift {drift:.3f} LSB a cycle, "
-          f"ready {int(trace['ready'][-1])}", flush=True)
+    print(f"wake {label}: lock {lock_us:.2f} us{' (never settled)' if lock is None else ''}, "
+          f"density {bs_density:.4f}, frequency error {error_hz / 1e3:.3f} kHz, "
+          f"word drift {drift:.4f} LSB a cycle, ready {int(trace['ready'][-1])}", flush=True)
     return {"lock_us": lock_us, "density": bs_density, "error_hz": error_hz, "drift": drift}
 
 
@@ -243,8 +266,20 @@ def main():
         labels = {"stepped": INDUCTANCE * STEP_DOWN}
         if env["name"] == "tt":
             labels["at_trim"] = INDUCTANCE
-        runs = {label: pool.submit(wake, env, code, inductance, label) for label, inductance in labels.items()}
-        results = {label: run.result() for label, run in runs.items()}
+        runs = {label: pool.submit(wake_run, env, code, inductance, label)
+                for label, inductance in labels.items()}
+
+        # the model's proof of the window runs while the wakes simulate
+        fine_hz = found[code][0] - found[code][1]
+        gap, model_lock = window_proof(fine_hz)
+        tolerance = LOCK_LSB - gap
+        print(f"model_window_gap_lsb = {gap:.3f}")
+        print(f"model_lock_time_us = {model_lock:.2f}")
+        print(f"lock_tolerance_lsb = {tolerance:.3f}", flush=True)
+        folders = {label: run.result() for label, run in runs.items()}
+        if tolerance <= 0:
+            raise BenchError(f"the model's window gap of {gap:.3f} LSB leaves no lock tolerance")
+        results = {label: wake_figures(env, folder, label, tolerance) for label, folder in folders.items()}
 
     for name, value in measure.loop_figures(results).items():
         print(f"{name} = {value:.4f}")

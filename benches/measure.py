@@ -41,32 +41,43 @@ def read_trace(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def final_value(integrator, last=64):
-    integrator = np.asarray(integrator, dtype=float)
-    if len(integrator) < last:
-        raise MeasureError(f"only {len(integrator)} cycles, {last} needed for the final value")
-    return integrator[-last:].mean()
+def final_value(word, last=64):
+    word = np.asarray(word, dtype=float)
+    if len(word) < last:
+        raise MeasureError(f"only {len(word)} cycles, {last} needed for the final value")
+    if not np.all(np.isfinite(word)):
+        raise MeasureError("the word holds a value that is not finite")
+    return word[-last:].mean()
 
 
-def final_slope(integrator, last=64):
-    """Least-squares slope of the integrator over the final window, in LSB a cycle."""
-    integrator = np.asarray(integrator, dtype=float)
-    final_value(integrator, last)
-    return float(np.polyfit(np.arange(last), integrator[-last:], 1)[0])
+def final_slope(word, last=64):
+    """Least-squares slope of the word over the final window, in LSB a cycle."""
+    word = np.asarray(word, dtype=float)
+    final_value(word, last)
+    return float(np.polyfit(np.arange(last), word[-last:], 1)[0])
 
 
-def lock_cycle(integrator, tolerance=2.0, window=8, last=64):
-    """First cycle from which every window-cycle mean stays within tolerance of the final value.
+def lock_cycle(word, tolerance, tracking=None, last=64):
+    """First cycle from which the filter tracks and every cycle's word stays within tolerance of the final value.
 
-    None if the last window is still outside.
+    The final value is the mean over the last cycles, and tracking (one flag a cycle, the ready
+    column) may be left out for a word that is valid throughout. None if the last cycle is still
+    outside.
     """
-    integrator = np.asarray(integrator, dtype=float)
-    final = final_value(integrator, last)
-    means = np.convolve(integrator, np.ones(window) / window, mode="valid")
-    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
+    if not 0 < tolerance < np.inf:
+        raise MeasureError(f"tolerance must be a positive number of LSB, got {tolerance}")
+    word = np.asarray(word, dtype=float)
+    final = final_value(word, last)
+    outside = np.abs(word - final) > tolerance
+    if tracking is not None:
+        tracking = np.asarray(tracking)
+        if tracking.shape != word.shape or np.any((tracking != 0) & (tracking != 1)):
+            raise MeasureError("tracking must hold one 0 or 1 for every cycle of the word")
+        outside |= tracking == 0
+    outside = np.nonzero(outside)[0]
     if len(outside) == 0:
         return 0
-    if outside[-1] == len(means) - 1:
+    if outside[-1] == len(word) - 1:
         return None
     return int(outside[-1]) + 1
 

@@ -5,6 +5,7 @@
 .include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
+.include spice/finepulse.spice
 .include spice/dco.spice
 .include spice/analog_top.spice
 .include benches/lib/coil.spice

@@ -4,6 +4,7 @@
 .include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
+.include spice/finepulse.spice
 
 .param coarse_code=31 tail_code=90 fine_on=0
 .csparam coarse_code=coarse_code
@@ -44,11 +45,6 @@ VBS bs_in 0 {vdd*fine_on}
 RBS bs_in bs_drv 1k
 XBBS bs bs_drv vddd 0 sg13g2_buf_1
 XIBS bs_b bs_drv vddd 0 sg13g2_inv_1
-
-* fine-DAC recharge held off
-VCH charge_in 0 {vdd}
-RCH charge_in charge_drv 1k
-XBCH charge_b charge_drv vddd 0 sg13g2_buf_1
 
 VC0 c0_in 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 VC1 c1_in 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
@@ -104,6 +100,7 @@ Xbias ibias nbias en en_b 0 bias
 Xcoarse bank_p bank_n coarse0 coarse1 coarse2 coarse3 coarse4
 + coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b 0 coarsedac
 Xfine bank_p bank_n bs bs_b charge_b vdda 0 finedac
+Xpulse bs bs_b charge_b vdda 0 finepulse
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@
 .include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
+.include spice/finepulse.spice
 .include spice/dco.spice
 
 .param coarse_code=0 tail_code=90 fine_on=0
@@ -42,11 +43,6 @@ VBS bs_in 0 {vdd*fine_on}
 RBS bs_in bs_drv 1k
 XBBS bs bs_drv vddd 0 sg13g2_buf_1
 XIBS bs_b bs_drv vddd 0 sg13g2_inv_1
-
-* fine-DAC recharge held off
-VCH charge_in 0 {vdd}
-RCH charge_in charge_drv 1k
-XBCH charge_b charge_drv vddd 0 sg13g2_buf_1
 
 VC0 c0_in 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 VC1 c1_in 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
@@ -94,7 +90,7 @@ XBT5 tail5 t5_drv vddd 0 sg13g2_buf_1
 XBT6 tail6 t6_drv vddd 0 sg13g2_buf_1
 XBT7 tail7 t7_drv vddd 0 sg13g2_buf_1
 
-Xdco dco_p dco_n ibias kick en en_b bs bs_b charge_b
+Xdco dco_p dco_n ibias kick en en_b bs bs_b
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + vdda 0 dco

@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3.
+After the first landing, the loop section of the plan was revised and reviewed again (V1 to V8).
 Every finding is kept below with the test or run that covers it. "Exists" says whether that test is
 built and run in CI today.
 
@@ -60,9 +61,10 @@ built and run in CI today.
    * - R7
      - Acquisition from a bad start phase takes about 35 us, and one transistor run sees one phase.
      - high
-     - Single-edge kick on a clk_cmp edge, gears stepped down on a lock detect, saturating words.
-     - lock_time at every corner (exists); start-phase sweep over a whole cycle in the model (not built)
-     - partly
+     - A search for either crossing, a sigma-delta estimate and saturating words (doc/logic.md).
+     - lock_time at every corner; the loop bench runs the model's lock grid (start phase over a whole
+       cycle) at the fine step of its own trim runs at every corner
+     - yes
    * - R8
      - A -0.4 % inductance step is a large-signal event at tracking gains and takes about 0.9 ms to settle.
      - high
@@ -87,7 +89,8 @@ built and run in CI today.
    * - R11
      - The dither criterion fails by 6 to 15 times at kp of 11 or 12 with the plan's noise.
      - high
-     - Only random time error counts, tracking kp of 7 or less, lock speed from the gears.
+     - Only random time error counts. Tracking kp of one word LSB, and a differenced LFSR dither on
+       the delta-sigma word that meets the criterion with a margin of 2 by itself.
      - dither_criterion from the model at every corner
      - no
    * - R12
@@ -106,13 +109,10 @@ built and run in CI today.
      - At tracking gains the integrator can still be moving slowly when the gears end, so the mean of
        the last 64 cycles is not the settled value and the lock row passes early.
      - high
-     - Still open. The delta-sigma pattern spreads the sampled phase over about 0.08 cycle, so no gear
-       schedule we tried settles the integrator to 2 LSB within 30 us. The filter now parks the
-       integrator in the tracking gear (six fraction bits, 1/64 LSB a cycle) and the proportional path
-       holds the remaining error, so the lock row measures a parked integrator. The model puts the
-       parked value up to about 3000 LSB from the settled one, and the loop bench prints the
-       integrator's drift over the last 64 cycles. A settled 1 ms reference run per corner is not built.
-     - loop bench drift figure (exists); 1 ms reference run (not built)
+     - Fixed with V1: the row is judged against the settled value of a 1 ms wake in the model, and
+       the loop bench against its own window less the gap that the model proves.
+     - the loop bench's model run at its corner's fine step (exists); a 1 ms transistor run as a make
+       target (not built)
      - partly
    * - S2
      - A wake that reuses an integrator held near full scale after an interrupted acquisition can slip
@@ -130,4 +130,63 @@ built and run in CI today.
        lock, and pick the density nearest 0.4. It is written into the integration notes of the
        README and is to be tested on the model.
      - model trim test (not built)
+     - no
+   * - V1
+     - The lock row passes on a parked integrator. In the tracking gear the first cut's integrator
+       moved 1/64 LSB a cycle, parked up to 3,020 LSB from its settled value.
+     - high
+     - The row counts LSB of the control word against its settled value. New filter: search for
+       either crossing, sigma-delta estimate under a triangular window, bang-bang tracking, 7-bit word.
+     - the model's lock grid at 200, 240 and 330 kHz against the 1 ms settled value (worst 28.75 us);
+       the loop bench's model run at its own fine step, and its lock measure on every cycle's word
+     - yes
+   * - V2
+     - Tracking kp of 12 breaks the dither criterion about 25 times over, and the loop falls into
+       deterministic limit cycles.
+     - high
+     - The tracking proportional step is one word LSB. A differenced LFSR dither on the delta-sigma word
+       makes the sampled phase random by 1/16 of a fine step, twice the bound at every fine step.
+     - dither_criterion from the model with the comparator's .noise estimate
+     - no
+   * - V3
+     - The fine DAC's 83 ns recharge pulse keeps the MIMs in the tank for a quarter period after every
+       falling bs, so the step depends on the pattern.
+     - high
+     - The pulse is made in the macro from bs and lasts a few ns (finepulse leaf), and the logic gives
+       no charge line.
+     - finestep bench, steps from toggling transients at densities 0.25 and 0.75 within 2 %
+     - yes
+   * - V4
+     - The lock test stacks the window error on the 2 LSB, and an 8-cycle mean hides a word hunting
+       8 LSB either side.
+     - high
+     - Every cycle's word within 2 LSB less the window gap that the model proves at the corner's fine
+       step, counted only while the filter tracks.
+     - measure known-answer tests (a hunting word, a word 2.8 LSB off, a word that never settles)
+     - yes
+   * - V5
+     - At densities 1/4, 1/2 and 3/4 the sampled phases fall on a 0.02-cycle lattice, and a decision
+       does not change until about 350 Hz of error.
+     - medium
+     - A 7-bit word (1.9 kHz at 240 kHz), and those densities at mid-lattice start phases in the grid.
+     - the model's lock grid
+     - yes
+   * - V6
+     - The drawn core had no locked limits.
+     - high
+     - signoff/core.toml includes the locked core limits.
+     - signoff run signoff/core.toml in CI
+     - yes
+   * - V7
+     - The 15-minute loop budget had no means behind it.
+     - medium
+     - The static code lines are fed through the driver's output resistance, the drawn pair's 201
+       fingers are merged into five devices for the whole loop, and a 2 us slice was measured.
+     - the loop bench's printed wall time in CI
+     - yes
+   * - V8
+     - The trapezoidal error was quoted as 1 kHz; it is 1.8 kHz at 0.2 ns and 24 MHz.
+     - low
+     - Corrected. It is the same in trim and wake, so the density is unaffected.
+     - model_agreement's budget
      - no

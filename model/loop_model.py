@@ -8,24 +8,40 @@ import numpy as np
 
 F_REF = 3e6
 F_TANK = 24e6
-WORD = 1 << 16
-# The integrator carries this many bits below the freq-word LSB.
+TANK_PER_REF = 8
+
+# words
+DSM_BITS = 16
+WORD = 1 << DSM_BITS
+# The control word is the top WORD_BITS of the integrator; FRACTION_BITS below the
+# delta-sigma LSB carry the small tracking integral steps.
+WORD_BITS = 7
 FRACTION_BITS = 6
-INTEGRATOR_TOP = (WORD << FRACTION_BITS) - 1
-MID_SCALE = 1 << (15 + FRACTION_BITS)
+INTEGRATOR_BITS = DSM_BITS + FRACTION_BITS
+INTEGRATOR_TOP = (1 << INTEGRATOR_BITS) - 1
+WORD_SHIFT = INTEGRATOR_BITS - WORD_BITS
+MID_SCALE = 1 << (INTEGRATOR_BITS - 1)
+HALF = WORD // 2
 
 # gears
-CAPTURE, AVERAGE, REFINE, TRACK = range(4)
-CAPTURE_CHANGES = 2
-AVERAGE_CYCLES = 16
-AVERAGE_KI = 11 + FRACTION_BITS
-REFINE_CYCLES = 8
-REFINE_KP = 12
-REFINE_KI = 6 + FRACTION_BITS
-FULL_SCALE_KP = 16
-RUN_LIMIT = 24
-TRACK_KP = 12
-TRACK_KI = 0
+SEARCH, ESTIMATE, TRACK = range(3)
+SEARCH_TURN = 15
+LATE_CROSSING = 6
+LEAD_CYCLES = 6
+LONG_SPAN = 32
+SHORT_SPAN = 16
+RUN_LIMIT = 100
+RUN_TOP = 127
+COUNT_TOP = 127
+# Tracking adds v_k - v_k-1 to the delta-sigma word, v from a 16-bit LFSR, so the
+# sampled phase carries a known-random term of 1/16 of the fine step wide that
+# breaks limit cycles (the reference paper's dither criterion counts it at its rms).
+DITHER_BITS = 12
+LFSR_SEED = 0xACE1
+
+# tracking shifts of the bench and the datasheet: 1 word LSB and 1/64 of it
+TRACK_KP = DSM_BITS - WORD_BITS
+TRACK_KI = TRACK_KP + FRACTION_BITS - 6
 
 # Reference periods from pd falling to the first comparator sample, with pd
 # falling just after a clk_cmp edge (the slow case): two synchroniser edges,
@@ -34,15 +50,11 @@ CYCLES_TO_FIRST_SAMPLE = 11
 # The filter and delta-sigma update a quarter period after each sample.
 DLF_DELAY = 0.25
 RUN_US = 52.0
+SETTLED_CYCLES = 3000
+SETTLED_WINDOW = 1000
 FINAL_CYCLES = 64
-MEAN_CYCLES = 8
 LOCK_LSB = 2.0
 NOISE_SEED = 1
-
-
-def saturating_step(value, up, shift, top):
-    delta = np.left_shift(np.int64(1), shift)
-    return np.clip(np.where(up, value + delta, value - delta), 0, top)
 
 
 def check_shifts(kp, ki):
@@ -51,76 +63,138 @@ def check_shifts(kp, ki):
             raise ValueError(f"{name} is a 4-bit shift, got {value!r}")
 
 
+def lfsr_next(state):
+    """16-bit Fibonacci LFSR, taps 16, 14, 13 and 11."""
+    feedback = ((state >> 15) ^ (state >> 13) ^ (state >> 12) ^ (state >> 10)) & 1
+    return ((state << 1) | feedback) & 0xFFFF
+
+
+def triangle_weight(count, span):
+    """Weight of the count-th estimate cycle; the weights add up to span^2.
+
+    The first LEAD_CYCLES cycles after the crossing get no weight, so the
+    sigma-delta settles before the window opens.
+    """
+    position = count - LEAD_CYCLES
+    return np.where(position <= 0, 0, np.where(position <= span, position, 2 * span - position))
+
+
 class Filter:
-    """Loop filter and delta-sigma state for a batch of cases."""
+    """Loop filter and delta-sigma state for a batch of cases.
+
+    The wake searches for a crossing with the fine DAC held (bs = 1 for SEARCH_TURN
+    cycles, then bs = 0), locks to whichever crossing it meets by choosing the
+    decision's polarity, and runs the loop as a sigma-delta through the fine DAC
+    (bs = decision). After LEAD_CYCLES it estimates the density from bs over
+    2 span - 1 cycles under a triangular window, loads the integrator with it and
+    tracks with the bang-bang PI at the pin shifts and the dithered delta-sigma.
+    """
 
     def __init__(self, cases, kp=TRACK_KP, ki=TRACK_KI):
         check_shifts(kp, ki)
-        self.kp_table = np.array([FULL_SCALE_KP, FULL_SCALE_KP, REFINE_KP, kp])
-        self.ki_table = np.array([0, AVERAGE_KI, REFINE_KI, ki])
+        self.kp, self.ki = kp, ki
+        self.gear = np.full(cases, SEARCH, dtype=np.int64)
+        self.count = np.zeros(cases, dtype=np.int64)
+        self.cycle = np.zeros(cases, dtype=np.int64)
+        self.started = np.zeros(cases, dtype=bool)
+        self.last_dec = np.zeros(cases, dtype=bool)
+        self.upward = np.zeros(cases, dtype=bool)
+        self.polarity = np.zeros(cases, dtype=bool)
+        self.span = np.full(cases, LONG_SPAN, dtype=np.int64)
+        self.triangle = np.zeros(cases, dtype=np.int64)
+        self.run = np.zeros(cases, dtype=np.int64)
         self.counts = np.full(cases, MID_SCALE, dtype=np.int64)
         self.accumulator = np.zeros(cases, dtype=np.int64)
-        self.gear = np.zeros(cases, dtype=np.int64)
-        self.count = np.zeros(cases, dtype=np.int64)
-        self.run = np.zeros(cases, dtype=np.int64)
-        self.last_dec = np.zeros(cases, dtype=bool)
+        self.bs = np.zeros(cases, dtype=np.int64)
+        self.lfsr = np.full(cases, LFSR_SEED, dtype=np.int64)
+        self.dither = np.zeros(cases, dtype=np.int64)
 
     def clock(self, dec):
-        """One clk_dlf edge. Returns the new freq word and bs."""
+        """One clk_dlf edge. Returns the delta-sigma input word and bs."""
         dec = np.asarray(dec, dtype=bool)
         gear = self.gear
-        change = (self.run != 0) & (dec != self.last_dec)
-        fall_back = (gear >= REFINE) & ~change & (self.run >= RUN_LIMIT - 1)
+        search, estimate, track = gear == SEARCH, gear == ESTIMATE, gear == TRACK
 
-        # integrator and freq
-        stepped = saturating_step(self.counts, dec, self.ki_table[gear], INTEGRATOR_TOP)
-        stepped = np.where(gear == CAPTURE, self.counts, stepped)
-        self.counts = np.where(fall_back, MID_SCALE, stepped)
-        kp_now = np.where(fall_back, FULL_SCALE_KP, self.kp_table[gear])
-        freq = saturating_step(self.counts >> FRACTION_BITS, dec, kp_now, WORD - 1)
+        # crossing found while searching: the phase moved down with bs = 1
+        crossing = search & self.started & (dec != self.last_dec)
+        polarity = np.where(crossing, np.where(self.bs == 1, dec, ~dec), self.polarity)
+        early = dec ^ polarity
 
-        # delta-sigma, the carry is bs
-        total = self.accumulator + freq
-        bs = total >> 16
-        self.accumulator = total & (WORD - 1)
-        # the accumulator restarts at half scale when the averaging gear ends
-        recentre = ~fall_back & (gear == AVERAGE) & (self.count == AVERAGE_CYCLES - 1)
-        self.accumulator = np.where(recentre, WORD // 2, self.accumulator)
+        # tracking: bang-bang PI, saturating
+        step = np.left_shift(np.int64(1), self.ki)
+        integrated = np.clip(np.where(early, self.counts + step, self.counts - step), 0, INTEGRATOR_TOP)
+        kick = np.left_shift(np.int64(1), self.kp)
+        whole = self.counts >> FRACTION_BITS
+        word = np.where(track, np.clip(np.where(early, (integrated >> FRACTION_BITS) + kick,
+                                                (integrated >> FRACTION_BITS) - kick), 0, WORD - 1), whole)
+        lfsr = lfsr_next(self.lfsr)
+        dither = lfsr >> (16 - DITHER_BITS)
+        word = np.where(track, np.clip(word + dither - self.dither, 0, WORD - 1), word)
+        total = self.accumulator + word
+        carry = total >> DSM_BITS
 
-        # gear schedule
-        self.run = np.where(change | (self.run == 0), 1, np.minimum(self.run + 1, 31))
-        limit = np.select([gear == CAPTURE, gear == AVERAGE, gear == REFINE],
-                          [CAPTURE_CHANGES - 1, AVERAGE_CYCLES - 1, REFINE_CYCLES - 1], -1)
-        counting = np.where(gear == CAPTURE, change, gear != TRACK)
-        advance = counting & (self.count == limit)
-        self.gear = np.where(fall_back, CAPTURE, np.where(advance, gear + 1, gear))
-        self.count = np.where(fall_back | advance, 0,
-                              np.where(counting, self.count + 1, self.count))
+        # bs: held while searching, the decision itself while estimating
+        held = np.where(self.upward, 0, 1)
+        bs = np.where(track, carry, np.where(search & ~crossing, held, early.astype(np.int64)))
+
+        # estimate under a triangular window
+        weight = triangle_weight(self.count + 1, self.span)
+        triangle = self.triangle + weight * early
+        estimate_done = estimate & (self.count + 1 == LEAD_CYCLES + 2 * self.span - 1)
+        log_span = np.where(self.span == LONG_SPAN, 5, 4)
+        estimated = triangle << (INTEGRATOR_BITS - 2 * log_span)
+
+        # runs of equal decisions in tracking send the loop back to the search
+        change = dec != self.last_dec
+        run = np.where(change | ~self.started | ~track, 1, np.minimum(self.run + 1, RUN_TOP))
+        fall_back = track & (run >= RUN_LIMIT)
+
+        # state
+        self.counts = np.where(track, integrated, np.where(estimate_done, np.minimum(estimated, INTEGRATOR_TOP),
+                                                           self.counts))
+        self.accumulator = np.where(track, total & (WORD - 1), np.where(estimate_done, HALF, self.accumulator))
+        self.triangle = np.where(estimate, triangle, 0)
+        self.span = np.where(crossing, np.where(self.cycle > LATE_CROSSING, SHORT_SPAN, LONG_SPAN), self.span)
+        self.polarity = polarity
+        self.upward = np.where(search & ~crossing & (self.count + 1 == SEARCH_TURN), ~self.upward,
+                               np.where(fall_back, False, self.upward))
+        self.count = np.where(crossing | estimate_done | fall_back, 0,
+                              np.where(search | estimate, (self.count + 1) & COUNT_TOP, self.count))
+        self.gear = np.where(fall_back, SEARCH, np.where(crossing, ESTIMATE,
+                                                          np.where(estimate_done, TRACK, gear)))
+        self.started = np.where(fall_back, False, True)
+        self.run = np.where(fall_back, 0, run)
         self.last_dec = dec
-        return freq, bs
+        self.cycle = np.where(fall_back, 0, np.minimum(self.cycle + 1, 255))
+        self.bs = bs
+        self.lfsr = np.where(track, lfsr, self.lfsr)
+        self.dither = np.where(track, dither, 0)
+        return word, bs
+
+    def control_word(self):
+        return self.counts >> WORD_SHIFT
 
     def record(self):
-        return {"counts": self.counts.copy(), "integrator": self.counts >> FRACTION_BITS,
-                "gear": self.gear.copy()}
+        return {"counts": self.counts.copy(), "word": self.control_word(), "gear": self.gear.copy()}
 
 
 def filter_decisions(decisions, kp=TRACK_KP, ki=TRACK_KI):
     """Run the filter on one sequence of decisions from a wake.
 
-    Returns per cycle the raw integrator counts, its integer part, freq, bs and
-    gear after the clk_dlf edge that read each decision.
+    Returns per cycle the integrator counts, the control word, the delta-sigma
+    input, bs and gear after the clk_dlf edge that read each decision.
     """
     decisions = [int(d) for d in decisions]
     if not decisions or any(d not in (0, 1) for d in decisions):
         raise ValueError("decisions must be a non-empty sequence of 0 and 1")
     loop = Filter(1, kp=kp, ki=ki)
-    out = {name: [] for name in ("counts", "integrator", "freq", "bs", "gear")}
+    out = {name: [] for name in ("counts", "word", "dsm", "bs", "gear")}
     for dec in decisions:
-        freq, bs = loop.clock(np.array([dec]))
+        dsm, bs = loop.clock(np.array([dec]))
         state = loop.record()
-        out["freq"].append(int(freq[0]))
+        out["dsm"].append(int(dsm[0]))
         out["bs"].append(int(bs[0]))
-        for name in ("counts", "integrator", "gear"):
+        for name in ("counts", "word", "gear"):
             out[name].append(int(state[name][0]))
     return out
 
@@ -130,11 +204,11 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
     """Run the loop from the first comparator sample with an ideal oscillator.
 
     start_phase is the tank phase at that sample in cycles (0 is the rising zero
-    crossing, the stable point) and density the fine-DAC duty that puts the tank
-    at exactly 8 x f_ref. Arguments broadcast against each other. noise_ps is the
-    rms of a Gaussian time noise added at each sample. Returns arrays of shape
-    (cases, cycles): counts, integrator, freq, bs, dec, gear, and phase (the tank
-    phase at each sample, without the noise).
+    crossing) and density the fine-DAC duty that puts the tank at exactly
+    8 x f_ref. Arguments broadcast against each other. noise_ps is the rms of a
+    Gaussian time noise added at each sample. Returns arrays of shape
+    (cases, cycles): counts, word, dsm, bs, dec, gear, and phase (the tank phase
+    at each sample, without the noise).
     """
     start_phase, density, fine_step_hz = np.broadcast_arrays(
         np.asarray(start_phase, dtype=float), np.asarray(density, dtype=float),
@@ -161,7 +235,7 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
     loop = Filter(cases, kp=kp, ki=ki)
     bs = np.zeros(cases, dtype=np.int64)
 
-    names = ("counts", "integrator", "freq", "bs", "dec", "gear")
+    names = ("counts", "word", "dsm", "bs", "dec", "gear")
     out = {name: np.zeros((cases, cycles), dtype=np.int64) for name in names}
     out["phase"] = np.zeros((cases, cycles))
 
@@ -172,7 +246,7 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
             sample = phase + noise_cycles * noise.standard_normal(cases)
         dec = np.mod(sample, 1.0) < 0.5
 
-        freq, bs_new = loop.clock(dec)
+        dsm, bs_new = loop.clock(dec)
 
         # The fine DAC switches a quarter period after the sample.
         phase = phase + drift - step * (DLF_DELAY * bs + (1 - DLF_DELAY) * bs_new)
@@ -180,9 +254,9 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
 
         state = loop.record()
         out["counts"][:, k] = state["counts"]
-        out["integrator"][:, k] = state["integrator"]
+        out["word"][:, k] = state["word"]
         out["gear"][:, k] = state["gear"]
-        out["freq"][:, k] = freq
+        out["dsm"][:, k] = dsm
         out["bs"][:, k] = bs
         out["dec"][:, k] = dec
 
@@ -193,32 +267,41 @@ def run_cycles(run_us=RUN_US):
     return int(round(run_us * 1e-6 * F_REF)) - CYCLES_TO_FIRST_SAMPLE
 
 
-def lock_cycle(integrator, final_cycles=FINAL_CYCLES, mean_cycles=MEAN_CYCLES,
-               limit=LOCK_LSB):
-    """First cycle from which every mean over mean_cycles stays within limit of the final value.
+def settled_value(word, window=SETTLED_WINDOW):
+    """Mean of the control word over the last window cycles of a long wake, in word LSB."""
+    trace = np.atleast_2d(np.asarray(word, dtype=float))
+    if trace.shape[1] < window:
+        raise ValueError("trace shorter than the settling window")
+    return trace[:, -window:].mean(axis=1)
 
-    integrator has one row per case and one column per cycle, in freq LSB. The
-    final value is the mean over the last final_cycles. Returns the index of the
-    first cycle of the first good window, or -1 where even the last window is out.
+
+def lock_cycle(word, reference, tracking=None, limit=LOCK_LSB):
+    """First cycle from which the filter tracks and every cycle's word stays within limit of the reference.
+
+    word has one row per case and one column per cycle, reference one value per
+    case, both in word LSB, and tracking (optional) flags the cycles in the
+    tracking gear. Returns -1 where even the last cycle is out.
     """
-    trace = np.atleast_2d(np.asarray(integrator, dtype=float))
-    if trace.shape[1] < final_cycles or trace.shape[1] < mean_cycles:
-        raise ValueError("trace shorter than the averaging windows")
-    if not np.all(np.isfinite(trace)):
+    trace = np.atleast_2d(np.asarray(word, dtype=float))
+    reference = np.asarray(reference, dtype=float).reshape(-1, 1)
+    if trace.shape[1] < 1 or reference.shape[0] != trace.shape[0]:
+        raise ValueError("one reference value per trace row is needed")
+    if not (np.all(np.isfinite(trace)) and np.all(np.isfinite(reference))):
         raise ValueError("trace holds a value that is not finite")
-    final = trace[:, -final_cycles:].mean(axis=1, keepdims=True)
-    kernel = np.ones(mean_cycles) / mean_cycles
-    means = np.array([np.convolve(row, kernel, mode="valid") for row in trace])
-    bad = np.abs(means - final) > limit
-    windows = means.shape[1]
-    last_bad = np.where(bad.any(axis=1),
-                        windows - 1 - np.argmax(bad[:, ::-1], axis=1), -1)
-    return np.where(last_bad == windows - 1, -1, last_bad + 1)
+    bad = np.abs(trace - reference) > limit
+    if tracking is not None:
+        tracking = np.atleast_2d(np.asarray(tracking))
+        if tracking.shape != trace.shape:
+            raise ValueError("one tracking flag per trace cycle is needed")
+        bad |= ~tracking.astype(bool)
+    cycles = trace.shape[1]
+    last_bad = np.where(bad.any(axis=1), cycles - 1 - np.argmax(bad[:, ::-1], axis=1), -1)
+    return np.where(last_bad == cycles - 1, -1, last_bad + 1)
 
 
-def lock_time_us(integrator, **kwargs):
+def lock_time_us(word, reference, tracking=None, **kwargs):
     """Lock time from pd falling in microseconds, inf where the run never locks."""
-    cycle = lock_cycle(integrator, **kwargs)
+    cycle = lock_cycle(word, reference, tracking=tracking, **kwargs)
     time = (CYCLES_TO_FIRST_SAMPLE + cycle + DLF_DELAY) / F_REF * 1e6
     return np.where(cycle < 0, np.inf, time)
 
@@ -236,35 +319,51 @@ def frequency_error_hz(phase, cycles=FINAL_CYCLES):
     return slope * F_REF
 
 
-def grid(phases, densities):
-    phase = np.arange(phases) / phases - 0.5
-    density = np.linspace(0.15, 0.85, densities)
-    return np.meshgrid(phase, density, indexing="ij")
+def lock_grid(phases=32, densities=17):
+    """Start phases over a whole cycle at densities 0.1 to 0.9, plus 1/4, 1/2 and 3/4 at mid-lattice phases.
+
+    At those three densities the sampled phases fall on a lattice of about 0.02
+    cycle, so we add start phases in the middle of it.
+    """
+    phase, density = np.meshgrid(np.arange(phases) / phases - 0.5, np.linspace(0.1, 0.9, densities),
+                                 indexing="ij")
+    lattice_phase, lattice_density = np.meshgrid([-0.03, -0.01, 0.01, 0.03], [0.25, 0.5, 0.75],
+                                                 indexing="ij")
+    return np.r_[phase.ravel(), lattice_phase.ravel()], np.r_[density.ravel(), lattice_density.ravel()]
 
 
-def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=15, kp=TRACK_KP,
-          ki=TRACK_KI, noise_ps=0.0, seed=NOISE_SEED):
+def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=17, kp=TRACK_KP, ki=TRACK_KI,
+          noise_ps=0.0, seed=NOISE_SEED):
+    """The lock grid at each fine step, judged against the settled value of the same wake."""
     results = {}
+    window_end = run_cycles()
+    lock_end = int(round(30e-6 * F_REF)) - CYCLES_TO_FIRST_SAMPLE
     for fine in fine_steps_hz:
-        p, d = grid(phases, densities)
-        trace = simulate(p, d, fine, kp=kp, ki=ki, noise_ps=noise_ps, seed=seed)
-        integrator = trace["integrator"].reshape(-1, trace["integrator"].shape[-1])
-        times = lock_time_us(integrator).reshape(p.shape)
-        error = frequency_error_hz(trace["phase"].reshape(-1, integrator.shape[-1]))
-        final = trace["counts"][..., -FINAL_CYCLES:].mean(axis=-1) / 2.0 ** FRACTION_BITS
-        offset = np.abs(final - d * WORD)
-        worst = np.unravel_index(np.argmax(times), times.shape)
-        falls = np.sum((trace["gear"][..., 1:] == CAPTURE) & (trace["gear"][..., :-1] >= REFINE))
+        phase, density = lock_grid(phases, densities)
+        trace = simulate(phase, density, fine, kp=kp, ki=ki, cycles=SETTLED_CYCLES,
+                         noise_ps=noise_ps, seed=seed)
+        word = trace["word"].astype(float)
+        settled = settled_value(word)
+        times = lock_time_us(word, settled, tracking=trace["gear"] == TRACK)
+        distance = np.abs(word[:, lock_end:] - settled[:, None]).max(axis=1)
+        window = word[:, window_end - FINAL_CYCLES:window_end].mean(axis=1)
+        gap = np.abs(window - settled)
+        truth = density * (1 << WORD_BITS)
+        error = frequency_error_hz(trace["phase"][:, :window_end])
+        falls = np.sum((trace["gear"][:, 1:] == SEARCH) & (trace["gear"][:, :-1] == TRACK))
+        worst = int(np.argmax(times))
         results[fine] = {
             "worst_us": float(times[worst]),
-            "worst_phase": float(p[worst]),
-            "worst_density": float(d[worst]),
+            "worst_phase": float(phase[worst]),
+            "worst_density": float(density[worst]),
             "median_us": float(np.median(times)),
-            "unlocked": int(np.sum(~np.isfinite(times))),
+            "over_30us": int(np.sum(times > 30.0)),
+            "cases": int(times.size),
+            "distance_lsb": float(distance.max()),
+            "window_gap_lsb": float(gap.max()),
+            "settled_offset_lsb": float(np.abs(settled - truth).max()),
             "error_khz": float(np.max(np.abs(error))) / 1e3,
-            "offset_lsb": float(np.max(offset)),
             "reacquisitions": int(falls),
-            "not_tracking": int(np.sum(trace["gear"][..., -1] != TRACK)),
         }
     return results
 
@@ -290,7 +389,8 @@ def main(argv=None):
     parser.add_argument("--kp", type=int, default=TRACK_KP)
     parser.add_argument("--ki", type=int, default=TRACK_KI)
     parser.add_argument("--phases", type=int, default=32)
-    parser.add_argument("--densities", type=int, default=15)
+    parser.add_argument("--densities", type=int, default=17)
+    parser.add_argument("--fine-khz", type=float, nargs="+", default=[200.0, 240.0, 330.0])
     parser.add_argument("--noise-ps", type=float, default=0.0,
                         help="rms time noise at the comparator sample")
     parser.add_argument("--seed", type=int, default=NOISE_SEED)
@@ -302,31 +402,35 @@ def main(argv=None):
         parser.error("need at least one phase and two densities")
     if not (args.noise_ps >= 0 and np.isfinite(args.noise_ps)):
         parser.error("noise must be a finite rms time")
+    if any(not (fine > 0 and np.isfinite(fine)) for fine in args.fine_khz):
+        parser.error("fine steps must be positive")
 
     if args.decisions:
         decisions = read_decisions(args.decisions)
         out = filter_decisions(decisions, kp=args.kp, ki=args.ki)
-        print("# cycle dec integrator freq bs gear counts")
+        print("# cycle dec dsm bs gear counts word")
         for k, dec in enumerate(decisions):
-            print(k + 1, dec, out["integrator"][k], out["freq"][k], out["bs"][k],
-                  out["gear"][k], out["counts"][k])
+            print(k + 1, dec, out["dsm"][k], out["bs"][k], out["gear"][k], out["counts"][k], out["word"][k])
         return 0
 
-    results = sweep(phases=args.phases, densities=args.densities, kp=args.kp, ki=args.ki,
-                    noise_ps=args.noise_ps, seed=args.seed)
+    results = sweep([fine * 1e3 for fine in args.fine_khz], phases=args.phases,
+                    densities=args.densities, kp=args.kp, ki=args.ki, noise_ps=args.noise_ps,
+                    seed=args.seed)
     for fine, r in results.items():
         tag = f"{fine / 1e3:.0f}k"
         print(f"lock_time_us_{tag} = {r['worst_us']:.2f}")
         print(f"lock_time_median_us_{tag} = {r['median_us']:.2f}")
-        print(f"unlocked_cases_{tag} = {r['unlocked']}")
+        print(f"over_30us_{tag} = {r['over_30us']}")
+        print(f"distance_at_30us_lsb_{tag} = {r['distance_lsb']:.2f}")
+        print(f"window_gap_lsb_{tag} = {r['window_gap_lsb']:.3f}")
+        print(f"settled_offset_lsb_{tag} = {r['settled_offset_lsb']:.3f}")
         print(f"freq_error_khz_{tag} = {r['error_khz']:.3f}")
-        print(f"final_offset_lsb_{tag} = {r['offset_lsb']:.1f}")
         print(f"reacquisitions_{tag} = {r['reacquisitions']}")
-        print(f"not_tracking_{tag} = {r['not_tracking']}")
-        print(f"# {tag}: worst at start phase {r['worst_phase']:+.3f} cycle, "
+        print(f"# {tag}: {r['cases']} cases, worst at start phase {r['worst_phase']:+.3f} cycle, "
               f"density {r['worst_density']:.3f}")
     worst = max(r["worst_us"] for r in results.values())
     print(f"lock_time_us = {worst:.2f}")
+    print(f"window_gap_lsb = {max(r['window_gap_lsb'] for r in results.values()):.3f}")
     return 0 if np.isfinite(worst) else 1
 
 

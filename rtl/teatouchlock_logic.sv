@@ -13,18 +13,17 @@ module teatouchlock_logic (
     output logic        en,
     output logic        bs,
     output logic        ready,
-    output logic        charge,
-    output logic [15:0] freq,
+    output logic [6:0]  freq,
     output logic [4:0]  coarse_q,
     output logic [7:0]  tail_q
 );
 
     logic clk_cmp_free, clk_dlf_free, clk_loop, loop_clear_n;
-    logic recentre;
     logic [3:0] kp_q, ki_q;
     logic [1:0] gear;
     logic [21:0] integrator;
-    logic [15:0] freq_next;
+    logic [15:0] dsm_word;
+    logic dsm_run, dsm_recentre, carry;
     logic bs_raw, locked;
 
     divider divider (
@@ -55,41 +54,33 @@ module teatouchlock_logic (
     );
 
     loopfilter loopfilter (
-        .clk        (clk_loop),
-        .clear_n    (loop_clear_n),
-        .dec        (dec),
-        .kp         (kp_q),
-        .ki         (ki_q),
-        .integrator (integrator),
-        .freq       (freq),
-        .freq_next  (freq_next),
-        .gear       (gear),
-        .recentre   (recentre),
-        .ready      (locked)
+        .clk          (clk_loop),
+        .clear_n      (loop_clear_n),
+        .dec          (dec),
+        .kp           (kp_q),
+        .ki           (ki_q),
+        .carry        (carry),
+        .integrator   (integrator),
+        .word         (freq),
+        .dsm_word     (dsm_word),
+        .dsm_run      (dsm_run),
+        .dsm_recentre (dsm_recentre),
+        .bs           (bs_raw),
+        .gear         (gear),
+        .ready        (locked)
     );
 
     dsm dsm (
-        .clk     (clk_loop),
-        .clear_n (loop_clear_n),
-        .word    (freq_next),
-        .recentre(recentre),
-        .bs      (bs_raw)
+        .clk      (clk_loop),
+        .clear_n  (loop_clear_n),
+        .word     (dsm_word),
+        .run      (dsm_run),
+        .recentre (dsm_recentre),
+        .carry    (carry)
     );
 
     // bs and ready are gated again so that they drop at once on pd
     assign bs    = bs_raw && loop_clear_n;
     assign ready = locked && loop_clear_n;
-
-    // fine-DAC recharge pulse
-    // The switch nodes of a fine DAC that has just turned off must return to
-    // vdda well within a reference period, which the weak bias alone cannot do.
-    // charge covers the first ref_clk low phase after a falling bs, about 83 ns.
-    logic bs_last;
-
-    always_ff @(posedge clk_loop or negedge loop_clear_n)
-        if (!loop_clear_n) bs_last <= 1'b0;
-        else               bs_last <= bs_raw;
-
-    assign charge = bs_last && !bs_raw && clk_dlf_free && !ref_clk && loop_clear_n;
 
 endmodule

@@ -1,13 +1,14 @@
-* StrongARM latched comparator with a NAND set-reset latch
+* StrongARM latched comparator with a NOR set-reset latch
 
 .subckt comparator inp inn clk q vdda vssa
 
 * input pair
 * NMOS because the tank common mode reaches down to 0.5 V at ss_cold. L = 0.4 um keeps the
-* threshold low (reverse short-channel effect) and gives 2.4 um2 per device for about 3 mV of
-* offset sigma, while the gate stays near 20 fF. Two fingers share the drain to keep xset small.
-XM1 xset inp tail vssa sg13_lv_nmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM2 xreset inn tail vssa sg13_lv_nmos w=6u l=0.4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* threshold low (reverse short-channel effect). Kept small on purpose at 1.2 um2 a device: its
+* noise is random time error that the loop needs as dither, and its larger offset (about 5 mV
+* sigma) only moves the lock phase.
+XM1 xset inp tail vssa sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM2 xreset inn tail vssa sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * clocked tail
 * Narrow and long on purpose. At 1.05 V common mode a strong tail drives the pair into triode
@@ -53,19 +54,5 @@ XM20 pqb set vdda vdda sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.
 XM21 qb q pqb vdda sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.76p ad=0.76p ps=5.16u pd=5.16u
 XM22 qb set vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
 XM23 qb q vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-
-* wire-load estimates
-Cwire_inp inp vssa 2f
-Cwire_inn inn vssa 2f
-Cwire_clk clk vssa 3f
-Cwire_tail tail vssa 1.5f
-Cwire_xset xset vssa 1f
-Cwire_xreset xreset vssa 1f
-Cwire_setb setb vssa 1.5f
-Cwire_resetb resetb vssa 1.5f
-Cwire_set set vssa 1f
-Cwire_reset reset vssa 1f
-Cwire_q q vssa 1f
-Cwire_qb qb vssa 1f
 
 .ends comparator

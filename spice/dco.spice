@@ -1,5 +1,5 @@
 * digitally controlled oscillator, leaves only
-.subckt dco tank_p tank_n ibias kick en en_b bs bs_b charge_b
+.subckt dco tank_p tank_n ibias kick en en_b bs bs_b
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + vdda vssa
@@ -11,4 +11,5 @@ Xbias ibias nbias en en_b vssa bias
 Xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4
 + coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b vssa coarsedac
 Xfine tank_p tank_n bs bs_b charge_b vdda vssa finedac
+Xpulse bs bs_b charge_b vdda vssa finepulse
 .ends

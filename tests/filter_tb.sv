@@ -6,20 +6,22 @@ module filter_tb;
     logic        dec = 1'b0;
     logic [3:0]  kp, ki;
     logic [21:0] integrator;
-    logic [15:0] freq, freq_next;
+    logic [6:0]  word;
+    logic [15:0] dsm_word;
     logic [1:0]  gear;
-    logic        ready, bs, recentre;
+    logic        ready, bs, carry, dsm_run, dsm_recentre;
     logic        decisions [0:1023];
     string       path;
     integer      value, count, cycle;
 
     loopfilter loopfilter (
-        .clk (clk), .clear_n (clear_n), .dec (dec), .kp (kp), .ki (ki),
-        .integrator (integrator), .freq (freq), .freq_next (freq_next),
-        .gear (gear), .recentre (recentre), .ready (ready)
+        .clk (clk), .clear_n (clear_n), .dec (dec), .kp (kp), .ki (ki), .carry (carry),
+        .integrator (integrator), .word (word), .dsm_word (dsm_word), .dsm_run (dsm_run),
+        .dsm_recentre (dsm_recentre), .bs (bs), .gear (gear), .ready (ready)
     );
 
-    dsm dsm (.clk (clk), .clear_n (clear_n), .word (freq_next), .recentre (recentre), .bs (bs));
+    dsm dsm (.clk (clk), .clear_n (clear_n), .word (dsm_word), .run (dsm_run),
+             .recentre (dsm_recentre), .carry (carry));
 
     initial begin
         if (!$value$plusargs("decisions=%s", path) || !$value$plusargs("count=%d", count)
@@ -39,12 +41,13 @@ module filter_tb;
         // The clear is pulsed because a register that starts low gives no negedge.
         #1 clear_n = 1'b0;
         #9 clear_n = 1'b1;
-        $display("# cycle dec integrator freq bs gear counts");
+        $display("# cycle dec dsm bs gear counts word");
         for (cycle = 0; cycle < count; cycle = cycle + 1) begin
             dec = decisions[cycle];
-            #5 clk = 1'b1;
-            #1 $display("%0d %0d %0d %0d %0d %0d %0d", cycle + 1, dec, integrator[21:6],
-                        freq, bs, gear, integrator);
+            #4 $write("%0d %0d ", cycle + 1, dec);
+            $write("%0d ", dsm_word);
+            #1 clk = 1'b1;
+            #1 $display("%0d %0d %0d %0d", bs, gear, integrator, word);
             #4 clk = 1'b0;
         end
         $finish(0);

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop_model as model  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "filter_decisions.txt"
-HEADER = "# cycle dec integrator freq bs gear counts"
+HEADER = "# cycle dec dsm bs gear counts word"
 
 
 def build(tmp_path):
@@ -35,26 +35,27 @@ def run_rtl(image, decisions_path, count, kp, ki):
     return rows
 
 
-@pytest.mark.parametrize("kp, ki", [(12, 0), (3, 15)])
+@pytest.mark.parametrize("kp, ki", [(model.TRACK_KP, model.TRACK_KI), (3, 15)])
 def test_rtl_matches_model(tmp_path, kp, ki):
     decisions = model.read_decisions(CASE)
     rows = run_rtl(build(tmp_path), CASE, len(decisions), kp, ki)
     expected = model.filter_decisions(decisions, kp=kp, ki=ki)
     assert len(rows) == len(decisions)
     for k, row in enumerate(rows):
-        want = [k + 1, decisions[k], expected["integrator"][k], expected["freq"][k],
-                expected["bs"][k], expected["gear"][k], expected["counts"][k]]
+        want = [k + 1, decisions[k], expected["dsm"][k], expected["bs"][k], expected["gear"][k],
+                expected["counts"][k], expected["word"][k]]
         assert row == want, f"cycle {k + 1}"
-    # the sequence reaches every gear, both rails and two re-acquisitions
+    # the sequence passes every gear and falls back twice
     gears = expected["gear"]
-    assert set(gears) == {0, 1, 2, 3}
-    assert sum(1 for a, b in zip(gears, gears[1:]) if a == 3 and b == 0) == 2
-    assert max(expected["counts"]) == model.INTEGRATOR_TOP and min(expected["counts"]) == 0
+    assert set(gears) == {model.SEARCH, model.ESTIMATE, model.TRACK}
+    assert sum(1 for a, b in zip(gears, gears[1:]) if a == model.TRACK and b == model.SEARCH) == 2
+    if ki == 15:
+        assert max(expected["counts"]) == model.INTEGRATOR_TOP and min(expected["counts"]) == 0
 
 
 def test_short_decision_file_fails(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text("1\n0\n1\n")
     result = subprocess.run(["vvp", "-n", str(build(tmp_path)), f"+decisions={short}",
-                             "+count=5", "+kp=12", "+ki=0"], capture_output=True, text=True)
+                             "+count=5", "+kp=9", "+ki=9"], capture_output=True, text=True)
     assert result.returncode != 0

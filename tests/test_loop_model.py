@@ -8,78 +8,113 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import loop_model as model  # noqa: E402
 
-CAPTURE = [1, 0, 1]
-THREE_EIGHTHS = [1, 0, 0, 1, 0, 1, 0, 0] * 2
+LEAD = model.LEAD_CYCLES
+LONG_WINDOW = 2 * model.LONG_SPAN - 1
+THREE_EIGHTHS = [1, 0, 0, 1, 0, 1, 0, 0]
 
 
-def test_capture_is_full_scale_with_a_frozen_integrator():
-    out = model.filter_decisions([1, 1, 0, 0, 0])
-    assert out["counts"] == [model.MID_SCALE] * 5
-    assert out["freq"] == [65535, 65535, 0, 0, 0]
-    assert out["gear"] == [0] * 5
-    # the accumulator starts from zero, so the first full-scale word gives no carry
-    assert out["bs"] == [0, 1, 0, 0, 0]
+def crossing_then(pattern, first=(0, 0, 1)):
+    """Two low decisions, a rise (the crossing), then the pattern repeated."""
+    return list(first) + pattern
 
 
-def test_averaging_gear_known_answer():
-    out = model.filter_decisions(CAPTURE + THREE_EIGHTHS)
-    assert out["gear"][:3] == [0, 0, 1]
-    assert out["gear"][-2:] == [1, 2]
-    # bs follows dec in the averaging gear, density 3/8 leaves 65536 x 3/8
-    assert out["bs"][3:] == THREE_EIGHTHS
-    assert out["integrator"][-1] == 24576
-    assert out["counts"][-1] == 24576 << model.FRACTION_BITS
-    # the complement pattern lands on the other side of mid-scale
-    flipped = model.filter_decisions([0, 1, 0] + [1 - d for d in THREE_EIGHTHS])
-    assert flipped["integrator"][-1] == 40960
+def test_search_holds_then_turns():
+    out = model.filter_decisions([0] * 20)
+    assert out["gear"] == [model.SEARCH] * 20
+    assert out["bs"] == [1] * model.SEARCH_TURN + [0] * (20 - model.SEARCH_TURN)
 
 
-def test_refine_and_tracking_steps():
-    out = model.filter_decisions(CAPTURE + THREE_EIGHTHS + [1] * 8 + [1, 0])
-    refine = out["integrator"][19:27]
-    assert refine == [24576 + 64 * (k + 1) for k in range(8)]
-    assert out["freq"][19] == 24576 + 64 + 4096
-    assert out["gear"][26] == 3
-    # tracking at kp = 12, ki = 0: one count of 1/64 LSB a cycle
-    assert out["counts"][27] - out["counts"][26] == 1
-    assert out["counts"][28] - out["counts"][27] == -1
-    assert out["freq"][27] == out["integrator"][27] + 4096
-    assert out["freq"][28] == out["integrator"][28] - 4096
+def test_crossing_sets_the_polarity_from_the_motion():
+    # moving down (bs = 1), the decision rises at the falling crossing: polarity 1
+    down = model.filter_decisions([0, 0, 1, 1, 0])
+    assert down["gear"][2] == model.ESTIMATE
+    assert down["bs"][2:] == [0, 0, 1]
+    # after the turn, moving up, a rising decision is the rising crossing: polarity 0
+    up = model.filter_decisions([0] * 16 + [1, 1, 0])
+    assert up["gear"][16] == model.ESTIMATE
+    assert up["bs"][16:] == [1, 1, 0]
 
 
-def test_run_of_24_reacquires_from_mid_scale():
-    lead = CAPTURE + THREE_EIGHTHS + [1, 0] * 4 + [1, 0]
-    almost = model.filter_decisions(lead + [0] * 22)
-    assert almost["gear"][-1] == 3
-    out = model.filter_decisions(lead + [0] * 23)
-    assert out["gear"][-1] == 0
-    assert out["counts"][-1] == model.MID_SCALE
-    assert out["freq"][-1] == 0
-    # a long run in the averaging gear is not a fall-back
-    averaging = model.filter_decisions(CAPTURE + [1] * 16)
-    assert averaging["gear"][-1] == 2
+def test_estimate_known_answer():
+    decisions = crossing_then(THREE_EIGHTHS * 12)
+    out = model.filter_decisions(decisions)
+    done = 2 + LEAD + LONG_WINDOW
+    assert out["gear"][done - 1] == model.ESTIMATE and out["gear"][done] == model.TRACK
+    # bs follows the decision, inverted by polarity 1
+    assert out["bs"][3:11] == [1 - d for d in THREE_EIGHTHS]
+    # a period-8 pattern of five early decisions in eight fills any window exactly
+    assert out["word"][done] == 5 * 2 ** model.WORD_BITS // 8
+    assert out["counts"][done] == 640 << 12
+    flipped = model.filter_decisions(crossing_then([1 - d for d in THREE_EIGHTHS] * 12))
+    assert flipped["word"][done] == 3 * 2 ** model.WORD_BITS // 8
+
+
+def test_late_crossing_takes_the_short_window():
+    decisions = [0] * 10 + [1] + THREE_EIGHTHS * 8
+    out = model.filter_decisions(decisions)
+    short = 10 + LEAD + 2 * model.SHORT_SPAN - 1
+    assert out["gear"][short - 1] == model.ESTIMATE and out["gear"][short] == model.TRACK
+
+
+def test_tracking_steps():
+    decisions = crossing_then(THREE_EIGHTHS * 12)
+    done = 2 + LEAD + LONG_WINDOW
+    out = model.filter_decisions(decisions, kp=9, ki=9)
+    before = out["counts"][done]
+    lfsr, last = model.LFSR_SEED, 0
+    # polarity 1, so decision 1 means late: the integrator steps down
+    for k in range(done + 1, done + 9):
+        late = decisions[k] == 1
+        step = -(1 << 9) if late else 1 << 9
+        assert out["counts"][k] - before == step
+        lfsr = int(model.lfsr_next(lfsr))
+        dither = lfsr >> (16 - model.DITHER_BITS)
+        integer = out["counts"][k] >> model.FRACTION_BITS
+        assert out["dsm"][k] == integer + (-(1 << 9) if late else 1 << 9) + dither - last
+        before, last = out["counts"][k], dither
+
+
+def test_run_of_100_falls_back():
+    lead = crossing_then(THREE_EIGHTHS * 12)
+    almost = model.filter_decisions(lead + [1] * (model.RUN_LIMIT - 1))
+    assert almost["gear"][-1] == model.TRACK
+    out = model.filter_decisions(lead + [1] * model.RUN_LIMIT)
+    assert out["gear"][-1] == model.SEARCH
+    # a long run while estimating is no fall-back
+    estimating = model.filter_decisions([0, 0, 1] + [1] * 60)
+    assert estimating["gear"][-1] == model.ESTIMATE
 
 
 def test_saturates_at_both_ends():
-    top = model.filter_decisions(CAPTURE + [1] * 16 + [1, 0])
+    lead = crossing_then(THREE_EIGHTHS * 12)
+    top = model.filter_decisions(lead + [0] * 70, kp=3, ki=15)
     assert max(top["counts"]) == model.INTEGRATOR_TOP
-    assert top["counts"][18] == model.INTEGRATOR_TOP
-    assert top["freq"][19] == 65535
-    assert top["counts"][20] == model.INTEGRATOR_TOP - (1 << 12)
-    bottom = model.filter_decisions([0, 1, 0] + [0] * 16 + [0, 0])
-    assert bottom["counts"][18] == 0
-    assert bottom["counts"][19:] == [0, 0]
-    assert bottom["freq"][19:] == [0, 0]
-    assert model.saturating_step(np.int64(model.INTEGRATOR_TOP - 5), True, 17,
-                                 model.INTEGRATOR_TOP) == model.INTEGRATOR_TOP
-    assert model.saturating_step(np.int64(5), False, 17, model.INTEGRATOR_TOP) == 0
+    assert top["dsm"][-1] >= model.WORD - (1 << model.DITHER_BITS)
+    bottom = model.filter_decisions(lead + [1] * 90, kp=3, ki=15)
+    assert min(bottom["counts"]) == 0
+    assert bottom["dsm"][-1] < 1 << model.DITHER_BITS
 
 
 def test_simulate_agrees_with_filter_on_its_own_decisions():
-    trace = model.simulate(0.3, 0.37, 240e3, cycles=120)
-    out = model.filter_decisions(trace["dec"].tolist())
-    for name in ("counts", "integrator", "freq", "bs", "gear"):
-        assert trace[name].tolist() == out[name]
+    for phase, density in ((0.3, 0.37), (-0.45, 0.8)):
+        trace = model.simulate(phase, density, 240e3, cycles=150)
+        out = model.filter_decisions(trace["dec"].tolist())
+        for name in ("counts", "word", "dsm", "bs", "gear"):
+            assert trace[name].tolist() == out[name]
+
+
+def test_wake_reaches_the_density():
+    trace = model.simulate(0.1, 0.37, 240e3, cycles=300)
+    assert trace["gear"][-1] == model.TRACK
+    assert abs(trace["word"][-64:].mean() - 0.37 * 2 ** model.WORD_BITS) < 1.5
+
+
+def test_lfsr_is_maximal():
+    state, seen = model.LFSR_SEED, set()
+    while state not in seen:
+        seen.add(state)
+        state = int(model.lfsr_next(state))
+    assert len(seen) == 65535 and state == model.LFSR_SEED
 
 
 def test_noise_is_seeded():
@@ -92,19 +127,42 @@ def test_noise_is_seeded():
     assert quiet["dec"][0] == noisy["dec"][0] == 1
 
 
-def test_lock_cycle_of_a_step():
-    trace = np.r_[np.full(50, 100.0), np.zeros(100)]
-    assert model.lock_cycle(trace)[0] == 50
-    # settled early, then leaves: never locked
-    late = np.r_[np.zeros(100), np.full(50, 100.0)]
-    assert model.lock_cycle(late)[0] == -1
+def test_lock_cycle_known_answers():
+    # a step: locked from the first cycle at the final value
+    step = np.r_[np.full(50, 100.0), np.full(100, 10.0)]
+    assert model.lock_cycle(step, 10.0)[0] == 50
+    # a word 2.8 LSB off its reference never locks, 1.9 LSB off locks at once
+    assert model.lock_cycle(np.full(100, 12.8), 10.0)[0] == -1
+    assert model.lock_cycle(np.full(100, 11.9), 10.0)[0] == 0
+    # hunting 8 LSB either side until cycle 60: an 8-cycle mean would hide it
+    hunting = np.r_[10.0 + 8.0 * (-1.0) ** np.arange(60), np.full(40, 10.0)]
+    assert model.lock_cycle(hunting, 10.0)[0] == 60
+    # settles early, then leaves: never locked
+    late = np.r_[np.full(100, 10.0), np.full(50, 100.0)]
+    assert model.lock_cycle(late, 10.0)[0] == -1
+
+
+def test_lock_waits_for_tracking():
+    word = np.full((1, 100), 64.0)
+    tracking = np.r_[np.zeros(30, dtype=bool), np.ones(70, dtype=bool)][None, :]
+    assert model.lock_cycle(word, [64.0])[0] == 0
+    assert model.lock_cycle(word, [64.0], tracking=tracking)[0] == 30
+    with pytest.raises(ValueError):
+        model.lock_cycle(word, [64.0], tracking=tracking[:, :50])
+
+
+def test_settled_value_is_the_tail_mean():
+    trace = np.r_[np.zeros(2000), np.full(1000, 7.0)]
+    assert model.settled_value(trace)[0] == pytest.approx(7.0)
+    with pytest.raises(ValueError):
+        model.settled_value(np.zeros(10))
 
 
 def test_worst_lock_time_in_both_orders():
     fast = np.r_[np.full(10, 100.0), np.zeros(140)]
     slow = np.r_[np.full(40, 100.0), np.zeros(110)]
     for rows in ([fast, slow], [slow, fast]):
-        times = model.lock_time_us(np.array(rows))
+        times = model.lock_time_us(np.array(rows), np.zeros(2))
         assert times.max() == pytest.approx((model.CYCLES_TO_FIRST_SAMPLE + 40.25) / 3.0)
 
 
@@ -132,9 +190,9 @@ def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(ValueError):
         model.filter_decisions([])
     with pytest.raises(ValueError):
-        model.lock_cycle(np.zeros(10))
+        model.lock_cycle(np.zeros((2, 10)), np.zeros(3))
     with pytest.raises(ValueError):
-        model.lock_cycle(np.r_[np.zeros(100), np.nan])
+        model.lock_cycle(np.r_[np.zeros(100), np.nan], 0.0)
     with pytest.raises(ValueError):
         model.frequency_error_hz(np.zeros(10))
     garbled = tmp_path / "garbled.txt"
@@ -143,7 +201,7 @@ def test_garbled_inputs_fail(tmp_path):
         model.read_decisions(garbled)
     script = Path(model.__file__)
     for args in (["--phases", "x"], ["--kp", "16"], ["--decisions", str(garbled)],
-                 ["--decisions", str(tmp_path / "missing.txt")]):
+                 ["--decisions", str(tmp_path / "missing.txt")], ["--fine-khz", "-1"]):
         result = subprocess.run([sys.executable, str(script)] + args,
                                 capture_output=True, text=True)
         assert result.returncode != 0, args

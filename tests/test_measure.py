@@ -10,48 +10,81 @@ import measure  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-# lock time
+# lock time, every cycle's word against the mean of the last 64
 
-def settling(cycles, start, final=1000.0, step=-40.0):
-    """An integrator ramping by step per cycle until it reaches final at cycle start, then flat."""
+def settling(cycles, start, final=40.0, step=-3.0):
+    """A word ramping by step per cycle until it reaches final at cycle start, then flat."""
     values = final - step * (start - np.arange(cycles))
     values[start:] = final
     return values
 
 
 def test_lock_cycle_of_a_ramp():
-    assert measure.lock_cycle(settling(160, 50)) == 50
+    assert measure.lock_cycle(settling(160, 50), 2.0) == 50
 
 
 def test_lock_cycle_moves_with_the_ramp():
-    assert measure.lock_cycle(settling(160, 90)) == 90
-    assert measure.lock_cycle(settling(160, 25)) == 25
+    assert measure.lock_cycle(settling(160, 90), 2.0) == 90
+    assert measure.lock_cycle(settling(160, 25), 2.0) == 25
 
 
 def test_lock_cycle_ignores_sign_of_error():
-    assert measure.lock_cycle(settling(160, 50, step=40.0)) == 50
+    assert measure.lock_cycle(settling(160, 50, step=3.0), 2.0) == 50
 
 
-def test_dither_inside_tolerance_is_locked():
-    values = settling(160, 40)
-    values[40:] += np.tile([1.0, -1.0], 60)
-    assert measure.lock_cycle(values) == 40
+def test_hunting_word_is_not_locked_until_it_stops():
+    # 8 LSB either side of its target: an 8-cycle mean would read as locked
+    values = np.full(160, 40.0)
+    values[:70] += 8.0 * (-1.0) ** np.arange(70)
+    assert measure.lock_cycle(values, 2.0) == 70
+
+
+def test_word_off_by_2_8_is_out_and_1_toggle_is_in():
+    values = np.full(160, 40.0)
+    values[30] = 42.8
+    assert measure.lock_cycle(values, 2.0) == 31
+    toggling = 40.0 + np.tile([0.0, 1.0], 80)
+    assert measure.lock_cycle(toggling, 1.0) == 0
+
+
+def test_tolerance_less_window_gap_is_tighter():
+    values = np.full(160, 40.0)
+    values[50] = 41.5
+    assert measure.lock_cycle(values, 2.0) == 0
+    assert measure.lock_cycle(values, 1.0) == 51
+
+
+def test_word_counts_only_while_tracking():
+    # the reset word may equal the final one: the lock waits for the filter to track
+    values = np.full(160, 64.0)
+    tracking = np.r_[np.zeros(40, dtype=int), np.ones(120, dtype=int)]
+    assert measure.lock_cycle(values, 2.0) == 0
+    assert measure.lock_cycle(values, 2.0, tracking=tracking) == 40
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycle(values, 2.0, tracking=tracking[:100])
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycle(values, 2.0, tracking=tracking * 2)
 
 
 def test_late_excursion_counts():
     values = settling(160, 40)
     values[60:68] += 40
-    assert measure.lock_cycle(values) == 68
+    assert measure.lock_cycle(values, 2.0) == 68
 
 
-def test_unsettled_end_is_no_lock():
-    values = np.arange(160, dtype=float) * 3
-    assert measure.lock_cycle(values) is None
+def test_unsettled_word_is_no_lock():
+    values = np.arange(160, dtype=float) * 0.3
+    assert measure.lock_cycle(values, 2.0) is None
 
 
-def test_short_trace_fails():
+def test_short_trace_or_bad_tolerance_fails():
     with pytest.raises(measure.MeasureError):
-        measure.lock_cycle(np.zeros(40))
+        measure.lock_cycle(np.zeros(40), 2.0)
+    for tolerance in (0.0, -1.0, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.lock_cycle(np.zeros(100), tolerance)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycle(np.r_[np.zeros(99), np.nan], 2.0)
 
 
 def test_final_slope_known_answer():
@@ -132,7 +165,7 @@ def test_worst_refuses_a_missing_figure():
 def test_read_trace_case():
     trace = measure.read_trace(CASES / "trace_small.txt")
     assert list(trace["cycle"]) == [0, 1, 2]
-    assert list(trace["integrator"]) == [32768, 33024, 32896]
+    assert list(trace["word"]) == [64, 64, 47]
 
 
 def test_read_trace_garbled_fails():

@@ -3,20 +3,20 @@
 // vlnggen hands the ports of the top module to d_cosim in its own order, so we
 // pack every input into one vector and the outputs into two. Bit 0 of the
 // d_cosim port list is the most significant bit of each vector. The bench
-// drives every line through a single kit inverter. Each loop cycle after pd release adds a line to logic_trace.txt,
-// with the integrator as its integer part in freq LSB and as raw 22-bit counts.
+// drives every switching line through a single kit inverter. Each loop cycle after pd release adds a line
+// to logic_trace.txt, with the control word and the integrator as raw 22-bit counts.
 module logic_cosim (
     input  logic [24:0] in_bus,
     output logic [17:0] lines,
-    output logic [15:0] complements_n
+    output logic [14:0] complements_n
 );
 
     logic        ref_clk, pd, rst_n, dec;
     logic [4:0]  coarse;
     logic [7:0]  tail;
     logic [3:0]  kp, ki;
-    logic        clk_cmp, kick, en, bs, ready, charge;
-    logic [15:0] freq;
+    logic        clk_cmp, kick, en, bs, ready;
+    logic [6:0]  freq;
     logic [4:0]  coarse_q;
     logic [7:0]  tail_q;
 
@@ -27,7 +27,7 @@ module logic_cosim (
     // line values and is inverted in its bridge, complements_n carries the
     // inverse of each complement line.
     assign lines         = {clk_cmp, kick, en, bs, ready, coarse_q, tail_q};
-    assign complements_n = {charge, en, bs, coarse_q, tail_q};
+    assign complements_n = {en, bs, coarse_q, tail_q};
 
     teatouchlock_logic dut (.*);
 
@@ -38,7 +38,7 @@ module logic_cosim (
 
     initial begin
         trace = $fopen("logic_trace.txt", "w");
-        $fwrite(trace, "# cycle dec integrator freq bs gear ready counts\n");
+        $fwrite(trace, "# cycle dec word bs gear ready counts\n");
         $fflush(trace);
         cycle = 0;
         dec_read = 1'b0;
@@ -52,8 +52,8 @@ module logic_cosim (
 
     always @(negedge dut.clk_dlf_free)
         if (!pd && rst_n && cycle > 0) begin
-            $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d\n", cycle, dec_read,
-                    dut.integrator[21:6], freq, bs, dut.gear, ready, dut.integrator);
+            $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", cycle, dec_read,
+                    freq, bs, dut.gear, ready, dut.integrator);
             $fflush(trace);
         end
 

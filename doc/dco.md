@@ -11,7 +11,8 @@ The oscillator is a complementary cross-coupled pair on an off-chip tank. The PM
 | taildac | footer 28u/0.13u, units 6.3u/0.7u, bit switches 1u to 64u at 0.13u | footer drop 13 mV at full code at ss_cold, units in weak inversion, about 2 mV across each bit switch by hand estimate |
 | bias | diode 31.5u/0.7u (5 units), 22 um2 of gate | 1:5 into the DAC units |
 | coarsedac | 2 x 1.5 pF MIM per unit, switch 22u/0.13u per unit, 1.25 Mohm rhigh per switch node | about 33 ohm per unit at ss_cold |
-| finedac | 2 x 3.2 pF MIM, switch 24u/0.13u, 250 kohm rhigh, two 1u clamps, two 8u PMOS recharge devices | loss under 1 % of Rp in both states |
+| finedac | 2 x 3.2 pF MIM, switch 24u/0.13u, 250 kohm rhigh, two 4u clamps, two 8u PMOS recharge devices | loss under 1 % of Rp in both states, a step that does not depend on the bs pattern |
+| finepulse | 40 kohm rhigh and 100 fF MIM, NAND of 1u devices | a recharge pulse of 2.7 to 8.0 ns after every falling bs |
 
 We keep PMOS fingers under 4 um. A single wide finger of the kit model shows a threshold about 0.2 V higher at ss_cold (Vsg 0.79 V against 0.56 V at 90 uA), and the ss_cold stack cannot afford it.
 
@@ -23,18 +24,25 @@ The low coarse bits carry 0.1 to 1.4 % more MIM area. Every bit has the same two
 
 The coarse bank also has two small NMOS clamps per bit, gated by the bit, that pull the switch nodes of a unit that turns on to 0 V within about 30 ns. Through the 1.25 Mohm resistors alone the 16-unit bit takes about 30 us, and a unit whose nodes are still high is half on and lossy. That showed up in the first whole-loop runs as an amplitude that fell from 0.57 V to 0.29 V over 8 us after the codes were latched at pd release.
 
-The fine bank uses 250 kohm, which alone would take about 0.8 us to recharge its off-state nodes after bs falls, longer than a reference period. Two 8 um PMOS devices pull the nodes to vdda during an 83 ns pulse on charge_b that the logic issues after every falling bs. Two small NMOS clamps, gated by bs, pull the switch nodes to 0 V at once when bs rises. They cost nothing in the on state because the switch nodes are a differential ground then. Note that the off-state nodes ride at vdda plus the pin swing, so the recharge devices' drain junctions open slightly on the swing peaks (about 1.6 V at tt); this small loss is not yet quantified.
+The fine bank is one unit of the same kind, 1.6 pF differential, with 250 kohm on each switch node (0.5 % of Rp when off). With bs high the switch and two 4 um clamps hold both nodes at 0 V. The clamps cost nothing there, because the switch nodes are a differential ground. With bs low the nodes sit at vdda through the resistors to bs_b, so the coupled pin swing neither turns the switch on nor opens a junction to the substrate.
+
+The resistors alone would take about 0.8 us to lift the nodes after bs falls, longer than a reference period, and a half-off switch loads the tank hard in the meantime. Two 8 um PMOS devices therefore pull the nodes to vdda during a short pulse on charge_b after every falling bs. The pulse is made inside the dco by `finepulse` from bs and bs_b alone. An RC of 40 kohm and 100 fF delays bs, and a NAND of bs_b and the delayed bs holds charge_b low until the delayed bs has fallen. The pulse lasts 2.7 ns at ff_hot, 4.7 ns at tt and 8.0 ns at ss_cold. In a short transient of the fine DAC alone with its pins held at 0.78 V, which is not a project bench, the nodes passed 0.6 V within 0.8 to 2.6 ns of the falling bs.
+
+The pulse must stay short because the MIMs, tied to vdda through the PMOS devices, stay in the tank while it lasts. An earlier cut held them there for 83 ns after every falling bs, so the tank followed d + 0.25 min(d, 1 - d) instead of the density d (finding V3 of the design review). The clamps matter for the same reason on the other edge. The switch conducts only once its nodes have fallen below vdd less a threshold, so with 1 um clamps the capacitor entered the tank late after every rising bs, and at ss_cold the step at density 0.25 came out 1.8 % smaller than at 0.75. With 4 um clamps the nodes fell below 0.6 V within 1 to 1.9 ns in the same transient.
+
+Note that the off-state nodes ride at vdda plus the pin swing, so the recharge devices' drain junctions open slightly on the swing peaks (about 1.6 V at tt). This small loss is not in the small-signal loss figures below.
 
 ## Ports
 
 | cell | ports |
 |---|---|
-| dco | tank_p tank_n ibias kick en en_b bs bs_b charge_b coarse0..4 coarse0_b..4_b tail0..7 vdda vssa |
+| dco | tank_p tank_n ibias kick en en_b bs bs_b coarse0..4 coarse0_b..4_b tail0..7 vdda vssa |
 | pair | tank_p tank_n tail kick vdda vssa |
 | taildac | tail nbias code0..7 en vssa |
 | bias | ibias nbias en en_b vssa |
 | coarsedac | tank_p tank_n coarse0..4 coarse0_b..4_b vssa |
 | finedac | tank_p tank_n bs bs_b charge_b vdda vssa |
+| finepulse | bs bs_b charge_b vdda vssa |
 
 Every control input is a full-swing logic level from a kit standard cell, and every complement must come from its own cell.
 
@@ -43,7 +51,7 @@ Every control input is a full-swing logic level from a kit standard cell, and ev
 | en, en_b | en high runs the DAC footer and the mirror. en low opens the ibias path and grounds nbias. |
 | kick | low in power-down, rises once on a clk_cmp rising edge and stays high until power-down. A rising kick starts v(tank_p) - v(tank_n) like a sine from its rising zero crossing. |
 | bs | high switches the fine capacitor in and lowers the frequency |
-| charge_b | low for about 83 ns after every falling bs, recharges the fine-bank switch nodes |
+| charge_b | made inside the dco by finepulse, low for a few ns after every falling bs, recharges the fine-bank switch nodes |
 | coarse k | high switches 2^k units in and lowers the frequency |
 | tail k | high adds 2^k units of 2 uA (nominal) |
 | ibias | 10 uA sourced into the pin |
@@ -54,7 +62,9 @@ The startup bench builds the dco from its leaves with sense sources between the 
 
 The steps bench measures the dco admittance at 24 MHz for every coarse code with bs low and high, turns the capacitance into a frequency with the coil model, and divides each coarse step by the smaller of the two fine steps beside it. A zero-crossing search over 21 to 28 MHz gave the same ratio to 1e-4 at tt, so the single-frequency form is kept because it is twice as fast. The frequencies are small-signal values at the balanced point. A running oscillator sits about 1 % lower (24.39 MHz in a transient against 24.66 MHz from the admittance, code 19, tt) because the pair capacitance grows with the swing.
 
-The loading bench takes the banks at code 16 and prints their loss as a share of the coil Rp at f0, in the worse bs state.
+The loading bench takes the banks at code 16 and prints their loss as a share of the coil Rp at f0, in the worse bs state. It also prints the fine bank's own share (fine_loss_pct), through a sense source of its own.
+
+The finestep bench runs the dco free at coarse code 19 and tail code 90, with bs and bs_b from kit inverters and the static lines through 1 kohm. bs follows a 3 MHz pattern as the delta-sigma would clock it: 1000 repeated for density 0.25, 1110 for 0.75, and static 0 and 1. `benches/finestep.py` takes the mean frequency over three whole patterns from the tank phase, which it interpolates between rising zero crossings. The window starts 2.8 us after the kick and both of its ends sit in the middle of a reference cycle, where the frequency is steady. The step at density d is the frequency with bs static 0 less the toggling frequency, over d. Each toggling case is run twice, with the pattern a quarter tank period (10.4 ns) later in the second run, and the two are averaged. The switching kick depends on the tank phase at the bs edge, and a free-running tank walks through that phase only slowly. In a run at tt with the earlier 1 um clamps, the mean frequency of single patterns at density 0.25 drifted by 1.9 kHz over three patterns in one run, which alone would be 3 % of the step, and by 1.3 kHz the other way in the other. The bench prints both toggling steps, the static step and their mismatch (the difference over the smaller of the two toggling steps), which must stay within 2 %.
 
 ## Results
 
@@ -74,6 +84,37 @@ Schematic, `signoff sim signoff/teatouchlock.toml BENCH --corner C`, nominal unl
 | loading.rp_loss_pct | 2.52 | 2.96 | 2.79 | at most 5 (stretch) |
 
 A transient of the dco at tt with the tank, code 19 and tail code 90 (kick at 200 ns, 4 us, maximum step 0.2 ns) reached a steady differential amplitude of 0.74 V peak within 2 us, with the tank common mode at 0.84 V and 242 uA from vdda (290 uW, plus 12 uW of ibias). The first rising zero crossing came 40 ps after the kick edge. It took 23 s of wall time per simulated microsecond with 30 kit cells driving the static bits, and 8 s per microsecond with the bits fed from sources.
+
+### Fine DAC
+
+The fine DAC with its local recharge pulse, from `signoff sim CONFIG BENCH --corner C` on working copies of the two configurations. The schematic runs use `signoff/teatouchlock.toml` with the finestep bench added (post script `python3 benches/finestep.py`) and finepulse listed as a cell. The extracted runs use a kind-analog configuration that holds the drawn fine DAC alone (capacitance only, finepulse and the other leaves as schematics). Every finestep and loading figure is one nominal run.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| finestep.step_static_khz, schematic | 243.8 | 263.0 | 226.3 | |
+| finestep.step_025_khz, schematic | 242.5 | 261.9 | 224.3 | |
+| finestep.step_075_khz, schematic | 243.6 | 263.1 | 225.2 | |
+| finestep.step_mismatch_pct, schematic | 0.45 | 0.47 | 0.41 | at most 2 |
+| finestep.step_static_khz, extracted | 242.6 | 261.9 | 225.1 | |
+| finestep.step_mismatch_pct, extracted | 0.69 | 0.49 | 0.53 | at most 2 |
+| finestep.pulse_ns, schematic | 4.65 | 8.00 | 2.73 | |
+| loading.fine_loss_pct, worse state, schematic | 0.48 | 0.52 | 0.78 | |
+| loading.rp_loss_pct, schematic | 2.50 | 2.93 | 2.77 | at most 5 (stretch) |
+| steps.coarse_to_fine_max, 30 samples, schematic | 0.4799 to 0.4824 | not run | not run | at most 0.6 |
+| steps.coarse_to_fine_max, 30 samples, extracted | 0.4820 to 0.4842 | 0.4834 to 0.4841 | 0.4813 to 0.4848 | at most 0.6 |
+| startup.margin, 30 samples, schematic | not run | 3.38 to 3.56 | not run | at least 2 |
+
+The loss while charge_b is low comes from a separate small-signal run of the fine DAC alone with its pins held at 0.78 V, which is not a project bench: 7.2 % of Rp at tt, 10.9 % at ss_cold and 4.5 % at ff_hot. One pulse in every reference period therefore adds at most 0.1 % (tt), 0.26 % (ss_cold) and 0.04 % (ff_hot) to the off-state figures above, so the fine DAC stays below 1 % of Rp averaged over a reference period in either state. The coil Rp of the loading bench is taken at f0, which lies between 24.3 and 25.0 MHz at code 16.
+
+A bias of 125 kohm with no pulse was tried in one transient at tt (density 0.25, 1 um clamps, not a project bench). The oscillator kept its amplitude, but the switch nodes still swung below 0 V about 200 ns after each falling bs and stood at only 0.58 V on average after 300 ns. The static loss of 125 kohm would also be about twice the figure above, which is 0.78 % at ff_hot with 250 kohm, so that option was not pursued.
+
+## Fine DAC layout
+
+The fine DAC is drawn by `layout/finedac.py` with the kit's PCells (`make layout` builds build/gds/finedac.gds). The two MIMs sit side by side and everything else lies in a strip below them, mirrored about the vertical axis of the switch. Only the switch itself is not mirrored, because its four fingers give three source and drain strips to sw_p and two to sw_n. Each top plate goes down a via stack beside the inner corner of its MIM to Metal2. The bottom plates carry the tank pins on Metal5, so their substrate parasitic (about 21 fF each) lands on the tank, where the capacitance is large anyway. The bias resistors are rhigh with one bend, two legs of 41.71 um and a bend of 1.18 um, which the LVS deck counts as the schematic's 84.6 um. bs reaches the switch and both clamps through one poly ring, bs_b crosses the centre on Metal2, charge_b and vdda on Metal3, and a ptap strip along the bottom carries vssa.
+
+![fine DAC layout](layout_finedac.png)
+
+The drawn cell is 6410 um2. It has no DRC errors in the kit's deck and matches its schematic in LVS (`signoff run` with `--only drc,lvs,pex` on the working configuration). The extracted netlist adds about 8 fF from each switch node to vssa and 2.7 fF between the two switch nodes.
 
 ## Open points
 

@@ -44,8 +44,26 @@ open-loop trim runs had not shown it, because their codes are static from the op
 
 **The fine DAC stayed half on after bs fell.** Its 250 kohm bias needs about 0.8 us to recharge the
 switch nodes, longer than a reference period, and the nodes then swing around 0 V with the gate at
-0 V. The logic now issues an 83 ns pulse on charge_b after every falling bs, and two PMOS devices pull
-the nodes to vdda during it.
+0 V. The logic first issued an 83 ns pulse on charge_b after every falling bs, and two PMOS devices
+pull the nodes to vdda during it.
+
+**The 83 ns recharge pulse made the fine step depend on the pattern.** While the pulse lasts, the
+MIMs stay in the tank, a quarter of a reference period after every falling bs, so the tank followed
+d + 0.25 min(d, 1 - d). The logic no longer gives the pulse. A leaf beside the fine DAC (finepulse)
+makes it from bs and bs_b with a 40 kohm rhigh and a 100 fF MIM, 2.7 ns at ff_hot to 8.0 ns at
+ss_cold. A 125 kohm bias with no pulse was tried in one transient at tt: the nodes still went below
+0 V about 200 ns after each falling bs, and the static loss would have roughly doubled.
+
+**The switch entered late on a rising bs.** It conducts only once its nodes fall below vdd less a
+threshold. With 1 um clamps the step at density 0.25 was 1.8 % smaller than at 0.75 at ss_cold
+(finestep, schematic). The clamps are now 4 um, which gave 0.47 %.
+
+**The toggling step read wrong on a bs edge and on a drifting phase.** A window starting on a bs edge
+gave 0.5 % of error on a synthetic tank, because linear phase interpolation fails in the cycle where
+the frequency steps, so both window ends sit in the middle of a reference cycle. The kick of each
+switching edge also depends on the tank phase at the edge, and single patterns at density 0.25
+drifted by 1.9 kHz over three patterns at tt. Each toggling case now runs twice, a quarter tank
+period apart, and finestep averages the two.
 
 **The static code lines set the whole-loop run time.** Every kit transistor costs about 0.15 s of
 wall time per simulated microsecond at the 0.2 ns step, and with gate steering the tail DAC needed 16
@@ -73,7 +91,7 @@ makes no edge, so the asynchronous clear never ran. The model is built with `--x
 **`{vddd}/2` inside `.control` failed under signoff.** Braces are not expanded in a control block.
 The decks read the supply from `v(vddd)` there.
 
-**The tracking integrator never settled in the behavioural model.** With kp = 7 and an integrator that
+**The tracking integrator never settled in the behavioural model (first cut).** With kp = 7 and an integrator that
 steps one freq LSB a cycle, the delta-sigma pattern moves the sampled phase by up to 0.08 cycle and
 decides the decisions, so the integrator hunts over hundreds of cycles and the 8-cycle means never stay
 within 2 LSB. Counting sign changes to step the gears did not help either, because the proportional
@@ -109,3 +127,104 @@ lines, and the first operating point is the real power-down state (0.08 uA at ff
 states, and a `meas` that finds nothing keeps its old value, so a failed second state would have
 reported the first state's margin or loss. Each result now starts at -1 and the bench prints an error
 when it is still negative, which voids the run.
+
+## Loop filter, settled against 1 ms
+
+The lock row is judged against the word's settled value, its mean over the last 1000 of 3000 cycles
+of the same wake in the model, and every cycle's word must stay within 2 LSB of it. The first cut
+parked its integrator in the tracking gear and met the row only on a window of the same run. These
+are the recorded attempts at a filter that settles for real, all on the model's lock grid (556
+cases at each fine step, doc/logic.md).
+
+**Attempt 1: 9-bit word, sigma-delta estimate over 31 cycles, bang-bang tracking.** The search and
+the estimate are as in doc/logic.md, with span 16 and tracking at one LSB (469 Hz) and 1/32 LSB.
+Worst lock 399 us at 240 kHz, median 45 us, 299 of 556 cases over 30 us, 7.5 LSB from the settled
+value at 30 us in the worst case. Cause: the estimate is up to 8.7 LSB off near densities of 1/3
+and 2/3, where the bitstream of the sigma-delta is the same for every density within about
+1/(3 span), and tracking at one LSB corrects with a time constant of hundreds of cycles, because the
+delta-sigma pattern spreads the sampled phase over a whole fine step.
+
+**Attempt 2: 9-bit word, estimate plus refine gears.** Refine gears in the delta-sigma mode with
+proportional steps of 2 to 4 LSB and integral steps of 1/4 to 1 LSB moved the integrator by
+several LSB while they pulled the phase back into the middle of the pattern (worst 948 us, 371 of
+556 over 30 us). A detector that subtracts the decision the known delta-sigma pattern predicts
+(the residue) made a linear loop, but it goes blind when the pattern stops moving: at a word near 0
+or 1 the accumulator hardly changes and the residue is 0 whatever the phase, and near simple
+fractions it has dead zones. Without dither the loop ran into a rail in 147 of 556 cases. With a
+pseudo-random dither against that, no case settled to 2 LSB within the 1 ms run in the worst
+case, 351 of 556 were over 30 us and the median was 78 us.
+
+**Attempt 3: 7-bit word, span 32 with a 6-cycle lead, tracking at 1/64 LSB.** The estimate skips
+the first 6 cycles after the crossing, where the phase is still settling from the search (at
+density 0.8 it came back at only 0.2 fine steps a cycle, and an estimate without the lead was
+4.4 LSB low). A crossing later than 6 cycles takes span 16 so the estimate ends in time. Worst lock
+28.75 us at 200, 240 and 330 kHz, without noise and with 30 ps rms, worst distance after 30 us
+2.0 LSB, window gap 1.05 LSB. The same filter with an 8-bit word left 3 cases at 200 kHz locking
+at 35 us (window gap 2.05 LSB), so 7 bits is the word. This is the filter in the RTL.
+
+**The run limit of 24 re-acquired constantly.** In tracking, a word one LSB off makes the phase
+drift until the integrator catches up, which gives runs of 20 to 40 equal decisions. With the
+first cut's limit of 24 the model fell back to the search 594 times over the grid at 240 kHz and
+the 52 us frequency error reached 28 kHz. The limit is now 100.
+
+**A noise-free settled value can be a limit cycle.** Without random time error the bang-bang loop
+can hold a word offset by the proportional path alone, with decisions that average exactly one
+half, and the 1 ms mean is then not the density. Tracking therefore adds a differenced LFSR dither
+to the delta-sigma word, which makes the sampled phase random by 1/16 of a fine step and meets the
+limit-cycle criterion with a margin of 2 by itself. The model's settled values lie within one LSB
+of 128 x density in every case.
+
+## Static code lines
+
+**The static code lines cost a third of the whole-loop run time.** The 18 coarse and tail lines
+were each driven by a kit inverter (36 transistors). They hold still from pd release on, so the
+logic library now feeds each of them from its bridge through 1.5 kohm, the output resistance of
+sg13g2_inv_1, with the bridge's 100 ps edge. Every line that switches during a wake keeps its cell.
+
+## Drawn core
+
+**The pair's gate contacts were drawn at via size.** 0.19 um poly contacts gave 201 errors each of
+Cnt.a, CntB.a and CntB.a1. They are 0.16 um now.
+
+**The pair's well taps broke NBL.b.** Every ntap1 PCell brings its own nBuLay, and strips 0.6 um
+apart need 1.5 um. They are 2.2 um apart now and bridged in Metal1.
+
+**Two of the pair's column lines nearly met between the tank bars.** The NMOS tank_p lines and the
+PMOS tank_n lines both cross the bars, and the first offsets put two of them 0.3 um apart. The
+script now asserts the clearance.
+
+**Magic extracts every finger as a device.** The drawn pair came out as 201 devices instead of five,
+which would have made the whole-loop transient several times slower for the same circuit.
+scripts/merge_fingers.py merges fingers with the same gate, bulk, source-drain pair, width and
+length into one multi-finger device with the summed width and junctions, and keeps every
+capacitor. The whole-loop configuration simulates the merged netlists, and signoff/core.toml judges
+Magic's own. At tt the startup bench reads 22.942 MHz on the merged pair against 22.927 MHz on
+Magic's, 0.07 % apart.
+
+**The comparator's q coupled into resetb.** In the first track order q ran beside resetb with 2.5 fF
+between them, carrying the held decision into the next one. q and qb moved to the far side of the
+channel (0.29 fF).
+
+**A one-sided comparator layout shifted the offset by 10 mV.** With every unit placed left to right
+and its gate contact on one side, setb carried 18.1 fF against 20.9 fF on resetb, and the
+extracted offset at ff_hot and 1.05 V ran from -21.6 to 1.6 mV over 30 samples. Mirror-symmetric
+rows with tracks nested around setb and resetb brought the centre to about +4 mV.
+
+**The regeneration bench took a decided-low q for a missing value.** On the extracted view q sits a
+few microvolts below 0 V after deciding low, down to -23 uV at ss_cold, and the guard read every
+negative value as the -1 placeholder. The guard now fails below -0.5 V only.
+
+**The comparator's noise at the balanced point read thirty times high.** With clk high and balanced
+inputs the operating point is the latch's metastable point, where the input pair is in deep triode
+with a gain of 0.05. The noise deck now holds setb and resetb at vdda, the bias of the integration
+phase, and reads the differential current.
+
+**A noisier comparator does not reach 30 ps.** Its noise is close to kT/C of the integrating nodes.
+The input pair went from 6/0.4 to 3/0.4 um (2.7 to 3.4 ps at tt on the schematic), and 1.5/0.4 and
+0.6/0.4 um would give only 4.3 and 5.2 ps while their offset nears the bench's 25 mV search range.
+The extracted wiring of about 11 fF on xset and xreset lengthens the integration and takes back
+most of the gain (2.4 to 3.3 ps over the corners, extracted). The loop therefore takes its random
+time error from the delta-sigma dither (see above).
+
+**The fine DAC's bent rhigh read 1.18 um long.** With one bend and l = 42.3 um, LVS read 85.78 um
+against 84.6 um. The legs are 41.71 um now.

@@ -16,103 +16,80 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, under 
 | en | output | bias and footer enable, active high |
 | bs | output | bitstream, 1 adds the fine capacitor; 0 in power-down |
 | ready | output | the loop has reached the tracking gear |
-| freq[15:0] | output | filter output word |
+| freq[6:0] | output | control word, the integrator's top seven bits (1/128 of the fine step a LSB) |
 | coarse_q[4:0], tail_q[7:0] | output | latched codes for the DACs, cleared only by rst_n |
-| charge | output | high for the first ref_clk low phase (about 83 ns) after every falling bs, recharges the fine-DAC switch nodes |
 
 ## Wake-up
 
 pd is synchronised by two flops on the comparator clock. The first edge after that raises en and latches the pins. The kick fires three reference cycles later, and clk_cmp reaches the comparator five cycles after the kick. The loop clock is let through a quarter period after the first comparator edge. In the smoke test below, en rose 0.85 us after pd fell, the kick 1.00 us after en and the first clk_cmp edge 1.67 us after the kick. Both clock gates change only while their clock is low.
 
-Every wake starts the integrator from mid-scale (0x8000) and the delta-sigma accumulator from zero. We never reuse an integrator held through power-down, because a value near full scale after an interrupted acquisition can slip cycles.
+Every wake starts the filter from its reset state, the integrator at mid-scale and the delta-sigma accumulator at zero. We never reuse an integrator held through power-down, because a value near full scale after an interrupted acquisition can slip cycles.
 
 ## Filter and gears
 
-The integrator is 22 bits wide, 16 integer bits and 6 fraction bits, so one count is 1/64 of a freq LSB. It saturates at 0 and at 0xFFFF.FC and never wraps, and it starts from mid-scale (0x8000.00) at every wake, after reset and on re-acquisition. Each cycle the integrator moves by s x 2^ki counts, with s = +1 when dec is 1 and -1 when dec is 0. freq is the integer part of the new integrator plus s x 2^kp, saturated to 16 bits. The delta-sigma adds this same word to its 16-bit accumulator in the same cycle, and its carry is bs. When the averaging gear ends, the accumulator restarts at half scale (see below).
+The filter has three gears: a search for a tank crossing, an estimate of the density by the loop running as a sigma-delta, and tracking with a bang-bang PI. The control word is the integrator's top seven bits, so one LSB is 1/128 of the fine step (1.9 kHz at 240 kHz). The integrator is 22 bits wide, which leaves 15 bits below the word for the small tracking integral steps. The delta-sigma takes the integrator's top 16 bits plus the proportional step and a dither, and its carry is bs.
 
-The loop wakes in the capture gear and steps through the others on fixed counts:
+| gear | bs | integrator | leaves after |
+|---|---|---|---|
+| 0 search | held at 1, and at 0 after 15 cycles | held | the decision changes |
+| 1 estimate | the decision (after polarity) | loaded with the estimate at the end | 6 + 2 span - 1 cycles |
+| 2 tracking | delta-sigma carry | steps by 2^ki counts | a run of 100 equal decisions |
 
-| gear | name | kp shift | integrator step | leaves after |
-|---|---|---|---|---|
-| 0 | capture | 16 | frozen | the second sign change of dec |
-| 1 | averaging | 16 | 2^17 counts (2048 LSB) | 16 cycles |
-| 2 | refine | 12 | 2^12 counts (64 LSB) | 8 cycles |
-| 3 | tracking | kp pins | 2^ki counts | re-acquisition only |
+**Search.** With bs held at 1 the tank runs slow by (1 - d) fine steps and the sampled phase moves down, with bs at 0 it moves up by d fine steps. The first change of decision marks a crossing. Either crossing will do, because the lock phase does not matter to the sensor, so the filter sets a polarity bit that makes the crossing it met the stable one. Moving down, a decision that rises has met the falling crossing (polarity 1). If nothing changes in 15 cycles the density is above about 0.5 and the phase is moving too slowly, so the search turns round. With a fine step of at least 200 kHz (0.067 cycle) either direction covers half a cycle within 15 cycles when its speed is at least half a fine step.
 
-A sign change is a decision that differs from the one before it, counted from the first decision of the wake. The decision that makes the second change is still handled in gear 0, and gear 1 starts with the next one. With a shift of 16, freq is either 0 or 0xFFFF, so bs follows dec (except the first 1 of a wake, because the accumulator starts at zero). Gear 1 therefore adds 2048 LSB for every 1 and takes it off for every 0. Starting from mid-scale, after 16 cycles the integrator holds 65536 times the mean of bs over those cycles, which is the needed density to about 1/16 of the span. For example, 6 ones in 16 leave it at 24576. Gear 2 then moves it by 64 LSB a cycle for 8 cycles, and gear 3 raises ready.
+**Estimate.** From the crossing on, bs is the decision itself, so the tank phase and the comparator form a first-order sigma-delta whose input is the density d. We skip 6 cycles while the phase settles from the search, then weight bs with a triangle of 2 span - 1 cycles (weights 1, 2 .. span .. 2, 1). The weights add up to span^2, so the weighted count is the density in units of 1/span^2, and it loads the integrator directly. The span is 32 when the crossing came within 6 cycles of the first decision and 16 otherwise, so the estimate always ends before 29 us. The delta-sigma accumulator restarts at half scale.
 
-In gears 2 and 3 a run of 24 equal decisions sends the loop back to gear 0 and puts the integrator back to mid-scale. In that cycle freq is 0 or 0xFFFF as in capture. The run counter keeps counting across gear changes, so a run that starts in gear 1 counts as well.
+The estimate error of a first-order sigma-delta under a triangle window is bounded by the phase excursion over span, and it is largest near simple fractions (1/3, 2/3), where the bitstream is the same for every density within about 1/(3 span). Over the model's grid it is within 1.3 LSB of the word at span 32.
 
-The bench pins are kp = 12 and ki = 0. With this detector the tracking kp must be about 12 or more. After gear 2 the integrator is parked up to about 3300 LSB from its settled value, and the tracking integrator at 1/64 LSB a cycle cannot remove that in a 52 us run, so the proportional path must hold the error on its own (its holding range is 2^kp). The dither criterion, which is not in the model yet, was estimated in the design review (finding R11) to need a tracking kp of 7 or less. These two needs conflict, and the model must settle which one wins once the dither criterion is built.
+**Tracking.** Each cycle the integrator moves by 2^ki counts towards the decision and the delta-sigma word is the integer part plus or minus 2^kp. The bench pins are kp = 9 and ki = 9, a proportional step of one word LSB and an integral step of 1/64 LSB. With this step a word that is off by less than one LSB is held by the proportional path alone, and the decisions lean by the error over kp, so the integrator converges with a time constant of about 64 cycles.
+
+The proportional step is capped by the limit-cycle criterion of the reference paper (Section III-C, equation (11)): the random time error at the sample must be at least (1 + D) N beta K_DCO / (sqrt(3) f^2), with D = 1, N = 8 and beta K_DCO the proportional step in Hz. One word LSB at 240 kHz needs 30 ps. We do not rely on the comparator for it. Tracking adds v(k) - v(k-1) to the delta-sigma word, v being the top 12 bits of a 16-bit LFSR, so the sampled phase carries a pseudo-random term uniform over 1/16 of a fine step (25 ps rms per 100 kHz of fine step). Both the bound and the dither scale with the fine step, and their ratio is 32 times the dither width, so the dither alone gives a margin of 2 at every corner. Because v is differenced, the phase term stays bounded and the bitstream carries it high-pass, so it costs the 3 kHz resolution almost nothing.
+
+The word width follows from two bounds. The proportional step is one word LSB, and the estimate together with tracking must land every cycle's word within 2 LSB of its settled value by 30 us. With a 9-bit word the sigma-delta estimate is up to 5 LSB off near 1/3 and 2/3, and tracking at one LSB cannot remove that in time. At 8 bits the model still finds cases that lock only at 35 us. Seven bits is the widest word that locks in the model at every phase and density (doc/design_notes.md has the three attempts).
+
+**Re-acquisition.** A run of 100 equal decisions while tracking sends the filter back to the search. The tracking transient itself gives runs of 20 to 40 decisions while the integrator converges, so a shorter limit re-acquires needlessly. A touch moves the frequency by about 48 kHz (25 LSB), far beyond the proportional step, and gives such a run within about 100 cycles.
+
+All words saturate and never wrap.
 
 ## Behavioural model
 
 model/loop_model.py is bit for bit with the filter and delta-sigma above. `filter_decisions` runs the filter alone on a given sequence of decisions, and `loop_model.py --decisions FILE` prints it in the trace format. The loop model adds an ideal oscillator whose phase gains density x fine step per reference period and loses one fine step for every cycle with bs set. The fine DAC switches a quarter period after the sample, so a new bs acts for the last three quarters of that period. The model can also add a Gaussian time noise at the sample (`--noise-ps`, seed 1).
 
-The sweep covers 32 start phases over a whole cycle, 15 needed densities from 0.15 to 0.85 and fine steps of 200, 240 and 330 kHz, with tracking kp = 12 and ki = 0. The lock time counts from pd falling with the slow pd phase (11 reference cycles to the first sample). It ends at the first cycle from which every 8-cycle mean of the integer integrator stays within 2 LSB of its mean over the last 64 cycles of a 52 us run. The frequency error is the least-squares slope of the tank phase over the last 64 cycles, and the offset is the distance of the integrator (mean of the last 64 cycles) from 65536 x density.
+The lock grid has 32 start phases over a whole cycle at 17 densities from 0.1 to 0.9, plus densities 1/4, 1/2 and 3/4 at start phases of -0.03, -0.01, 0.01 and 0.03 cycle, where the sampled phases fall on a lattice of about 0.02 cycle (556 cases). Each case runs for 3000 cycles (1 ms). The settled value is the word's mean over the last 1000 cycles, and the lock time counts from pd falling (11 reference cycles to the first sample, the slow pd phase) to the first cycle after which every cycle's word stays within 2 LSB of it. The window gap is the distance between the word's mean over the last 64 cycles of a 52 us wake and the settled value. The loop bench proves its own lock tolerance with this grid at its corner's fine step.
 
-These are the results of `python3 model/loop_model.py` (model only, without and with `--noise-ps 15`):
+These are the results of `python3 model/loop_model.py` with the pins at kp = 9 and ki = 9 (model only).
 
-| fine step | noise | worst lock | median lock | never locked | re-acquisitions | worst frequency error | largest offset |
+| fine step | noise | worst lock | median lock | worst distance after 30 us | window gap | settled value against 128 x density | frequency error at 52 us |
 |---|---|---|---|---|---|---|---|
-| 200 kHz | none | unbounded | 16.08 us | 6 of 480 | 23 | 2.43 kHz | 3276 LSB |
-| 240 kHz | none | unbounded | 15.75 us | 1 of 480 | 14 | 0.51 kHz | 3276 LSB |
-| 330 kHz | none | 30.42 us | 15.08 us | 0 of 480 | 18 | 0.74 kHz | 3276 LSB |
-| 200 kHz | 15 ps rms | unbounded | 16.08 us | 6 of 480 | 23 | 1.94 kHz | 3276 LSB |
-| 240 kHz | 15 ps rms | unbounded | 15.75 us | 1 of 480 | 16 | 0.67 kHz | 3276 LSB |
-| 330 kHz | 15 ps rms | 30.42 us | 15.08 us | 0 of 480 | 17 | 0.85 kHz | 3276 LSB |
+| 200 kHz | none | 28.75 us | 23.42 us | 1.00 LSB | 1.000 LSB | 0.85 LSB | 2.52 kHz |
+| 240 kHz | none | 28.75 us | 23.42 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 3.03 kHz |
+| 330 kHz | none | 28.75 us | 27.08 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 4.00 kHz |
+| 200 kHz | 30 ps rms | 28.75 us | 23.42 us | 2.00 LSB | 1.047 LSB | 0.80 LSB | 2.60 kHz |
+| 240 kHz | 30 ps rms | 28.75 us | 23.42 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 3.18 kHz |
+| 330 kHz | 30 ps rms | 28.75 us | 27.08 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 4.39 kHz |
 
-Every case ends in tracking. The cases that do not lock, and the worst one at 330 kHz, all fall back to gear 0 at least once. Without them the worst lock time is 29.08 us at 200 kHz, 26.42 us at 240 kHz and 22.75 us at 330 kHz.
-
-Without the accumulator restart the results were worse. In gears 0 and 1 the word is 0xFFFF for every 1, so the accumulator loses one count per carry and sits just below full scale when gear 2 starts. The first refine word then carried at once, and an extra bs moved the phase by a whole fine step (0.11 cycle at 330 kHz) just as the gain dropped. With the integrator parked 2000 to 3300 LSB off, tracking at kp = 12 pulls the phase back at only (4096 - offset)/65536 of a fine step per cycle, so a run of 24 equal decisions formed first and the loop fell back to gear 0 (14 to 23 cases at each fine step, and 6, 1 and 0 cases that never locked). The accumulator therefore restarts at half scale (0x8000) when gear 1 ends, in the RTL and the model alike.
-
-With the restart, `python3 model/loop_model.py` gives the table below (model only).
-
-| fine step | noise | worst lock | median lock | never locked | re-acquisitions | worst frequency error | largest offset |
-|---|---|---|---|---|---|---|---|
-| 200 kHz | none | unbounded | 16.08 us | 1 of 480 | 1 | 1.36 kHz | 3020 LSB |
-| 240 kHz | none | 26.42 us | 15.75 us | 0 of 480 | 0 | 0.48 kHz | 3020 LSB |
-| 330 kHz | none | 22.75 us | 15.08 us | 0 of 480 | 0 | 0.70 kHz | 3020 LSB |
-| 200 kHz | 15 ps rms | 29.42 us | 16.08 us | 0 of 480 | 0 | 0.48 kHz | 3020 LSB |
-| 240 kHz | 15 ps rms | 26.42 us | 15.58 us | 0 of 480 | 0 | 0.72 kHz | 3020 LSB |
-| 330 kHz | 15 ps rms | 22.75 us | 15.08 us | 0 of 480 | 0 | 0.75 kHz | 3020 LSB |
-
-The one case that still fails without noise has density 0.75 and start phase -0.5 at 200 kHz. Its samples land exactly on the crossing, so the averaging gear saw 13 ones in 16 and parked the integrator 4096 LSB high, beyond what kp = 12 holds. The worst lock at 200 kHz with noise, 29.42 us, leaves almost no margin against the 30 us row.
-
-Note that the lock rule is met here because the tracking integrator hardly moves, not because it has reached its settled value. After gear 2 it is parked up to about 3000 LSB (11 kHz at 240 kHz fine step) from 65536 x density and creeps towards it at most 1/64 LSB a cycle, so the truly settled value is reached only after many milliseconds. The frequency and the bitstream density are right meanwhile, because the proportional path carries the difference.
-
-## Earlier schedules
-
-Before the gears above, the loop shifted down one gear after a number of sign changes, with tracking at kp = 7 and ki = 0. These model runs used 16 start phases and 8 densities (0.15 to 0.85) at each fine step, except the first, which used 32 phases and 15 densities. None locked every case.
-
-| attempt | schedule | worst lock time | cases that never locked |
-|---|---|---|---|
-| 1 | kp 13 down to 7, integral step 2^10 down to 2^-3 LSB, one shift per gear, 1 or 2 sign changes each | unbounded | 450 to 462 of 480 at each step |
-| 2 | 288 tables: first integral step 2^11 to 2^13 LSB, kp 1 to 3 above the integral shift (at least 7), last step 2^-1 or 2^-2 LSB, 1 or 2 shifts per gear, 1 or 2 sign changes | unbounded in every table | at least 159 of 384 |
-| 3 | 72 tables ending at an integral step of 2^2 to 2^6 LSB and going straight to tracking | unbounded in every table | at least 159 of 384 |
-
-The sign changes that shifted those gears came every second cycle from the proportional limit cycle, not from the integrator settling. The gears ran down before the integrator had converged and left it several hundred LSB off, which kp = 7 could not hold. There is also a floor on the worst case. When the first decisions fall just past the unstable crossing and the density is 0.15, the phase moves at only 0.15 of the fine step per reference period, so at 200 kHz the half cycle alone takes 50 loop cycles.
+No case falls back to the search. The worst lock time is the same at every fine step because it is set by the slowest search and the estimate's fixed length. The settled value lies within one LSB of 128 x density in every case, so the integrator has really converged and is not held by the bits below the word. The integer word reads on average half an LSB below the integrator, which is most of that offset.
 
 ## RTL against the model
 
-tests/filter_tb.sv runs loopfilter and dsm on the decisions in tests/cases/filter_decisions.txt (159 cycles that pass through every gear, both rails and two re-acquisitions). tests/test_filter_rtl.py builds it with Icarus Verilog and compares integrator, freq, bs and gear with `filter_decisions` on every cycle, at kp = 12, ki = 0 and at kp = 3, ki = 15. Both matched on every cycle.
+tests/filter_tb.sv runs loopfilter and dsm on the decisions in tests/cases/filter_decisions.txt (740 cycles from three model wakes with runs of 110 equal decisions between them, generated by tests/cases/make_filter_decisions.py). They pass through every gear, a late crossing with the short window and two re-acquisitions, and at ki = 15 both rails. tests/test_filter_rtl.py builds it with Icarus Verilog and compares the delta-sigma word, bs, gear, integrator and control word with `filter_decisions` on every cycle, at kp = 9, ki = 9 and at kp = 3, ki = 15. Both matched on every cycle.
 
 ## Co-simulation
 
 scripts/build_cosim.sh builds the RTL with Verilator into build/cosim/logic_cosim.so for ngspice's d_cosim. It follows the steps of ngspice's vlnggen script with two changes. The stock shim frees its VerilatedContext when setup returns, so the first $fopen of the model crashed ngspice with a double free. Our build copies the shim and keeps the context alive. Verilator also needs `--x-initial-edge`, because otherwise a reset held low from time zero never clears the flops and the filter wakes from zero.
 
-benches/cosim/logic_cosim.sv wraps the top with one packed input vector and two packed output vectors, because vlnggen hands the ports over in its own order. The shim builds each bit mask from an int, so no vector may be wider than 32 bits. On every clk_dlf rising edge after pd release the wrapper appends a line to logic_trace.txt in the run folder: the cycle count since pd release, the dec read at that edge, and the integrator (integer part in freq LSB), freq, bs, gear, ready and the raw 22-bit integrator counts that the edge produced. The header is `# cycle dec integrator freq bs gear ready counts` and every column is an integer. The loop clock starts about ten cycles after pd release, and until then the rows show the reset values.
+benches/cosim/logic_cosim.sv wraps the top with one packed input vector and two packed output vectors, because vlnggen hands the ports over in its own order. The shim builds each bit mask from an int, so no vector may be wider than 32 bits. On every clk_dlf rising edge after pd release the wrapper appends a line to logic_trace.txt in the run folder: the cycle count since pd release, the dec read at that edge, and the control word, bs, gear, ready and the raw 22-bit integrator counts that the edge produced. The header is `# cycle dec word bs gear ready counts` and every column is an integer. The loop clock starts about ten cycles after pd release, and until then the rows show the reset values.
 
 benches/lib/logic.spice holds the subcircuit `logic` for the benches:
 
 ```
 logic ref_clk pd rst_n dec coarse0..coarse4 tail0..tail7 kp0..kp3 ki0..ki3
-      clk_cmp kick en en_b bs bs_b charge_b c0..c4 cb0..cb4 t0..t7 vddd vssd
+      clk_cmp kick en en_b bs bs_b c0..c4 cb0..cb4 t0..t7 vddd vssd
 ```
 
-Bit 0 is the least significant bit of every bus. Inputs pass adc_bridge thresholds at vddd/2, so the deck must define the parameter vddd (every corner does). Every output line passes through dac_bridge with 100 ps edges into exactly one kit inverter on vddd and vssd. clk_cmp, bs and bs_b use sg13g2_inv_4 and the other lines sg13g2_inv_1. The tail DAC needs no complements, so there are none for tail_q, and ready drives no block and has no driver. The adc_bridge delay is 10 ps and the d_cosim output delay is 100 ps. Note that dac_bridge drives its levels against ground, so vssd must be at 0 V.
+Bit 0 is the least significant bit of every bus. Inputs pass adc_bridge thresholds at vddd/2, so the deck must define the parameter vddd (every corner does). Every line that switches during a wake (clk_cmp, kick, en, en_b, bs, bs_b) passes through dac_bridge with 100 ps edges into exactly one kit inverter on vddd and vssd, sg13g2_inv_4 for clk_cmp, bs and bs_b and sg13g2_inv_1 for the rest. The coarse and tail code lines hold still from pd release on, so each of them is fed from its bridge through 1.5 kohm, the output resistance of sg13g2_inv_1 (1.8 kohm pulling up and 1.0 kohm pulling down at tt), with the same 100 ps edge. The tail DAC needs no complements, so there are none for tail_q, and ready drives no block and has no driver. The adc_bridge delay is 10 ps and the d_cosim output delay is 100 ps. Note that dac_bridge drives its levels against ground, so vssd must be at 0 V.
 
-d_cosim starts its outputs at 0 before the model first runs, and the first operating point is solved with those values. The wrapper therefore codes each output vector so that 0 is the reset level of its lines: `lines` carries the line values and its bridge inverts them, and `complements_n` carries the inverse of each complement line (en_b, bs_b, cb0..cb4 and charge_b). An earlier coding started with every line high, so the first operating point had the oscillator running and every coarse bit on. The coarse switch nodes then recharged through their 1.25 Mohm resistors after reset and pumped the floating tank to 1.8 V, and the power-down bench read 3 uA flowing back into vdda.
+d_cosim starts its outputs at 0 before the model first runs, and the first operating point is solved with those values. The wrapper therefore codes each output vector so that 0 is the reset level of its lines: `lines` carries the line values and its bridge inverts them, and `complements_n` carries the inverse of each complement line (en_b, bs_b and cb0..cb4). An earlier coding started with every line high, so the first operating point had the oscillator running and every coarse bit on. The coarse switch nodes then recharged through their 1.25 Mohm resistors after reset and pumped the floating tank to 1.8 V, and the power-down bench read 3 uA flowing back into vdda.
 
 tests/cases/logic_smoke.sp wakes the logic from reset with a slow square wave on dec. We run it directly in ngspice for 20 us at a 0.2 ns maximum step (tt, one thread, kp pins at 7). With the gears above it took 148 s of wall time. en rose at 2.85 us, the kick at 3.85 us on a clk_cmp edge and clk_cmp started at 5.52 us. bs first rose at 7.60 us, because the first full-scale word of a wake gives no carry. ready was high at 19 us, and the static lines and their complements settled at the levels of the pins. The trace file held 43 loop cycles, and `filter_decisions` on its dec column gave the same integrator, counts, freq, bs and gear on every one. That run predates the charge line, the delta-sigma restart and the present output coding; the deck has since been updated to the new port list and was not run again.
 
