@@ -33,7 +33,7 @@ BENCHES = [
     ("comparator", "regen_ns", 10.0, "max"),
     ("startup", "margin", 2.0, "min"),
     ("steps", "coarse_to_fine_max", 0.6, "max"),
-    ("finestep", "mismatch_pct", 2.0, "max"),
+    ("finestep", "step_mismatch_pct", 2.0, "max"),
 ]
 
 
