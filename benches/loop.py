@@ -31,8 +31,10 @@ TRIM_US = 6.0
 TRIM_WINDOW_US = 2.5
 PARALLEL = 2
 LOCK_LSB = 2.0
-# comparator time noise for the window proof, beside a noise-free run
-WINDOW_NOISE_PS = 30.0
+# Random time error for the window proof, beside a noise-free run: the comparator's
+# .noise estimate (2.4 to 3.3 ps over the corners) and 2 ps of reference jitter,
+# rounded up.
+WINDOW_NOISE_PS = 5.0
 
 LEVELS_ABOVE = ["spice/dco.spice", "spice/analog_top.spice"]
 BENCH_LIBRARY = ["benches/lib/coil.spice", "benches/lib/reference.spice"]

@@ -108,6 +108,14 @@ The loss while charge_b is low comes from a separate small-signal run of the fin
 
 A bias of 125 kohm with no pulse was tried in one transient at tt (density 0.25, 1 um clamps, not a project bench). The oscillator kept its amplitude, but the switch nodes still swung below 0 V about 200 ns after each falling bs and stood at only 0.58 V on average after 300 ns. The static loss of 125 kohm would also be about twice the figure above, which is 0.78 % at ff_hot with 250 kohm, so that option was not pursued.
 
+## Pair layout
+
+The pair is drawn by `layout/pair.py`. Each PMOS device is eight units of ten 3.75 um fingers in four rows, and each NMOS device four units of five 4 um fingers in two rows, both as ABBA over BAAB, so the centroids of the two devices of each pair coincide. Metal2 straps on every unit carry source and drain, and two Metal3 lines a column run to the tank_p and tank_n bars in Metal2 between the two arrays. An n-well tap ring surrounds the PMOS array and substrate taps run on three sides of the NMOS array. The kick device sits beside the right substrate tap with its drain on Metal2 to the tank_n bar. The junction areas in spice/pair.spice are the totals of the drawn fingers.
+
+![pair layout](layout_pair.png)
+
+The cell is 65.0 by 41.4 um (2693 um2), with no DRC error and an LVS match of five devices and six ports. Magic extracts 299 fF of wiring, about 122 fF of it differential between the tank pins, and every finger as a device of its own (201 devices). The whole loop simulates the netlist with its parallel fingers merged back into five devices (`scripts/merge_fingers.py`), which keeps every extracted capacitor. Im(Ypair)/omega at f0 is 1.95 pF at tt, 1.86 pF at ss_cold and 2.02 pF at ff_hot on the extracted view, well inside the 4 pF budget. On the extracted view the startup bench gives margins of 3.88 (tt), 3.45 (ss_cold) and 4.09 (ff_hot) at nominal and 3.38 to 3.57 over 30 samples at ss_cold, within 0.01 of the schematic. No dummy fingers are drawn at the row ends.
+
 ## Fine DAC layout
 
 The fine DAC is drawn by `layout/finedac.py` with the kit's PCells (`make layout` builds build/gds/finedac.gds). The two MIMs sit side by side and everything else lies in a strip below them, mirrored about the vertical axis of the switch. Only the switch itself is not mirrored, because its four fingers give three source and drain strips to sw_p and two to sw_n. Each top plate goes down a via stack beside the inner corner of its MIM to Metal2. The bottom plates carry the tank pins on Metal5, so their substrate parasitic (about 21 fF each) lands on the tank, where the capacitance is large anyway. The bias resistors are rhigh with one bend, two legs of 41.71 um and a bend of 1.18 um, which the LVS deck counts as the schematic's 84.6 um. bs reaches the switch and both clamps through one poly ring, bs_b crosses the centre on Metal2, charge_b and vdda on Metal3, and a ptap strip along the bottom carries vssa.

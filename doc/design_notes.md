@@ -167,6 +167,14 @@ drift until the integrator catches up, which gives runs of 20 to 40 equal decisi
 first cut's limit of 24 the model fell back to the search 594 times over the grid at 240 kHz and
 the 52 us frequency error reached 28 kHz. The limit is now 100.
 
+**30 ps of random time error re-acquired one case.** The loop bench first proved its window with a
+30 ps noise run. At the fine step of ff_hot (214 kHz) one of 556 cases (density 0.9, start phase
+-0.125) then met a run of 100 equal decisions while tracking and fell back to the search, which
+put the model's worst lock at 94 us and its window gap at 1.84 LSB. The design's own random time
+error is the comparator's .noise estimate (2.4 to 3.3 ps) and 2 ps of reference jitter, and at 5,
+10 and 20 ps the worst lock at 214, 234 and 254 kHz is 28.75 us with a window gap of at most
+1.31 LSB. The bench now proves its window at 0 and 5 ps.
+
 **A noise-free settled value can be a limit cycle.** Without random time error the bang-bang loop
 can hold a word offset by the proportional path alone, with decisions that average exactly one
 half, and the 1 ms mean is then not the density. Tracking therefore adds a differenced LFSR dither
