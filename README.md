@@ -28,10 +28,9 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 The comparator, the pair and the fine DAC are drawn (doc/layout_comparator.png, doc/layout_pair.png,
 doc/layout_finedac.png) and every bench simulates their extracted netlists (capacitance only); the
 tail DAC, bias, coarse DAC, fine-DAC pulse and logic drivers are schematic. The figures below come
-from one run of `.ci/run` on a clean clone at commit c880a28, which runs `signoff run` on
+from one run of `.ci/run` on a clean clone at commit 77e7a2d, which runs `signoff run` on
 signoff/core.toml and signoff/teatouchlock.toml over the three corners and the 30 fixed-seed
-mismatch samples where a row asks for them. Later commits changed the loop bench's window proof
-and added the fine-step row, and were run the same way before landing.
+mismatch samples where a row asks for them.
 
 | row | limit | figure (worst over corners and samples) | view |
 |---|---|---|---|
@@ -43,13 +42,14 @@ and added the fine-step row, and were run the same way before landing.
 | powerdown_current | at most 1 uA | 0.086 uA at ff_hot, no bs edge | extracted core |
 | function_typical | 0.12 to 0.30 | 0.203 at tt | extracted core, whole loop |
 | function_locked | at most 5 kHz | 0.83 kHz at tt (0.01 ss_cold, 0.18 ff_hot) | extracted core, whole loop |
+| fine_step_agreement (the project's own) | at most 2 % | 0.42 % at ss_cold | extracted fine DAC |
 | tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | extracted fine DAC |
 | resolution, dither_criterion, model_agreement | | not built (no model bench yet) | |
 | logic_bench, logic_reset, flow rows | | not built | |
 
 The drawn core on its own (signoff/core.toml, Magic's extraction with every finger a device) passes
 DRC and LVS for all three blocks and its three rows, 30 samples at tt or ss_cold: regeneration
-3.02 ns, start-up margin 3.38, step ratio 0.483. The planted layout fault (the fine DAC's MIM
+3.02 ns, start-up margin 3.38, step ratio 0.483 (522 s in CI). The planted layout fault (the fine DAC's MIM
 plates reversed) is caught by LVS.
 
 Whole loop, from the same CI run (loop bench, kp = 9, ki = 9, tail code 90):
@@ -60,22 +60,22 @@ Whole loop, from the same CI run (loop bench, kp = 9, ki = 9, tail code 90):
 | density at 24 MHz from the trim runs | 0.318 | 0.183 | 0.543 |
 | lock time of the wake at the trim point | 19.7 us | not run | not run |
 | lock time of the wake 0.4 % below it | 28.3 us | 19.3 us | 26.7 us |
-| lock tolerance (2 LSB less the model's window gap) | 1.00 LSB | 0.73 LSB | 0.16 LSB |
+| lock tolerance (2 LSB less the model's window gap) | 1.00 LSB | 0.75 LSB | 0.83 LSB |
 | density of the wake 0.4 % below it | 0.531 | 0.391 | 0.781 |
 | frequency error over the last 64 cycles | 0.83 kHz | 0.01 kHz | 0.18 kHz |
-| wall time of the bench (trim) | 1229 s (227 s) | 1196 s (220 s) | 1314 s (319 s) |
+| wall time of the bench (trim) | 1172 s (237 s) | 1176 s (240 s) | 1252 s (333 s) |
 
 The lock row counts LSB of the 7-bit control word (1/128 of the fine step) and judges every cycle's
 word against the wake's last 64 cycles, less the gap between such a window and the 1 ms settled value
-that the model proves on its lock grid at the corner's own fine step. In that CI run the window proof
-used 30 ps of random time error, which at ff_hot's fine step re-acquired one of 556 model cases and
-left a tolerance of 0.16 LSB; the bench now proves it at 0 and 5 ps (doc/design_notes.md). The model
-alone locks every case of its grid by 28.75 us at 200, 240 and 330 kHz (doc/logic.md).
+that the model proves on its lock grid at the corner's own fine step, without noise and with 5 ps of
+random time error. The model alone locks every case of its grid by 28.75 us at 200, 240 and
+330 kHz (doc/logic.md).
 
 The wall times are above the 15 minutes a corner that the design aims for, with every CI simulation
 sharing the eight cores. A 2 us slice of the wake costs about 10 s of wall time per simulated
 microsecond on a lightly loaded machine, almost all of it in the evaluation of the kit's transistor
-models (about 85 transistors at the 0.2 ns step). The whole `.ci/run` took 39 minutes.
+models (about 85 transistors at the 0.2 ns step). The whole `.ci/run` took 41 minutes, 1908 s of
+it in `signoff run signoff/teatouchlock.toml`.
 
 Each block's shortest bench was also run once at eleven crossed corners (`make crossed`, nominal,
 outside CI): ss at 1.08 V and 85 C; ff at 1.32 V and -20 C and at 1.08 V and 85 C; sf and fs at
@@ -149,5 +149,5 @@ Single thread, one sample, while other runs shared the machine (finding R13 of t
 | loading, one sample | about 10 s |
 | power (14 us transient) | about 5 min |
 | powerdown (6 us transient, 1 ns step) | about 40 s |
-| loop, one corner (trim and one or two 53 us wakes) | 1196 to 1314 s in CI |
-| signoff/core.toml, whole | 542 s in CI |
+| loop, one corner (trim and one or two 53 us wakes) | 1172 to 1252 s in CI |
+| signoff/core.toml, whole | 522 s in CI |

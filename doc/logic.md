@@ -57,16 +57,18 @@ model/loop_model.py is bit for bit with the filter and delta-sigma above. `filte
 
 The lock grid has 32 start phases over a whole cycle at 17 densities from 0.1 to 0.9, plus densities 1/4, 1/2 and 3/4 at start phases of -0.03, -0.01, 0.01 and 0.03 cycle, where the sampled phases fall on a lattice of about 0.02 cycle (556 cases). Each case runs for 3000 cycles (1 ms). The settled value is the word's mean over the last 1000 cycles, and the lock time counts from pd falling (11 reference cycles to the first sample, the slow pd phase) to the first cycle after which every cycle's word stays within 2 LSB of it. The window gap is the distance between the word's mean over the last 64 cycles of a 52 us wake and the settled value. The loop bench proves its own lock tolerance with this grid at its corner's fine step.
 
-These are the results of `python3 model/loop_model.py` with the pins at kp = 9 and ki = 9 (model only).
+These are the results of `python3 model/loop_model.py` with the pins at kp = 9 and ki = 9 (model only, with and without `--noise-ps 5`).
 
 | fine step | noise | worst lock | median lock | worst distance after 30 us | window gap | settled value against 128 x density | frequency error at 52 us |
 |---|---|---|---|---|---|---|---|
-| 200 kHz | none | 28.75 us | 23.42 us | 1.00 LSB | 1.000 LSB | 0.85 LSB | 2.52 kHz |
-| 240 kHz | none | 28.75 us | 23.42 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 3.03 kHz |
-| 330 kHz | none | 28.75 us | 27.08 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 4.00 kHz |
-| 200 kHz | 30 ps rms | 28.75 us | 23.42 us | 2.00 LSB | 1.047 LSB | 0.80 LSB | 2.60 kHz |
-| 240 kHz | 30 ps rms | 28.75 us | 23.42 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 3.18 kHz |
-| 330 kHz | 30 ps rms | 28.75 us | 27.08 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 4.39 kHz |
+| 200 kHz | none | 28.75 us | 23.75 us | 1.00 LSB | 1.000 LSB | 0.85 LSB | 2.52 kHz |
+| 240 kHz | none | 28.75 us | 24.08 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 3.03 kHz |
+| 330 kHz | none | 28.75 us | 27.42 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 4.00 kHz |
+| 200 kHz | 5 ps rms | 28.75 us | 23.75 us | 2.00 LSB | 1.047 LSB | 0.80 LSB | 2.60 kHz |
+| 240 kHz | 5 ps rms | 28.75 us | 23.75 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 3.18 kHz |
+| 330 kHz | 5 ps rms | 28.75 us | 27.42 us | 1.00 LSB | 1.000 LSB | 0.80 LSB | 4.29 kHz |
+
+At 30 ps rms the figures are the same except a frequency error of 4.39 kHz at 330 kHz. The lock time counts only from the first cycle of the tracking gear, because the word of the earlier gears can equal its final value by chance.
 
 No case falls back to the search. The worst lock time is the same at every fine step because it is set by the slowest search and the estimate's fixed length. The settled value lies within one LSB of 128 x density in every case, so the integrator has really converged and is not held by the bits below the word. The integer word reads on average half an LSB below the integrator, which is most of that offset.
 
