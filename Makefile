@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 CONFIG := signoff/teatouchlock.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout extract layout-png test loop crossed signoff pending clean
+.PHONY: all setup cosim layout extract layout-png test loop crossed step flow logic plots signoff pending clean
 
 all: setup cosim layout extract
 
@@ -53,6 +53,24 @@ loop: setup cosim extract
 # each block's shortest bench at the crossed corners, outside CI; table in build/crossed/results.md
 crossed: setup cosim layout
 	$(VPY) scripts/crossed.py
+
+# a locked loop's response to a touch (inductance 0.4 % down, 48 kHz up) in the model
+step: setup
+	mkdir -p build/step
+	$(VPY) model/loop_model.py --step 0.4 48 | tee build/step/results.txt
+
+# the logic's benches and the OpenROAD flow of the logic, into build/
+logic: setup
+	$(VPY) benches/logic.py --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow -j 2 --out build/flow
+
+# datasheet plots from signoff runs of steps (three corners), loop and model
+# (STEPS_LOGS, WAKE_DIR and MODEL_DIR name them); matplotlib goes into the venv only here
+plots: setup
+	$(VPY) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VPY) scripts/datasheet_plots.py --steps $(STEPS_LOGS) --wake $(WAKE_DIR) --model $(MODEL_DIR)
 
 signoff: setup cosim extract
 	signoff run $(CONFIG)

@@ -85,7 +85,8 @@ def steps(frequencies):
     return result
 
 
-def main(folder):
+def measure(folder):
+    """Mean frequency of each case and the fine steps from them."""
     # Each toggling case is the mean of two runs whose bs edges lie a quarter
     # tank period apart. The switching kick depends on the tank phase at the
     # edge, and a free-running tank walks through that phase only slowly.
@@ -96,7 +97,11 @@ def main(folder):
             times, values = read_wave(Path(folder) / f"finestep_ones{ones}_shift{shift}.txt")
             runs.append(mean_frequency(times, values, START_S, START_S + WINDOW_S))
         frequencies[ones] = sum(runs) / len(runs)
-    result = steps(frequencies)
+    return frequencies, steps(frequencies)
+
+
+def main(folder):
+    frequencies, result = measure(folder)
     print(f"f_off_mhz = {frequencies[0] / 1e6:.6f}")
     print(f"f_on_mhz = {frequencies[4] / 1e6:.6f}")
     print(f"f_025_mhz = {frequencies[1] / 1e6:.6f}")

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Whole-loop bench: coarse trim from the free-running frequency, then cold wakes from reset."""
 
-import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 import measure
+from spice_run import ROOT, BenchError, corner, includes, ngspice, stdcells
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import loop_model  # noqa: E402
 
-ROOT = Path.cwd()
 STEP_NS = 0.2
 TAIL_CODE = 90
 KP, KI = loop_model.TRACK_KP, loop_model.TRACK_KI
@@ -30,6 +28,7 @@ PD_RELEASE_US = 1.0
 TRIM_US = 6.0
 TRIM_WINDOW_US = 2.5
 PARALLEL = 2
+MODEL_PHASES = 32
 LOCK_LSB = 2.0
 # Random time error for the window proof, beside a noise-free run: the comparator's
 # .noise estimate (2.4 to 3.3 ps over the corners) and 2 ps of reference jitter,
@@ -38,31 +37,7 @@ WINDOW_NOISE_PS = 5.0
 
 LEVELS_ABOVE = ["spice/dco.spice", "spice/analog_top.spice"]
 BENCH_LIBRARY = ["benches/lib/coil.spice", "benches/lib/reference.spice"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = "build/cosim/logic_cosim.so"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {' '.join(missing)} unset")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vddd": float(os.environ["SIGNOFF_VDDD"]),
-    }
-
-
-def includes(names):
-    return "\n".join(f".include {ROOT / name}" for name in names)
 
 
 def bits(value, count):
@@ -70,7 +45,7 @@ def bits(value, count):
 
 
 def common(env, inductance):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    kit = stdcells()
     return f"""
 .include {env['header']}
 .include {env['netlist']}
@@ -161,19 +136,6 @@ wrdata wake.txt differential v(clk_cmp)
 """
 
 
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {folder}: {(bad or ['exit %d' % result.returncode])[0]}")
-    return folder
-
-
 def columns(path, count):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != count:
@@ -231,6 +193,22 @@ def window_proof(fine_hz):
     return gap, lock
 
 
+def model_stepped_density(f_off, f_on, inductance):
+    """The model's 64-cycle bitstream average at the end of the stepped wake, mean over start phases.
+
+    The model gets the trim runs' free-running frequencies moved to the stepped
+    inductance, and the static fine step between them.
+    """
+    off, on = measure.stepped_frequencies(f_off, f_on, INDUCTANCE, inductance)
+    density = measure.trim_density(off, on)
+    if not 0 <= density <= 1:
+        raise BenchError(f"the stepped wake's density {density:.3f} is outside 0 to 1 in the model")
+    phases = np.arange(MODEL_PHASES) / MODEL_PHASES - 0.5
+    trace = loop_model.simulate(phases, density, off - on, cycles=loop_model.run_cycles(WAKE_US))
+    averages = trace["bs"][:, -64:].mean(axis=1)
+    return float(averages.mean()), float(averages.max() - averages.min())
+
+
 def wake_run(env, code, inductance, label):
     return ngspice(env["folder"] / f"wake_{label}", wake_deck(env, code, inductance))
 
@@ -285,6 +263,12 @@ def main():
 
     for name, value in measure.loop_figures(results).items():
         print(f"{name} = {value:.4f}")
+
+    # the model against the transistor loop on the stepped wake
+    model_density, spread = model_stepped_density(found[code][0], found[code][1], labels["stepped"])
+    print(f"model_density_stepped = {model_density:.4f}")
+    print(f"model_density_spread = {spread:.4f}")
+    print(f"model_error_pct = {measure.model_error_pct(model_density, results['stepped']['density']):.2f}")
 
     # wall time, recorded for the CI budget and gating nothing
     print(f"wall_trim_s = {trimmed - start:.0f}")

@@ -139,6 +139,22 @@ def nearest_code(densities, aim=0.4):
     return min(densities, key=lambda code: (abs(densities[code] - aim), -densities[code]))
 
 
+def stepped_frequencies(f_fine_off, f_fine_on, trim_inductance, inductance):
+    """Free-running frequencies of the trim runs moved to another inductance, as 1 / sqrt(L)."""
+    if not (trim_inductance > 0 and inductance > 0):
+        raise MeasureError("inductances must be positive")
+    scale = float(np.sqrt(trim_inductance / inductance))
+    return f_fine_off * scale, f_fine_on * scale
+
+
+def model_error_pct(model_density, loop_density):
+    """Distance between the model's and the transistor loop's bitstream averages, in % of the fine span."""
+    values = [model_density, loop_density]
+    if any(value is None or not np.isfinite(value) or not 0 <= value <= 1 for value in values):
+        raise MeasureError(f"a density is missing or outside 0 to 1 among {values}")
+    return 100 * abs(model_density - loop_density)
+
+
 def worst(values, larger_is_worse=True):
     values = list(values)
     if not values or any(value is None or not np.isfinite(value) for value in values):

@@ -4,6 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3.
 After the first landing, the loop section of the plan was revised and reviewed again (V1 to V8).
+W1 to W4 were found later by simulation, in the model bench, the logic benches and the model's step
+response. The changes made for them were reviewed in the same way, by a reviewer who had no part in
+them and got the specification, the plan and the changes, and that review gave X1 to X6.
 Every finding is kept below with the test or run that covers it. "Exists" says whether that test is
 built and run in CI today.
 
@@ -70,35 +73,35 @@ built and run in CI today.
      - high
      - CI runs are cold wakes with the inductance already stepped. A long run of equal decisions
        re-enters acquisition. The long step response is a make target.
-     - function_typical and function_locked from the cold wakes (exist); model_agreement and the logic
-       bench's re-acquisition case (not built)
-     - partly
+     - function_typical, function_locked and model_agreement from the cold wakes; the logic bench's
+       re-acquisition and slip cases; `make step`, the model's response to a touch (see W1)
+     - yes
    * - R9
      - Centred trims and the step push the density to 1, and a wrapping PI sum drives the loop away.
      - high
      - Trim to the density nearest 0.4, ratio below 0.5, saturating words, one maximum time step of
        0.2 ns in trim and loop, and a bench that fails if a density leaves 0.1 to 0.9.
-     - loop bench range check (exists); saturation cases in the logic bench (not built)
-     - partly
+     - loop bench range check; saturation cases of every word in the logic bench
+     - yes
    * - R10
      - State held through power-down is trusted without a check.
      - medium
      - Every wake starts the integrator from mid-scale (see S2), and the pins are latched at pd release.
-     - logic bench cases for pd during acquisition and pins changed while running
-     - no
+     - logic bench cases for pd during the search and the estimate and pins changed while running
+     - yes
    * - R11
      - The dither criterion fails by 6 to 15 times at kp of 11 or 12 with the plan's noise.
      - high
      - Only random time error counts. Tracking kp of one word LSB, and a differenced LFSR dither on
        the delta-sigma word that meets the criterion with a margin of 2 by itself.
-     - dither_criterion from the model at every corner
-     - no
+     - dither_criterion from the model bench at every corner (margin 2.0 at tt)
+     - yes
    * - R12
      - Decision quantisation is 8 to 16 Hz in 3 kHz, not under 5 Hz.
      - low
      - Budget corrected, root sum square near 36 Hz.
-     - resolution from the model, printing each contribution
-     - no
+     - resolution from the model bench at every corner, printing each contribution (unmet, see W3 and W4)
+     - yes
    * - R13
      - The CI time budget left out build, trim and the model's block simulations.
      - medium
@@ -119,18 +122,18 @@ built and run in CI today.
        cycles and miss 30 us.
      - high
      - Fixed. Every wake starts the integrator from mid-scale and the held value is never reused.
-     - loop bench wakes from reset (exists); logic bench case of a wake after an interrupted
-       acquisition (not built)
-     - partly
+     - loop bench wakes from reset; logic bench cases of a wake after pd in the search and in the
+       estimate
+     - yes
    * - S3
      - The user cannot measure the free-running frequency, so a scan upwards from code 0 can accept a
        lock at 27 MHz, nine times the reference.
      - high
-     - Not built. The user trim is to scan down from code 31, take only the first group of codes that
-       lock, and pick the density nearest 0.4. It is written into the integration notes of the
-       README and is to be tested on the model.
-     - model trim test (not built)
-     - no
+     - The user trim is to scan down from code 31, take only the first group of codes that
+       lock, and pick the density nearest 0.4 (integration notes of the README).
+     - tests/test_loop_model.py: the rule on the model with 27 MHz inside the coarse range ends at
+       24 MHz, and the same rule scanning upwards ends at 27 MHz
+     - yes
    * - V1
      - The lock row passes on a parked integrator. In the tracking gear the first cut's integrator
        moved 1/64 LSB a cycle, parked up to 3,020 LSB from its settled value.
@@ -146,15 +149,16 @@ built and run in CI today.
      - high
      - The tracking proportional step is one word LSB. A differenced LFSR dither on the delta-sigma word
        makes the sampled phase random by 1/16 of a fine step, twice the bound at every fine step.
-     - dither_criterion from the model with the comparator's .noise estimate
-     - no
+     - dither_criterion from the model bench with the comparator's .noise estimate
+     - yes
    * - V3
      - The fine DAC's 83 ns recharge pulse keeps the MIMs in the tank for a quarter period after every
        falling bs, so the step depends on the pattern.
      - high
      - The pulse is made in the macro from bs and lasts a few ns (finepulse leaf), and the logic gives
        no charge line.
-     - finestep bench, steps from toggling transients at densities 0.25 and 0.75 within 2 %
+     - the model bench's own toggling transients at densities 0.25 and 0.75, within 2 %
+       (fine_step_agreement), and the fine step the model uses
      - yes
    * - V4
      - The lock test stacks the window error on the 2 LSB, and an 8-cycle mean hides a word hunting
@@ -188,5 +192,81 @@ built and run in CI today.
      - The trapezoidal error was quoted as 1 kHz; it is 1.8 kHz at 0.2 ns and 24 MHz.
      - low
      - Corrected. It is the same in trim and wake, so the density is unaffected.
-     - model_agreement's budget
+     - model_agreement from the loop bench's own trim runs (0.98 % at tt)
+     - yes
+   * - W1
+     - A touch (-0.4 % inductance, 0.2 of the fine step) makes the locked loop slip cycles until the
+       next wake. The decisions come in runs of about 30 of alternating sign and never reach the run
+       limit of 100.
+     - high
+     - None in the logic yet (see X1 to X3). Every wake acquires from reset, so the next reading is
+       right, and the datasheet asks for wakes of one reading.
+     - `make step` (README), and an expected-failure test in tests/test_loop_model.py; listed in
+       signoff/pending
+     - yes
+   * - W2
+     - With pd high before rst_n falls, en and kick stay unknown in Icarus until the first clk_cmp
+       edge, which the divider withholds in reset.
+     - medium
+     - en and kick are gated by sleep_n.
+     - logic_reset (reset test in every order of rst_n and pd), logic_bench
+     - yes
+   * - W3
+     - The tail current's flicker noise through the pushing (-1.2 kHz/uA) gave 47.7 Hz rms in 3 kHz at
+       density 0.4, over the 41 Hz of the resolution row.
+     - high
+     - Tail DAC units and bias diode at 1.4 um instead of 0.7 um: 33.3 Hz at 0.4.
+     - resolution from the model bench, with the dco_noise deck's tail noise and pushing
+     - yes
+   * - W4
+     - Near simple fractions of the fine step (densities 0.25 and 0.5) the sampled phases sit on a
+       0.02-cycle lattice, the loop's phase wanders within it once the DCO wanders, and the tracking
+       error adds about 40 Hz in 3 kHz, about 50 Hz rms in all.
+     - high
+     - None found. A larger dither did not help and a smaller DCO noise alone cannot reach 41 Hz
+       (doc/design_notes.md). The row stays unmet.
+     - resolution from the model bench, worst of densities 0.25, 1/3, 0.4, 0.4922 and 0.5
+     - yes
+   * - X1
+     - The slip rule tried for W1 (two runs of 16 in a row send the filter back to the search) fell
+       back again and again in lock within one word LSB of density 1/2, up to 38 times in 4 ms
+       without noise, where the pattern beats slowly.
+     - high
+     - The rule was withdrawn.
+     - a model run at density 0.4922 in the model bench's resolution runs (the re-acquisitions are
+       printed)
+     - yes
+   * - X2
+     - The same rule was defeated by the short runs at every crossing: 12 to 19 of about 50 steps of
+       10 to 90 kHz took more than 150 us to re-acquire.
+     - high
+     - Withdrawn with X1.
+     - none while no rule is in the logic
+     - no
+   * - X3
+     - Steps above about 94 kHz give runs shorter than 16 at any fine step and slip unnoticed.
+     - high
+     - Withdrawn with X1. A detector that does not depend on run length is needed.
+     - none while no rule is in the logic
+     - no
+   * - X4
+     - One seed at three densities did not bound the resolution row.
+     - medium
+     - The model bench takes the worst of five densities, one of them a word LSB from 1/2, and prints
+       the re-acquisitions in its runs.
+     - resolution from the model bench
+     - yes
+   * - X5
+     - The excess near simple fractions was put down to the sinc2. It is the loop's tracking error
+       (W4), and the figure printed as the tail flicker's share holds about 24 Hz of it.
+     - medium
+     - Corrected in doc/design_notes.md and signoff/pending.
+     - resolution from the model bench
+     - yes
+   * - X6
+     - At tt, tail code 90 gives 216.6 uA at dc (221.8 uA oscillating), a step of about 2.4 uA against
+       the specified 2 uA.
+     - low
+     - None yet. analog_power still holds (304.5 uW).
+     - listed in signoff/pending
      - no

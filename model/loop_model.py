@@ -200,13 +200,14 @@ def filter_decisions(decisions, kp=TRACK_KP, ki=TRACK_KI):
 
 
 def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycles=None,
-             noise_ps=0.0, seed=NOISE_SEED):
+             noise_ps=0.0, seed=NOISE_SEED, step_cycle=None, density_after=None):
     """Run the loop from the first comparator sample with an ideal oscillator.
 
     start_phase is the tank phase at that sample in cycles (0 is the rising zero
     crossing) and density the fine-DAC duty that puts the tank at exactly
     8 x f_ref. Arguments broadcast against each other. noise_ps is the rms of a
-    Gaussian time noise added at each sample. Returns arrays of shape
+    Gaussian time noise added at each sample. With step_cycle, the density moves
+    to density_after from that cycle on (an inductance step of a locked loop). Returns arrays of shape
     (cases, cycles): counts, word, dsm, bs, dec, gear, and phase (the tank phase
     at each sample, without the noise).
     """
@@ -228,6 +229,10 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
     step = (fine_step_hz / F_REF).ravel()
     # phase gained per reference period with the fine capacitor off
     drift = density.ravel() * step
+    if step_cycle is not None:
+        if density_after is None or not 0 <= density_after <= 1 or step_cycle < 0:
+            raise ValueError("a step needs a cycle and a density after it in 0 to 1")
+        drift_after = density_after * step
     phase = start_phase.ravel().copy()
     cases = phase.size
     noise = np.random.default_rng(seed)
@@ -240,6 +245,8 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
     out["phase"] = np.zeros((cases, cycles))
 
     for k in range(cycles):
+        if step_cycle is not None and k == step_cycle:
+            drift = drift_after
         out["phase"][:, k] = phase
         sample = phase
         if noise_cycles:
@@ -368,6 +375,81 @@ def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=17, kp=TRACK
     return results
 
 
+def harmonic_density(f_fine_off, f_fine_on, harmonic):
+    """Density that holds the tank at harmonic x f_ref, from the free-running frequencies."""
+    if not f_fine_off > f_fine_on:
+        raise ValueError("the fine DAC must lower the frequency")
+    return (f_fine_off - harmonic * F_REF) / (f_fine_off - f_fine_on)
+
+
+def reaches_ready(density, fine_step_hz, phases=8):
+    """True where the model's wake ends tracking at every start phase.
+
+    A density outside 0 to 1 never locks, because the fine DAC cannot reach the target.
+    """
+    if not 0 < density < 1:
+        return False
+    start = np.arange(phases) / phases - 0.5
+    trace = simulate(start, density, fine_step_hz)
+    return bool(np.all(trace["gear"][:, -FINAL_CYCLES:] == TRACK))
+
+
+def user_trim(f_fine_off, f_fine_on, harmonics=(7, 8, 9), aim=0.4):
+    """The integration notes' trim: scan down from the top code, keep the first group that reaches ready.
+
+    The user sees only ready and the bitstream, so a code locks at whichever
+    harmonic its range holds. Returns (code, harmonic, density) of the code of the
+    first consecutive group of ready codes whose density is nearest the aim.
+    """
+    codes = len(f_fine_off)
+    if codes < 1 or len(f_fine_on) != codes:
+        raise ValueError("one pair of frequencies per code is needed")
+    group = []
+    for code in range(codes - 1, -1, -1):
+        found = None
+        for harmonic in harmonics:
+            density = harmonic_density(f_fine_off[code], f_fine_on[code], harmonic)
+            if reaches_ready(density, f_fine_off[code] - f_fine_on[code]):
+                found = (code, harmonic, density)
+        if found:
+            group.append(found)
+        elif group:
+            break
+    if not group:
+        raise ValueError("no code reaches ready")
+    return min(group, key=lambda entry: (abs(entry[2] - aim), -entry[2]))
+
+
+def step_response(density, density_after, fine_step_hz, step_us=1000.0, run_us=3000.0, phases=8):
+    """A locked loop's response to a density step: time from the step to tracking again and to lock.
+
+    Lock is every cycle's word within 2 LSB of the settled value of the run's
+    last SETTLED_WINDOW cycles. Returns the worst over start phases, in us.
+    """
+    cycles = int(round(run_us * 1e-6 * F_REF))
+    step_cycle = int(round(step_us * 1e-6 * F_REF))
+    if not 0 < step_cycle < cycles - SETTLED_WINDOW:
+        raise ValueError("the step must come before the settling window")
+    start = np.arange(phases) / phases - 0.5
+    trace = simulate(start, density, fine_step_hz, cycles=cycles, step_cycle=step_cycle,
+                     density_after=density_after)
+    word = trace["word"].astype(float)
+    after = word[:, step_cycle:]
+    tracking = trace["gear"][:, step_cycle:] == TRACK
+    lock = lock_cycle(after, settled_value(word), tracking=tracking)
+    left = np.where(tracking.all(axis=1), -1, np.argmax(~tracking, axis=1))
+    back = np.array([np.argmax(tracking[case, max(left[case], 0):]) + max(left[case], 0)
+                     for case in range(phases)])
+    to_us = lambda cycle: float(cycle / F_REF * 1e6)  # noqa: E731
+    final = float(np.abs(settled_value(word) - density_after * (1 << WORD_BITS)).max())
+    return {
+        "left_after_us": np.inf if np.any(left < 0) else to_us(left.max()),
+        "ready_us": np.inf if np.any(left < 0) else to_us(back.max()),
+        "lock_us": np.inf if np.any(lock < 0) or final > LOCK_LSB else to_us(lock.max()),
+        "final_lsb": final,
+    }
+
+
 def read_decisions(path):
     """Decisions, one 0 or 1 a line, with // comments and blank lines allowed."""
     decisions = []
@@ -395,6 +477,9 @@ def main(argv=None):
                         help="rms time noise at the comparator sample")
     parser.add_argument("--seed", type=int, default=NOISE_SEED)
     parser.add_argument("--decisions", help="run the filter alone on a file of decisions")
+    parser.add_argument("--step", nargs=2, type=float, metavar=("DENSITY", "KHZ"),
+                        help="response of a loop locked at DENSITY to a tank frequency step of KHZ, "
+                             "at each fine step")
     args = parser.parse_args(argv)
     if not (0 <= args.kp <= 15 and 0 <= args.ki <= 15):
         parser.error("kp and ki are 4-bit shifts")
@@ -411,6 +496,16 @@ def main(argv=None):
         print("# cycle dec dsm bs gear counts word")
         for k, dec in enumerate(decisions):
             print(k + 1, dec, out["dsm"][k], out["bs"][k], out["gear"][k], out["counts"][k], out["word"][k])
+        return 0
+
+    if args.step:
+        for fine in args.fine_khz:
+            result = step_response(args.step[0], args.step[0] + args.step[1] / fine, fine * 1e3)
+            tag = f"{fine:.0f}k"
+            print(f"step_leaves_tracking_us_{tag} = {result['left_after_us']:.1f}")
+            print(f"step_ready_us_{tag} = {result['ready_us']:.1f}")
+            print(f"step_lock_us_{tag} = {result['lock_us']:.1f}")
+            print(f"step_final_error_lsb_{tag} = {result['final_lsb']:.1f}")
         return 0
 
     results = sweep([fine * 1e3 for fine in args.fine_khz], phases=args.phases,

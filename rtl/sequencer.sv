@@ -42,17 +42,24 @@ module sequencer (
 
     // pins, bias enable and timer
     logic [3:0] timer;
+    logic       enabled, kicked;
 
     always_ff @(posedge clk_cmp_free or negedge sleep_n)
         if (!sleep_n) begin
-            en    <= 1'b0;
-            kick  <= 1'b0;
-            timer <= 4'd0;
+            enabled <= 1'b0;
+            kicked  <= 1'b0;
+            timer   <= 4'd0;
         end else if (awake[1]) begin
-            en <= 1'b1;
-            if (timer != 4'd15)      timer <= timer + 4'd1;
-            if (timer == KICK_CYCLE) kick  <= 1'b1;
+            enabled <= 1'b1;
+            if (timer != 4'd15)      timer  <= timer + 4'd1;
+            if (timer == KICK_CYCLE) kicked <= 1'b1;
         end
+
+    // The outputs are gated by sleep_n as well. When pd is already high as rst_n
+    // falls, sleep_n has no falling edge and these registers are cleared only at the
+    // next clk_cmp edge, which the divider withholds while rst_n is low.
+    assign en   = enabled && sleep_n;
+    assign kick = kicked && sleep_n;
 
     // The codes are cleared by rst_n only, so the DACs keep them through power-down.
     always_ff @(posedge clk_cmp_free or negedge rst_n)
@@ -61,7 +68,7 @@ module sequencer (
             tail_q   <= 8'd0;
             kp_q     <= 4'd0;
             ki_q     <= 4'd0;
-        end else if (awake[1] && !en) begin
+        end else if (awake[1] && !enabled) begin
             coarse_q <= coarse;
             tail_q   <= tail;
             kp_q     <= kp;
@@ -75,7 +82,7 @@ module sequencer (
 
     always_ff @(negedge clk_cmp_free or negedge sleep_n)
         if (!sleep_n) run_cmp <= 1'b0;
-        else          run_cmp <= kick && timer >= START_CYCLE;
+        else          run_cmp <= kicked && timer >= START_CYCLE;
 
     always_ff @(negedge clk_dlf_free or negedge sleep_n)
         if (!sleep_n) run_loop <= 1'b0;

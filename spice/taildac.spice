@@ -6,17 +6,19 @@
 * full code. Leakage in power-down is set by the off DAC stack below it.
 XFOOT tail en dac vssa sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 
-* binary units, 6.3u/0.7u fingers, one fifth of the bias diode
-* Weak inversion keeps the saturation voltage near 100 mV. Every bit is its
-* own instance so bits mismatch independently.
-XU0 d0 nbias vssa vssa sg13_lv_nmos w=6.3u l=0.7u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
-XU1 d1 nbias vssa vssa sg13_lv_nmos w=12.6u l=0.7u ng=2 as=4.284p ad=2.394p ps=26.56u pd=13.36u
-XU2 d2 nbias vssa vssa sg13_lv_nmos w=25.2u l=0.7u ng=4 as=6.678p ad=4.788p ps=39.92u pd=26.72u
-XU3 d3 nbias vssa vssa sg13_lv_nmos w=50.4u l=0.7u ng=8 as=11.47p ad=9.576p ps=66.64u pd=53.44u
-XU4 d4 nbias vssa vssa sg13_lv_nmos w=100.8u l=0.7u ng=16 as=21.04p ad=19.15p ps=120.1u pd=106.9u
-XU5 d5 nbias vssa vssa sg13_lv_nmos w=201.6u l=0.7u ng=32 as=40.19p ad=38.3p ps=227u pd=213.8u
-XU6 d6 nbias vssa vssa sg13_lv_nmos w=403.2u l=0.7u ng=64 as=78.5p ad=76.61p ps=440.7u pd=427.5u
-XU7 d7 nbias vssa vssa sg13_lv_nmos w=806.4u l=0.7u ng=128 as=155.1p ad=153.2p ps=868.2u pd=855u
+* binary units, 12.6u/1.4u fingers, one fifth of the bias diode
+* Weak inversion keeps the saturation voltage near 100 mV. The length is set by
+* flicker noise: the tail current's 1/f noise moves the frequency through the
+* pushing (about 1.2 kHz/uA), and at 0.7 um it alone cost 48 Hz rms in 3 kHz.
+* Every bit is its own instance so bits mismatch independently.
+XU0 d0 nbias vssa vssa sg13_lv_nmos w=12.6u l=1.4u ng=1 as=4.284p ad=4.284p ps=26.56u pd=26.56u
+XU1 d1 nbias vssa vssa sg13_lv_nmos w=25.2u l=1.4u ng=2 as=8.568p ad=4.788p ps=53.12u pd=26.72u
+XU2 d2 nbias vssa vssa sg13_lv_nmos w=50.4u l=1.4u ng=4 as=13.36p ad=9.576p ps=79.84u pd=53.44u
+XU3 d3 nbias vssa vssa sg13_lv_nmos w=100.8u l=1.4u ng=8 as=22.94p ad=19.15p ps=133.3u pd=106.9u
+XU4 d4 nbias vssa vssa sg13_lv_nmos w=201.6u l=1.4u ng=16 as=42.08p ad=38.3p ps=240.2u pd=213.8u
+XU5 d5 nbias vssa vssa sg13_lv_nmos w=403.2u l=1.4u ng=32 as=80.38p ad=76.6p ps=454u pd=427.6u
+XU6 d6 nbias vssa vssa sg13_lv_nmos w=806.4u l=1.4u ng=64 as=157p ad=153.2p ps=881.4u pd=855u
+XU7 d7 nbias vssa vssa sg13_lv_nmos w=1612.8u l=1.4u ng=128 as=310.2p ad=306.4p ps=1736u pd=1710u
 
 * bit switches in the drains, about 2 mV at each bit's full current
 * A series switch needs no complement and no gate steering, which keeps the

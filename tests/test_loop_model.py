@@ -205,3 +205,60 @@ def test_garbled_inputs_fail(tmp_path):
         result = subprocess.run([sys.executable, str(script)] + args,
                                 capture_output=True, text=True)
         assert result.returncode != 0, args
+
+
+def coarse_table(top_hz=27.3e6, bottom_hz=22.6e6, fine_hz=240e3, inductance=550e-9):
+    """Free-running frequencies of 32 codes, evenly spaced in capacitance, with the fine DAC off and on."""
+    capacitance = lambda f: 1 / ((2 * np.pi * f) ** 2 * inductance)  # noqa: E731
+    codes = np.linspace(capacitance(top_hz), capacitance(bottom_hz), 32)
+    fine = 2 * fine_hz / 24e6 * capacitance(24e6)
+    frequency = lambda c: 1 / (2 * np.pi * np.sqrt(inductance * c))  # noqa: E731
+    return frequency(codes), frequency(codes + fine)
+
+
+def test_user_trim_scanning_down_ends_at_24_mhz_with_27_mhz_in_range():
+    f_off, f_on = coarse_table()
+    assert f_off[0] > 27e6 > f_on[3]
+    code, harmonic, density = model.user_trim(f_off, f_on)
+    assert harmonic == 8
+    assert abs(density - 0.4) < 0.3
+    assert f_on[code] < 24e6 < f_off[code]
+
+
+def test_same_rule_scanning_up_would_end_at_27_mhz():
+    # The hazard the rule avoids: codes given in reverse order are scanned from code 0 upwards.
+    f_off, f_on = coarse_table()
+    code, harmonic, _ = model.user_trim(f_off[::-1], f_on[::-1])
+    assert harmonic == 9
+
+
+def test_user_trim_without_27_mhz_and_without_any_lock():
+    f_off, f_on = coarse_table(top_hz=26.6e6)
+    assert model.user_trim(f_off, f_on)[1] == 8
+    with pytest.raises(ValueError):
+        model.user_trim(f_off[:5], f_off[:5] - 100e3)
+    with pytest.raises(ValueError):
+        model.user_trim(f_off, f_on[:3])
+
+
+def test_harmonic_density_known_answer_and_swapped_states():
+    assert model.harmonic_density(24.1e6, 23.85e6, 8) == pytest.approx(0.4)
+    assert model.harmonic_density(27.1e6, 26.85e6, 9) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        model.harmonic_density(23.85e6, 24.1e6, 8)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a touch within a wake is not re-acquired until the "
+                   "next wake (signoff/pending, touch-reacquisition)")
+def test_touch_step_is_reacquired():
+    # -0.4 % inductance: 48 kHz, 0.2 of a 240 kHz fine step; the loop slips cycles
+    # in runs of about 30 decisions, which never reach the run limit
+    result = model.step_response(0.4, 0.6, 240e3, step_us=300.0, run_us=1000.0, phases=4)
+    assert np.isfinite(result["ready_us"]) and result["ready_us"] < 150
+    assert result["final_lsb"] < model.LOCK_LSB
+
+
+def test_small_step_is_tracked_without_a_search():
+    result = model.step_response(0.4, 0.405, 240e3, step_us=300.0, run_us=1000.0, phases=4)
+    assert result["left_after_us"] == np.inf
+    assert result["final_lsb"] < model.LOCK_LSB

@@ -217,3 +217,25 @@ def test_loop_figures_refuse_unlocked_wake():
 def test_densities_outside():
     wakes = {"stepped": wake(1.0, 0.95, 0.0), "at_trim": wake(1.0, 0.4, 0.0)}
     assert measure.densities_outside(wakes, 0.1, 0.9) == ["stepped"]
+
+
+def test_model_error_known_answer_both_orders():
+    assert measure.model_error_pct(0.30, 0.32) == pytest.approx(2.0)
+    assert measure.model_error_pct(0.32, 0.30) == pytest.approx(2.0)
+    assert measure.model_error_pct(0.5, 0.25) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("pair", [(None, 0.3), (0.3, float("nan")), (1.2, 0.3), (0.3, -0.1)])
+def test_model_error_refuses_garbled_density(pair):
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(*pair)
+
+
+def test_stepped_frequencies_rise_as_one_over_root_inductance():
+    off, on = measure.stepped_frequencies(24.2e6, 23.96e6, 550e-9, 550e-9 * 0.996)
+    assert off == pytest.approx(24.2e6 / np.sqrt(0.996))
+    assert on == pytest.approx(23.96e6 / np.sqrt(0.996))
+    # a lower inductance raises both, by 0.2 %
+    assert off - 24.2e6 == pytest.approx(48.5e3, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.stepped_frequencies(24.2e6, 23.96e6, 550e-9, 0.0)

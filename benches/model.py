@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at the corner, then the loop model over one second and the lock grid."""
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import finestep
+from spice_run import BenchError, block_deck, corner, ngspice, printed
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loop_model  # noqa: E402
+import noise_model  # noqa: E402
+
+BLOCKS = ["comparator", "pair", "taildac", "bias", "coarsedac", "finedac", "finepulse"]
+INDUCTANCE = 550e-9
+DENSITY_AIM = 0.4
+# The resolution row takes the worst of these: the aim, simple fractions, and a
+# density one word LSB from 1/2, where the pattern beats slowly.
+DENSITIES = (0.25, 1 / 3, DENSITY_AIM, 0.4922, 0.5)
+SEED = 1
+BANDWIDTHS_HZ = (300, 1000, 3000, 10000, 30000)
+PARALLEL = 2
+
+COMPARATOR_FIGURES = ["amplitude_v", "frequency_mhz", "slope_mv_per_ns", "time_ps"]
+DCO_FIGURES = ["tank_noise_pa", "coil_share", "tail_noise_na_1k", "tail_noise_na_10k", "tail_noise_pa_2f0",
+               "push_hz_per_ua", "amplitude_v", "frequency_mhz"]
+# The switching pair multiplies the tail current by a square wave, whose fundamental
+# carries tail noise near 2 f0 to f0 with a power gain of (2/pi)^2. The frozen
+# operating point of the deck cannot show it, so we add it here.
+SWITCHING_GAIN = (2 / math.pi) ** 2
+
+
+def fine_step_run(env):
+    folder = ngspice(env["folder"] / "finestep", block_deck("benches/finestep.sp", env, BLOCKS))
+    frequencies, steps = finestep.measure(folder)
+    return {"f_off": frequencies[0], "f_on": frequencies[4], "step_025": steps["density_025"],
+            "step_075": steps["density_075"], "mismatch_pct": steps["mismatch_pct"]}
+
+
+def comparator_run(env):
+    folder = ngspice(env["folder"] / "comparator_noise", block_deck("benches/comparator_noise.sp", env, BLOCKS))
+    return printed(folder, COMPARATOR_FIGURES)
+
+
+def dco_run(env):
+    folder = ngspice(env["folder"] / "dco_noise", block_deck("benches/dco_noise.sp", env, BLOCKS))
+    return printed(folder, DCO_FIGURES)
+
+
+def tail_fm(dco):
+    """Frequency noise of the tail current through the pushing, a / f + b fitted at 1 and 10 kHz (Hz^2/Hz)."""
+    at_1k = (dco["tail_noise_na_1k"] * 1e-9) ** 2
+    at_10k = (dco["tail_noise_na_10k"] * 1e-9) ** 2
+    flicker = max(at_1k - at_10k, 0.0) / (1 / 1e3 - 1 / 1e4)
+    white = max(at_10k - flicker / 1e4, 0.0)
+    push = dco["push_hz_per_ua"] * 1e6
+    return lambda f: push ** 2 * (flicker / f + white), push ** 2 * (flicker / 1e3 + white)
+
+
+def sources(blocks):
+    """Noise sources of the model, from the block simulations at this corner."""
+    dco = blocks["dco"]
+    capacitance = 1 / ((2 * math.pi * dco["frequency_mhz"] * 1e6) ** 2 * INDUCTANCE)
+    tank_a2 = (dco["tank_noise_pa"] ** 2 + SWITCHING_GAIN * dco["tail_noise_pa_2f0"] ** 2) * 1e-24
+    white = noise_model.white_fm_psd(tank_a2, capacitance, dco["amplitude_v"])
+    tail, tail_at_1k = tail_fm(dco)
+    return {
+        "comparator": {"comparator_s": blocks["comparator"]["time_ps"] * 1e-12},
+        "reference": {"reference_s": noise_model.REFERENCE_JITTER_S},
+        "dco_white": {"white_fm": white},
+        "dco_tail": {"flicker_fm": tail},
+    }, {"capacitance": capacitance, "white_fm": white, "tail_fm_1k": tail_at_1k}
+
+
+def resolution_runs(fine, noise):
+    """One second of the loop for each source alone and for all of them; rms frequency error in 3 kHz."""
+    everything = {key: value for source in noise.values() for key, value in source.items()}
+    results = {}
+    quiet, _ = noise_model.run_noisy(DENSITY_AIM, fine, noise_model.ONE_SECOND, SEED)
+    results["quantisation"] = noise_model.resolution_hz(quiet, fine)
+    for name, source in noise.items():
+        bits, _ = noise_model.run_noisy(DENSITY_AIM, fine, noise_model.ONE_SECOND, SEED, **source)
+        results[name] = noise_model.resolution_hz(bits, fine)
+    totals = {}
+    falls = 0
+    for density in DENSITIES:
+        # A re-acquisition in the run stays in it, and the row sees its error.
+        bits, gear = noise_model.run_noisy(density, fine, noise_model.ONE_SECOND, SEED, **everything)
+        falls += int(np.sum((gear[1:] == loop_model.SEARCH) & (gear[:-1] == loop_model.TRACK)))
+        totals[density] = noise_model.resolution_hz(bits, fine)
+        if density == DENSITY_AIM:
+            aim_bits = bits
+    return results, totals, aim_bits, falls
+
+
+def write_curves(folder, bits, fine):
+    """Spectrum and resolution against bandwidth of the run at the aim, for the datasheet's plot."""
+    frequency, psd = noise_model.bitstream_spectrum(bits, fine)
+    keep = (frequency > 0) & (frequency <= 1.5e6)
+    np.savetxt(folder / "model_spectrum.txt", np.c_[frequency[keep], psd[keep]],
+               header="frequency_hz psd_hz2_per_hz (model, one second, all sources)")
+    rows = []
+    for bandwidth in BANDWIDTHS_HZ:
+        decimation = max(1, int(round(noise_model.F_REF / (3 * bandwidth))))
+        rows.append((bandwidth, noise_model.resolution_hz(bits, fine, decimation=decimation)))
+    np.savetxt(folder / "model_bandwidth.txt", rows, header="bandwidth_hz resolution_hz (sinc2, model)")
+
+
+def main():
+    env = corner()
+    start = time.monotonic()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {"fine": pool.submit(fine_step_run, env), "comparator": pool.submit(comparator_run, env),
+                "dco": pool.submit(dco_run, env)}
+        blocks = {name: run.result() for name, run in runs.items()}
+    simulated = time.monotonic()
+
+    fine_block = blocks["fine"]
+    fine = (fine_block["step_025"] + fine_block["step_075"]) / 2
+    noise, derived = sources(blocks)
+    print("# noise figures are estimates from .noise at a frozen operating point")
+    print(f"fine_step_khz = {fine / 1e3:.3f}")
+    print(f"free_running_mhz = {fine_block['f_off'] / 1e6:.5f}")
+    print(f"step_025_khz = {fine_block['step_025'] / 1e3:.3f}")
+    print(f"step_075_khz = {fine_block['step_075'] / 1e3:.3f}")
+    print(f"step_mismatch_pct = {fine_block['mismatch_pct']:.3f}")
+    print(f"comparator_time_ps = {blocks['comparator']['time_ps']:.3f}")
+    print(f"reference_jitter_ps = {noise_model.REFERENCE_JITTER_S * 1e12:.1f}")
+    print(f"tank_noise_pa = {blocks['dco']['tank_noise_pa']:.3f}")
+    print(f"dco_white_fm_hz2 = {derived['white_fm']:.4g}")
+    print(f"dco_tail_fm_1k_hz2 = {derived['tail_fm_1k']:.4g}")
+    print(f"phase_noise_1k_dbc = {noise_model.phase_noise_dbc(1e3, derived['white_fm'], derived['tail_fm_1k']):.1f}")
+
+    # limit-cycle criterion at the tracking gains
+    bound = noise_model.dither_bound_s(noise_model.proportional_step_hz(fine))
+    dither = noise_model.dither_time_s(fine)
+    physical = math.sqrt(sum(value ** 2 for value in (noise["comparator"]["comparator_s"],
+                                                      noise["reference"]["reference_s"])))
+    dco_cycle = math.sqrt(derived["white_fm"] / (2 * noise_model.F_REF)) / noise_model.F_TANK
+    random_s = math.sqrt(dither ** 2 + physical ** 2 + dco_cycle ** 2)
+    print(f"limit_cycle_bound_ps = {bound * 1e12:.2f}")
+    print(f"dither_time_ps = {dither * 1e12:.2f}")
+    print(f"random_time_ps = {random_s * 1e12:.2f}")
+    print(f"dither_margin = {random_s / bound:.3f}")
+
+    # one second at each density
+    contributions, totals, aim_bits, falls = resolution_runs(fine, noise)
+    print(f"resolution_reacquisitions = {falls}")
+    quantisation = contributions["quantisation"]
+    print(f"resolution_quantisation_hz = {quantisation:.2f}")
+    for name in noise:
+        share = math.sqrt(max(contributions[name] ** 2 - quantisation ** 2, 0.0))
+        print(f"resolution_{name}_hz = {share:.2f}")
+    for density, value in totals.items():
+        print(f"resolution_at_{round(density * 1000):04d}_hz = {value:.2f}")
+    print(f"resolution_hz = {max(totals.values()):.2f}")
+    write_curves(env["folder"], aim_bits, fine)
+
+    # lock grid at this corner's fine step, without noise and with the random time error
+    grid = [loop_model.sweep([fine], noise_ps=noise_ps)[fine] for noise_ps in (0.0, physical * 1e12)]
+    print(f"lock_time_us = {max(result['worst_us'] for result in grid):.2f}")
+    print(f"window_gap_lsb = {max(result['window_gap_lsb'] for result in grid):.3f}")
+    print(f"wall_blocks_s = {simulated - start:.0f}")
+    print(f"wall_total_s = {time.monotonic() - start:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, finestep.StepError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

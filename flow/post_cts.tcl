@@ -1,0 +1,7 @@
+# repair against the propagated tree
+set ::clock_tree_built 1
+read_sdc $::env(TEATOUCHLOCK_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,263 @@
+"""Errors and noise of the teatouchlock loop over long runs, on the bit-exact filter of loop_model."""
+
+import math
+
+import numpy as np
+
+import loop_model as lm
+
+BOLTZMANN = 1.380649e-23
+F_REF = lm.F_REF
+F_TANK = lm.F_TANK
+REFERENCE_JITTER_S = 2e-12
+ONE_SECOND = 3_000_000
+BANDWIDTH_HZ = 3e3
+# A sinc2 of decimation M has a noise bandwidth of f_ref / (3 M) for white input,
+# so M = 333 puts it at 3 kHz.
+DECIMATION = int(round(F_REF / (3 * BANDWIDTH_HZ)))
+SETTLE_CYCLES = 6000
+# limit-cycle criterion: delay of the filter in reference cycles, and the divide ratio
+CRITERION_DELAY = 1
+DIVIDE = lm.TANK_PER_REF
+# Gamma_rms^2 of a sinusoidal LC tank's impulse sensitivity function
+ISF_RMS_SQUARED = 0.5
+
+
+class ScalarFilter:
+    """One wake of the loop filter and delta-sigma on plain integers, twin of loop_model.Filter.
+
+    The long runs need millions of cycles of a single case, where numpy's
+    per-call cost dominates, so this class repeats Filter.clock with Python ints.
+    """
+
+    def __init__(self, kp=lm.TRACK_KP, ki=lm.TRACK_KI):
+        lm.check_shifts(kp, ki)
+        self.kp, self.ki = kp, ki
+        self.gear = lm.SEARCH
+        self.count = 0
+        self.cycle = 0
+        self.started = False
+        self.last_dec = False
+        self.upward = False
+        self.polarity = False
+        self.span = lm.LONG_SPAN
+        self.triangle = 0
+        self.run = 0
+        self.counts = lm.MID_SCALE
+        self.accumulator = 0
+        self.bs = 0
+        self.lfsr = lm.LFSR_SEED
+        self.dither = 0
+
+    def clock(self, dec):
+        """One clk_dlf edge on a decision (bool). Returns the delta-sigma word and bs."""
+        search = self.gear == lm.SEARCH
+        estimate = self.gear == lm.ESTIMATE
+        crossing = search and self.started and dec != self.last_dec
+        if crossing:
+            self.polarity = dec if self.bs == 1 else not dec
+        early = dec != self.polarity
+
+        if self.gear == lm.TRACK:
+            return self._track(dec, early)
+
+        # search and estimate
+        word = self.counts >> lm.FRACTION_BITS
+        bs = (0 if self.upward else 1) if (search and not crossing) else int(early)
+        count = self.count + 1
+        position = count - lm.LEAD_CYCLES
+        weight = 0 if position <= 0 else (position if position <= self.span else 2 * self.span - position)
+        triangle = self.triangle + (weight if early else 0)
+        done = estimate and count == lm.LEAD_CYCLES + 2 * self.span - 1
+        if done:
+            log_span = 5 if self.span == lm.LONG_SPAN else 4
+            self.counts = min(triangle << (lm.INTEGRATOR_BITS - 2 * log_span), lm.INTEGRATOR_TOP)
+            self.accumulator = lm.HALF
+        self.triangle = triangle if estimate else 0
+        if crossing:
+            self.span = lm.SHORT_SPAN if self.cycle > lm.LATE_CROSSING else lm.LONG_SPAN
+        if search and not crossing and count == lm.SEARCH_TURN:
+            self.upward = not self.upward
+        self.count = 0 if (crossing or done) else count & lm.COUNT_TOP
+        if crossing:
+            self.gear = lm.ESTIMATE
+        elif done:
+            self.gear = lm.TRACK
+        self.started = True
+        self.run = 1
+        self.last_dec = dec
+        self.cycle = min(self.cycle + 1, 255)
+        self.bs = bs
+        self.dither = 0
+        return word, bs
+
+    def _track(self, dec, early):
+        step = 1 << self.ki
+        integrated = self.counts + step if early else self.counts - step
+        integrated = min(max(integrated, 0), lm.INTEGRATOR_TOP)
+        kick = 1 << self.kp
+        word = (integrated >> lm.FRACTION_BITS) + (kick if early else -kick)
+        word = min(max(word, 0), lm.WORD - 1)
+        lfsr = lm.lfsr_next(self.lfsr)
+        dither = lfsr >> (16 - lm.DITHER_BITS)
+        word = min(max(word + dither - self.dither, 0), lm.WORD - 1)
+        total = self.accumulator + word
+        bs = total >> lm.DSM_BITS
+        run = 1 if (dec != self.last_dec or not self.started) else min(self.run + 1, lm.RUN_TOP)
+
+        self.counts = integrated
+        self.accumulator = total & (lm.WORD - 1)
+        self.triangle = 0
+        self.last_dec = dec
+        self.bs = bs
+        self.lfsr = lfsr
+        self.dither = dither
+        if run >= lm.RUN_LIMIT:
+            self.gear = lm.SEARCH
+            self.upward = False
+            self.count = 0
+            self.started = False
+            self.run = 0
+            self.cycle = 0
+        else:
+            self.started = True
+            self.run = run
+            self.cycle = min(self.cycle + 1, 255)
+        return word, bs
+
+    def control_word(self):
+        return self.counts >> lm.WORD_SHIFT
+
+
+def colored_noise(cycles, psd, rng, rate=F_REF):
+    """Gaussian sequence at the given rate whose one-sided spectrum is psd(f), zero at DC."""
+    if cycles < 2:
+        raise ValueError("need at least two samples")
+    white = rng.standard_normal(cycles)
+    spectrum = np.fft.rfft(white)
+    frequency = np.fft.rfftfreq(cycles, 1 / rate)
+    density = np.asarray(psd(frequency[1:]), dtype=float)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("spectrum must be finite and not negative")
+    shape = np.zeros_like(frequency)
+    shape[1:] = np.sqrt(density * rate / 2)
+    return np.fft.irfft(spectrum * shape, n=cycles)
+
+
+def white_fm_psd(tank_noise_a2, tank_capacitance, amplitude):
+    """One-sided frequency-noise density (Hz^2/Hz) of the tank's equivalent noise current.
+
+    From the impulse sensitivity function: L(df) = Gamma^2 in^2 / (2 q^2 (2 pi df)^2),
+    so S_phi = 2 L and S_nu = df^2 S_phi = Gamma^2 in^2 / (4 pi^2 q^2), with q the
+    tank's peak charge.
+    """
+    charge = tank_capacitance * amplitude
+    return ISF_RMS_SQUARED * tank_noise_a2 / (4 * math.pi ** 2 * charge ** 2)
+
+
+def phase_noise_dbc(offset_hz, white_fm, flicker_fm_at_1k=0.0):
+    """L(offset) in dBc/Hz from the frequency-noise density: S_nu / (2 offset^2)."""
+    s_nu = white_fm + flicker_fm_at_1k * 1e3 / offset_hz
+    return 10 * math.log10(s_nu / (2 * offset_hz ** 2))
+
+
+def dither_bound_s(proportional_hz, f_dco=F_TANK, delay=CRITERION_DELAY, divide=DIVIDE):
+    """Limit-cycle bound on the random time error, the reference paper's equation (11).
+
+    Rebuilt from its variables (the text copy is garbled there): the rms time error
+    must reach (1 + D) N beta K_DCO / (sqrt(3) f_dco^2), with beta K_DCO the
+    proportional step in Hz.
+    """
+    return (1 + delay) * divide * proportional_hz / (math.sqrt(3) * f_dco ** 2)
+
+
+def proportional_step_hz(fine_step_hz, kp=lm.TRACK_KP):
+    return fine_step_hz * (1 << kp) / lm.WORD
+
+
+def dither_time_s(fine_step_hz):
+    """rms time error of the differenced LFSR dither at the sample.
+
+    v(k) - v(k-1) on the delta-sigma word leaves v(k) / 2^16 of a fine step's phase
+    per reference period in the tank phase, uniform over 2^12 values.
+    """
+    width = (1 << lm.DITHER_BITS) / lm.WORD * fine_step_hz / F_REF / F_TANK
+    return width / math.sqrt(12)
+
+
+def run_noisy(density, fine_step_hz, cycles, seed, comparator_s=0.0, reference_s=0.0,
+              white_fm=0.0, flicker_fm=None, start_phase=0.1, kp=lm.TRACK_KP, ki=lm.TRACK_KI):
+    """One wake of cycles reference periods with the block noise. Returns bs and the gear per cycle.
+
+    comparator_s and reference_s are rms time errors at each sample, white_fm the
+    DCO's one-sided white frequency noise (Hz^2/Hz) and flicker_fm a function of f
+    giving the rest of its frequency noise (the tail current's flicker through the
+    pushing).
+    """
+    if not 0 <= density <= 1:
+        raise ValueError("density must lie in 0 to 1")
+    if not fine_step_hz > 0 or cycles < 1:
+        raise ValueError("need a positive fine step and at least one cycle")
+    if min(comparator_s, reference_s, white_fm) < 0:
+        raise ValueError("noise levels must not be negative")
+    rng = np.random.default_rng(seed)
+    step = fine_step_hz / F_REF
+    drift = density * step
+    sample_noise = math.hypot(comparator_s, reference_s) * F_TANK * rng.standard_normal(cycles)
+    # tank phase (cycles) gained by the DCO's frequency noise over each reference period
+    walk = math.sqrt(white_fm / (2 * F_REF)) * rng.standard_normal(cycles)
+    if flicker_fm is not None:
+        walk += colored_noise(cycles, flicker_fm, rng) / F_REF
+
+    loop = ScalarFilter(kp, ki)
+    bs_out = np.zeros(cycles, dtype=np.int8)
+    gear_out = np.zeros(cycles, dtype=np.int8)
+    phase = start_phase
+    bs = 0
+    late = 1 - lm.DLF_DELAY
+    noise = sample_noise.tolist()
+    wander = walk.tolist()
+    for k in range(cycles):
+        sample = phase + noise[k]
+        dec = sample - math.floor(sample) < 0.5
+        _, bs_new = loop.clock(dec)
+        phase += drift - step * (lm.DLF_DELAY * bs + late * bs_new) + wander[k]
+        bs = bs_new
+        bs_out[k] = bs
+        gear_out[k] = loop.gear
+    return bs_out, gear_out
+
+
+def sinc2(bits, decimation=DECIMATION):
+    """Sinc2 decimation of a bitstream: a triangle of 2 M - 1 taps, every M-th output, unit DC gain."""
+    bits = np.asarray(bits, dtype=float)
+    if decimation < 1 or bits.size < 2 * decimation:
+        raise ValueError("bitstream shorter than two decimation periods")
+    box = np.ones(decimation) / decimation
+    filtered = np.convolve(np.convolve(bits, box, mode="valid"), box, mode="valid")
+    return filtered[::decimation]
+
+
+def resolution_hz(bits, fine_step_hz, decimation=DECIMATION, settle=SETTLE_CYCLES):
+    """rms frequency error of the decimated bitstream after the settling cycles, in Hz."""
+    bits = np.asarray(bits)
+    if bits.size <= settle + 4 * decimation:
+        raise ValueError("run too short for the settling time and the decimation")
+    samples = sinc2(bits[settle:], decimation) * fine_step_hz
+    return float(np.std(samples))
+
+
+def bitstream_spectrum(bits, fine_step_hz, segment=1 << 16, settle=SETTLE_CYCLES):
+    """One-sided spectrum of the frequency estimate bs x fine step (Hz^2/Hz), Hann-windowed Welch."""
+    data = (np.asarray(bits[settle:], dtype=float) - np.mean(bits[settle:])) * fine_step_hz
+    if data.size < segment:
+        raise ValueError("run shorter than one spectrum segment")
+    window = np.hanning(segment)
+    scale = 2 / (F_REF * np.sum(window ** 2))
+    count = 0
+    total = np.zeros(segment // 2 + 1)
+    for start in range(0, data.size - segment + 1, segment // 2):
+        piece = data[start:start + segment]
+        total += np.abs(np.fft.rfft(window * (piece - piece.mean()))) ** 2
+        count += 1
+    return np.fft.rfftfreq(segment, 1 / F_REF), total * scale / count

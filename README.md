@@ -25,64 +25,25 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 
 ## Results
 
-The comparator, the pair and the fine DAC are drawn (doc/layout_comparator.png, doc/layout_pair.png,
-doc/layout_finedac.png) and every bench simulates their extracted netlists (capacitance only); the
-tail DAC, bias, coarse DAC, fine-DAC pulse and logic drivers are schematic. The figures below come
-from one run of `.ci/run` on a clean clone at commit 77e7a2d, which runs `signoff run` on
-signoff/core.toml and signoff/teatouchlock.toml over the three corners and the 30 fixed-seed
-mismatch samples where a row asks for them.
+doc/datasheet.md has the full results table, the plots and the limits that are not met, each figure
+with its run and its view. In short, on the extracted core and the model:
 
-| row | limit | figure (worst over corners and samples) | view |
+| row | limit | figure | run |
 |---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt (19.3 us ss_cold, 26.7 us ff_hot) | extracted core, whole loop |
-| startup_margin | at least 2 | 3.39, ss_cold sample 12 (30 values up to 3.56) | extracted pair, fingers merged |
-| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 (90 values from 2.47 ns) | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 (90 values from 0.480) | extracted fine DAC |
-| analog_power | at most 360 uW | 308 uW at tt | extracted core |
-| powerdown_current | at most 1 uA | 0.086 uA at ff_hot, no bs edge | extracted core |
-| function_typical | 0.12 to 0.30 | 0.203 at tt | extracted core, whole loop |
-| function_locked | at most 5 kHz | 0.83 kHz at tt (0.01 ss_cold, 0.18 ff_hot) | extracted core, whole loop |
-| fine_step_agreement (the project's own) | at most 2 % | 0.42 % at ss_cold | extracted fine DAC |
-| tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | extracted fine DAC |
-| resolution, dither_criterion, model_agreement | | not built (no model bench yet) | |
-| logic_bench, logic_reset, flow rows | | not built | |
+| lock_time | at most 30 us | 28.3 us at tt, 19.3 us ss_cold, 23.3 us ff_hot | loop bench, `signoff sim` a corner |
+| function_typical, function_locked | 0.12 to 0.30; at most 5 kHz | 0.219; 1.46 kHz worst | same runs |
+| model_agreement | at most 5 % | 2.25 % worst (ss_cold) | same runs |
+| resolution | at most 41 Hz rms | 50.6 Hz at tt, worst of five densities (33.5 Hz at 0.4), not met | model bench at the three corners |
+| dither_criterion | at least 1 | 2.0 at every corner | same runs |
+| logic_bench, logic_reset | 0 | 0 failures in 28,661 vectors, 0 unknown bits | logic bench |
+| flow rows | 0 violations, slack at least 0 | 0; setup 16.7 and 18.6 ns, hold 0.29 and 0.12 ns | flow bench |
+| other rows | see the datasheet | all met in CI of commit 77e7a2d | `.ci/run` |
 
-The drawn core on its own (signoff/core.toml, Magic's extraction with every finger a device) passes
-DRC and LVS for all three blocks and its three rows, 30 samples at tt or ss_cold: regeneration
-3.02 ns, start-up margin 3.38, step ratio 0.483 (522 s in CI). The planted layout fault (the fine DAC's MIM
-plates reversed) is caught by LVS.
-
-Whole loop, from the same CI run (loop bench, kp = 9, ki = 9, tail code 90):
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| trim code | 22 | 21 | 23 |
-| density at 24 MHz from the trim runs | 0.318 | 0.183 | 0.543 |
-| lock time of the wake at the trim point | 19.7 us | not run | not run |
-| lock time of the wake 0.4 % below it | 28.3 us | 19.3 us | 26.7 us |
-| lock tolerance (2 LSB less the model's window gap) | 1.00 LSB | 0.75 LSB | 0.83 LSB |
-| density of the wake 0.4 % below it | 0.531 | 0.391 | 0.781 |
-| frequency error over the last 64 cycles | 0.83 kHz | 0.01 kHz | 0.18 kHz |
-| wall time of the bench (trim) | 1172 s (237 s) | 1176 s (240 s) | 1252 s (333 s) |
-
-The lock row counts LSB of the 7-bit control word (1/128 of the fine step) and judges every cycle's
-word against the wake's last 64 cycles, less the gap between such a window and the 1 ms settled value
-that the model proves on its lock grid at the corner's own fine step, without noise and with 5 ps of
-random time error. The model alone locks every case of its grid by 28.75 us at 200, 240 and
-330 kHz (doc/logic.md).
-
-The wall times are above the 15 minutes a corner that the design aims for, with every CI simulation
-sharing the eight cores. A 2 us slice of the wake costs about 10 s of wall time per simulated
-microsecond on a lightly loaded machine, almost all of it in the evaluation of the kit's transistor
-models (about 85 transistors at the 0.2 ns step). The whole `.ci/run` took 41 minutes, 1908 s of
-it in `signoff run signoff/teatouchlock.toml`.
-
-Each block's shortest bench was also run once at eleven crossed corners (`make crossed`, nominal,
-outside CI): ss at 1.08 V and 85 C; ff at 1.32 V and -20 C and at 1.08 V and 85 C; sf and fs at
-1.08 V, -20 C and 85 C; ss and ff with the resistors and MIM at the opposite extreme; tt with both
-extremes. Nothing failed. The worst figures were a regeneration of 4.20 ns (ss with bcs passives), a
-start-up margin of 2.91 (ss, 1.08 V, 85 C), a step ratio of 0.483 and a fine-step mismatch of
-1.97 % (ss with bcs passives, limit 2 %).
+A locked loop's response to a touch comes from `make step` (the model, a loop at density 0.4 and a
+48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it slips cycles in runs
+of about 30 decisions, which never reach the run limit of 100, and 2 ms after the step the word is
+still 14 to 29 LSB from its target at fine steps of 200, 240 and 330 kHz (build/step/results.txt).
+The next wake acquires from reset. A slip rule tried for this was withdrawn (doc/design_notes.md).
 
 What is not met or not built stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -99,6 +60,9 @@ make loop      # the whole loop at tt: trim, both cold wakes, lock time and dens
 `make layout extract` builds the drawn blocks' GDS and their extracted netlists, `make test` runs
 the unit tests alone, `make signoff` runs `signoff run signoff/teatouchlock.toml`, and `make
 crossed` runs each block's shortest bench at the crossed corners (build/crossed/results.md).
+`make step` runs the model's response to a touch, `make logic` the logic bench and reset test,
+`make flow` the OpenROAD flow of the logic, and `make plots` makes the datasheet's plots from
+signoff runs of the steps, loop and model benches (it installs matplotlib into build/venv).
 
 ## Integration notes
 
@@ -106,7 +70,8 @@ The macro has no oscillator output and no open-loop mode, so its user trims the 
 ready and the bitstream alone. Wherever 27 MHz, nine times the reference, falls inside the coarse range
 the loop locks there as well, with a density that looks just as plausible. The trim must therefore scan
 down from code 31, take only the first group of consecutive codes that reach ready, and pick the code of
-that group whose density is nearest 0.4. This rule is not yet tested on the model.
+that group whose density is nearest 0.4. tests/test_loop_model.py runs the rule on the model with
+27 MHz inside the coarse range, where it ends at 24 MHz.
 
 The codes (coarse, tail, kp, ki) are latched at pd release. Every wake starts the filter from its reset
 state, so a trim or a change of codes takes effect at the next wake. The tracking pins are kp = 9 and
@@ -128,9 +93,10 @@ everything that failed stands in `signoff/pending` with its reason.
 | spice/ | one hand-written subcircuit a block: comparator, pair, taildac, bias, coarsedac, finedac, finepulse; dco and analog_top only connect them |
 | layout/ | one klayout.db script a drawn block (comparator, pair, finedac), building the GDS into build/gds |
 | rtl/ | the loop logic in SystemVerilog: divider, sequencer, loopfilter, dsm and the top |
-| benches/ | ngspice decks (comparator, comparator_noise, startup, steps, finestep, loading, power, powerdown), the loop bench and its measurements, the bench coil, reference and logic wrapper |
-| model/ | the behavioural loop model, bit for bit with the RTL |
-| scripts/ | the d_cosim build, the finger merge of the extracted netlists, the crossed-corner runs and the layout pictures |
+| benches/ | ngspice decks (comparator, comparator_noise, dco_noise, startup, steps, finestep, loading, power, powerdown), the loop and model benches and their measurements, the logic bench and reset test, the flow bench, the bench coil, reference and logic wrapper |
+| model/ | the behavioural loop model, bit for bit with the RTL, its noise model and the logic bench's vectors |
+| flow/ | the OpenROAD flow's configuration and constraints for the logic |
+| scripts/ | the d_cosim build, the finger merge of the extracted netlists, the crossed-corner runs, the flow, the layout pictures and the datasheet's plots |
 | tests/ | unit tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design documents, the design review table, the design notes and the layout pictures |
 | signoff/ | the two configurations, the locked limits and the pending list |
@@ -146,8 +112,12 @@ Single thread, one sample, while other runs shared the machine (finding R13 of t
 | steps, one sample | about 24 s |
 | finestep, one corner (six 7 us transients) | about 5 min |
 | comparator_noise, one corner | about 1 min |
+| dco_noise, one corner (three 5 us transients and two .noise) | about 2 min |
+| model, one corner (finestep, comparator_noise and dco_noise decks, eight one-second model runs) | about 11 min alone |
+| logic (both Icarus benches) | about 20 s |
+| flow (OpenROAD, two cores) | about 12 min |
 | loading, one sample | about 10 s |
 | power (14 us transient) | about 5 min |
 | powerdown (6 us transient, 1 ns step) | about 40 s |
-| loop, one corner (trim and one or two 53 us wakes) | 1172 to 1252 s in CI |
+| loop, one corner (trim and one or two 53 us wakes) | 936 s at tt alone, 1172 to 1252 s in CI of 77e7a2d |
 | signoff/core.toml, whole | 522 s in CI |

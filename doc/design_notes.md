@@ -182,6 +182,52 @@ to the delta-sigma word, which makes the sampled phase random by 1/16 of a fine 
 limit-cycle criterion with a margin of 2 by itself. The model's settled values lie within one LSB
 of 128 x density in every case.
 
+**A touch makes the locked loop slip cycles until the next wake.** The model's step response
+(`make step`) showed that after a -0.4 % inductance step (48 kHz, 0.2 of a 240 kHz fine step) the
+loop never left the tracking gear. The frequency error is far beyond what tracking can pull in, so
+the phase slips a cycle about every 60 reference periods, and the decisions come in runs of about 30
+of alternating sign, never the 100 that send the filter back to the search. After 2 ms the word was
+still 14 to 29 LSB from its target. A slip rule was tried: two runs of at least 16 equal decisions in
+a row also sent the filter back to the search. It re-acquired that one step within 56 to 77 us and
+left the lock grid untouched, but a review of the change on the model found that it fell back again
+and again in lock within one word LSB of density 1/2, where the pattern beats slowly (up to 38 times
+in 4 ms without any noise), that the short runs at every crossing defeat it for most other steps
+(12 to 19 of about 50 steps of 10 to 90 kHz took more than 150 us), and that steps above about
+94 kHz slip faster than runs of 16 at any fine step. The rule was withdrawn. Every wake still
+acquires from reset, so the reading of the wake after a touch is right.
+
+## Model of errors and noise
+
+**The tail current's flicker noise set the resolution.** The first run of the model bench at tt
+gave 47.7 Hz rms in 3 kHz at density 0.4, almost all from the tail current's 1/f noise (0.42 nA per
+root Hz at 1 kHz) moving the frequency through the pushing of about -1.2 kHz/uA. The bias diode
+dominated it, because its noise reaches the 90 units of code 90 amplified 18 times. The units and the
+diode now have 1.4 um instead of 0.7 um with twice the width, which leaves the ratio, the headroom
+and the current as they were and brought the tail noise to 0.24 nA per root Hz and the resolution at
+0.4 to 33.3 Hz (model bench, tt).
+
+**Near simple fractions the resolution stays above 41 Hz.** At densities 0.25 and 0.5 the same run
+gave about 48 to 50 Hz. With quantisation alone the loop gives 2.4 to 2.8 Hz at any density, and the
+DCO's own frequency noise through the same sinc2 is about 25 Hz at every density. Near simple
+fractions the sampled phases sit on a lattice of about 0.02 cycle (finding V5 of the design review),
+the phase detector has little gain for errors smaller than that, and the loop's phase wanders
+(5.4 mcycle rms after a 333-cycle mean at 0.25 against 2.7 at 0.4). That tracking error adds about
+40 Hz at 0.25, and it would show in any decimator of 3 kHz bandwidth. Two more attempts were made on
+the model. A larger dither (1/8, 1/4 and 1/2 of a fine step instead of 1/16) left density 0.25 at
+47.2 to 47.9 Hz with 20 Hz of white frequency noise (46.6 Hz at 1/16), and the largest one broke the
+lock grid with over 1100 re-acquisitions. White frequency noise alone of 10, 15 and 20 Hz in 3 kHz
+gave 34, 39 and 47 Hz at density 0.25 against 19, 24 and 28 Hz at 0.4, so no tail DAC sizing alone
+can meet 41 Hz at every density. The row stays unmet.
+
+## Logic benches
+
+**en and kick were unknown after reset with pd high first.** The sequencer's flops clear on the
+falling edge of sleep_n (rst_n and not pd). With pd already high when rst_n fell, sleep_n had no
+falling edge, and Icarus left en and kick unknown until the first clk_cmp edge, which the divider
+withholds while rst_n is low. The reset test counted 18 unknown bits and the logic bench 28
+mismatches. Both outputs are now gated by sleep_n as well. Gating loop_clear_n the same way was tried
+first, and it removed the falling edge that clears the filter, so the filter never cleared.
+
 ## Static code lines
 
 **The static code lines cost a third of the whole-loop run time.** The 18 coarse and tail lines

@@ -23,6 +23,8 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, under 
 
 pd is synchronised by two flops on the comparator clock. The first edge after that raises en and latches the pins. The kick fires three reference cycles later, and clk_cmp reaches the comparator five cycles after the kick. The loop clock is let through a quarter period after the first comparator edge. In the smoke test below, en rose 0.85 us after pd fell, the kick 1.00 us after en and the first clk_cmp edge 1.67 us after the kick. Both clock gates change only while their clock is low.
 
+en and kick are also gated by sleep_n (rst_n and not pd), so they are low at once in reset and power-down, even when pd was high before rst_n fell and the flops behind them have not seen a clear yet.
+
 Every wake starts the filter from its reset state, the integrator at mid-scale and the delta-sigma accumulator at zero. We never reuse an integrator held through power-down, because a value near full scale after an interrupted acquisition can slip cycles.
 
 ## Filter and gears
@@ -47,7 +49,7 @@ The proportional step is capped by the limit-cycle criterion of the reference pa
 
 The word width follows from two bounds. The proportional step is one word LSB, and the estimate together with tracking must land every cycle's word within 2 LSB of its settled value by 30 us. With a 9-bit word the sigma-delta estimate is up to 5 LSB off near 1/3 and 2/3, and tracking at one LSB cannot remove that in time. At 8 bits the model still finds cases that lock only at 35 us. Seven bits is the widest word that locks in the model at every phase and density (doc/design_notes.md has the three attempts).
 
-**Re-acquisition.** A run of 100 equal decisions while tracking sends the filter back to the search. The tracking transient itself gives runs of 20 to 40 decisions while the integrator converges, so a shorter limit re-acquires needlessly. A touch moves the frequency by about 48 kHz (25 LSB), far beyond the proportional step, and gives such a run within about 100 cycles.
+**Re-acquisition.** A run of 100 equal decisions while tracking sends the filter back to the search. The tracking transient itself gives runs of 20 to 40 decisions while the integrator converges, so a shorter limit re-acquires needlessly. A touch within a wake is not re-acquired, though. It moves the frequency by about 48 kHz (25 LSB), far beyond what tracking can pull in, so the phase slips a cycle every few tens of reference periods and the decisions come in runs of about 30 of alternating sign, which never reach 100. In the model (`make step`, a loop locked at density 0.4 and a 48 kHz step) the word is still 14 to 29 LSB from its target 2 ms later at 200, 240 and 330 kHz. Every wake acquires from reset, so the reading of the next wake is right. A slip rule that was tried for this is described in doc/design_notes.md.
 
 All words saturate and never wrap.
 
@@ -72,9 +74,27 @@ At 30 ps rms the figures are the same except a frequency error of 4.39 kHz at 33
 
 No case falls back to the search. The worst lock time is the same at every fine step because it is set by the slowest search and the estimate's fixed length. The settled value lies within one LSB of 128 x density in every case, so the integrator has really converged and is not held by the bits below the word. The integer word reads on average half an LSB below the integrator, which is most of that offset.
 
+## Model of errors and noise
+
+model/noise_model.py runs the same filter over long wakes. Its ScalarFilter repeats Filter.clock on plain integers, because a single case of a million cycles is slow in numpy, and tests/test_noise_model.py holds the two equal on the RTL's decision file and on noisy wakes. The oscillator is the ideal one above with three kinds of noise. The comparator's time error and the reference jitter are added to each sample. The DCO's white frequency noise comes from the tank's equivalent noise current through the impulse sensitivity function of a sinusoidal LC tank, S = Gamma^2 i^2 / (4 pi^2 q^2) with Gamma^2 = 1/2 and q the tank's peak charge, and the tail current's noise (a/f + b from its values at 1 and 10 kHz) moves the frequency through the measured pushing. Each reference period the tank phase gains the frequency noise's mean over the period.
+
+The model bench (benches/model.py) takes every parameter from its own block simulations at the corner: the fine step and free-running frequency from benches/finestep.sp, the comparator's time error from benches/comparator_noise.sp, and the tank noise, tail noise and pushing from benches/dco_noise.sp. The reference jitter is a stated 2 ps. It runs one second (3 million cycles, seed 1) at densities 0.25, 0.4 and 0.5 with all sources, and at 0.4 with no noise and with each source alone, decimates bs with a sinc2 of decimation 333 (noise bandwidth f_ref / 3M, 3 kHz) and prints the rms of the decimated frequency. The resolution row takes the worst density. The dither margin is the rms of the random time error at the sample (the LFSR dither, comparator, reference and one period of the DCO's jitter) over the limit-cycle bound of the reference paper's Section III-C, equation (11), rebuilt from its variables as (1 + D) N beta K_DCO / (sqrt(3) f^2) with D = 1, N = 8 and the proportional step in Hz. The bench also runs the lock grid at its fine step, without noise and with its random time error.
+
 ## RTL against the model
 
 tests/filter_tb.sv runs loopfilter and dsm on the decisions in tests/cases/filter_decisions.txt (740 cycles from three model wakes with runs of 110 equal decisions between them, generated by tests/cases/make_filter_decisions.py). They pass through every gear, a late crossing with the short window and two re-acquisitions, and at ki = 15 both rails. tests/test_filter_rtl.py builds it with Icarus Verilog and compares the delta-sigma word, bs, gear, integrator and control word with `filter_decisions` on every cycle, at kp = 9, ki = 9 and at kp = 3, ki = 15. Both matched on every cycle.
+
+## Logic bench and reset test
+
+The bench `logic` (benches/logic.py) checks the whole top in Icarus. model/logic_vectors.py drives loop_model's filter and a small model of the divider and sequencer through named cases and writes one vector a quarter reference period, with the inputs and every output expected then. benches/logic_tb.sv applies them to teatouchlock_logic, compares clk_cmp, kick, en, bs, ready, freq, coarse_q and tail_q (and the internal integrator and delta-sigma word) and prints `failures`. The cases are a cold wake from reset, pd asserted in the search and in the estimate and released again, pins changed while running, both rails of the integrator and of the delta-sigma word, a run of 100 equal decisions, ref_clk held low and held high for a while, and a reset while running.
+
+benches/reset_tb.sv holds rst_n and pd in every order of assertion and release, toggles pd during reset, and does each with ref_clk running, stopped low and stopped high. It checks every output bit for X or Z after each ref_clk edge and each change of rst_n or pd, from the first reset on, and prints `unknown_outputs`. It runs three times, with rst_n, pd or both asserted first.
+
+| figure | value | run |
+|---|---|---|
+| logic.failures | 0 of 28,661 vectors | benches/logic.py on this tree |
+| logic.unknown_outputs | 0 | same run |
+| failures with tests/faults/dsm_carry_bit.patch | 16,817 | the same bench on a patched copy of rtl/ |
 
 ## Co-simulation
 
