@@ -4,7 +4,7 @@
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +25,7 @@ DENSITIES = (0.25, 1 / 3, DENSITY_AIM, 0.4922, 0.5)
 SEED = 1
 BANDWIDTHS_HZ = (300, 1000, 3000, 10000, 30000)
 PARALLEL = 2
+MODEL_PROCESSES = 3
 
 COMPARATOR_FIGURES = ["amplitude_v", "frequency_mhz", "slope_mv_per_ns", "time_ps"]
 DCO_FIGURES = ["tank_noise_pa", "coil_share", "tail_noise_na_1k", "tail_noise_na_10k", "tail_noise_pa_2f0",
@@ -52,14 +53,18 @@ def dco_run(env):
     return printed(folder, DCO_FIGURES)
 
 
-def tail_fm(dco):
-    """Frequency noise of the tail current through the pushing, a / f + b fitted at 1 and 10 kHz (Hz^2/Hz)."""
-    at_1k = (dco["tail_noise_na_1k"] * 1e-9) ** 2
-    at_10k = (dco["tail_noise_na_10k"] * 1e-9) ** 2
-    flicker = max(at_1k - at_10k, 0.0) / (1 / 1e3 - 1 / 1e4)
-    white = max(at_10k - flicker / 1e4, 0.0)
-    push = dco["push_hz_per_ua"] * 1e6
-    return lambda f: push ** 2 * (flicker / f + white), push ** 2 * (flicker / 1e3 + white)
+class TailFm:
+    """Frequency noise of the tail current through the pushing (Hz^2/Hz), a / f + b fitted at 1 and 10 kHz."""
+
+    def __init__(self, dco):
+        at_1k = (dco["tail_noise_na_1k"] * 1e-9) ** 2
+        at_10k = (dco["tail_noise_na_10k"] * 1e-9) ** 2
+        self.flicker = max(at_1k - at_10k, 0.0) / (1 / 1e3 - 1 / 1e4)
+        self.white = max(at_10k - self.flicker / 1e4, 0.0)
+        self.push = dco["push_hz_per_ua"] * 1e6
+
+    def __call__(self, f):
+        return self.push ** 2 * (self.flicker / f + self.white)
 
 
 def sources(blocks):
@@ -68,7 +73,8 @@ def sources(blocks):
     capacitance = 1 / ((2 * math.pi * dco["frequency_mhz"] * 1e6) ** 2 * INDUCTANCE)
     tank_a2 = (dco["tank_noise_pa"] ** 2 + SWITCHING_GAIN * dco["tail_noise_pa_2f0"] ** 2) * 1e-24
     white = noise_model.white_fm_psd(tank_a2, capacitance, dco["amplitude_v"])
-    tail, tail_at_1k = tail_fm(dco)
+    tail = TailFm(dco)
+    tail_at_1k = tail(1e3)
     return {
         "comparator": {"comparator_s": blocks["comparator"]["time_ps"] * 1e-12},
         "reference": {"reference_s": noise_model.REFERENCE_JITTER_S},
@@ -77,25 +83,30 @@ def sources(blocks):
     }, {"capacitance": capacitance, "white_fm": white, "tail_fm_1k": tail_at_1k}
 
 
+def noisy_resolution(density, fine, source):
+    bits, gear = noise_model.run_noisy(density, fine, noise_model.ONE_SECOND, SEED, **source)
+    falls = int(np.sum((gear[1:] == loop_model.SEARCH) & (gear[:-1] == loop_model.TRACK)))
+    return noise_model.resolution_hz(bits, fine), falls, bits
+
+
 def resolution_runs(fine, noise):
-    """One second of the loop for each source alone and for all of them; rms frequency error in 3 kHz."""
+    """One second of the loop for each source alone and for all of them; rms frequency error in 3 kHz.
+
+    A re-acquisition in a run stays in it, and the row sees its error.
+    """
     everything = {key: value for source in noise.values() for key, value in source.items()}
-    results = {}
-    quiet, _ = noise_model.run_noisy(DENSITY_AIM, fine, noise_model.ONE_SECOND, SEED)
-    results["quantisation"] = noise_model.resolution_hz(quiet, fine)
-    for name, source in noise.items():
-        bits, _ = noise_model.run_noisy(DENSITY_AIM, fine, noise_model.ONE_SECOND, SEED, **source)
-        results[name] = noise_model.resolution_hz(bits, fine)
-    totals = {}
-    falls = 0
-    for density in DENSITIES:
-        # A re-acquisition in the run stays in it, and the row sees its error.
-        bits, gear = noise_model.run_noisy(density, fine, noise_model.ONE_SECOND, SEED, **everything)
-        falls += int(np.sum((gear[1:] == loop_model.SEARCH) & (gear[:-1] == loop_model.TRACK)))
-        totals[density] = noise_model.resolution_hz(bits, fine)
-        if density == DENSITY_AIM:
-            aim_bits = bits
-    return results, totals, aim_bits, falls
+    cases = {"quantisation": (DENSITY_AIM, {})}
+    cases.update({name: (DENSITY_AIM, source) for name, source in noise.items()})
+    cases.update({density: (density, everything) for density in DENSITIES})
+    # The runs are independent Python loops, so they share the bench's processes.
+    with ProcessPoolExecutor(MODEL_PROCESSES) as pool:
+        runs = {key: pool.submit(noisy_resolution, density, fine, source)
+                for key, (density, source) in cases.items()}
+        done = {key: run.result() for key, run in runs.items()}
+    contributions = {key: done[key][0] for key in ["quantisation"] + list(noise)}
+    totals = {density: done[density][0] for density in DENSITIES}
+    falls = sum(done[density][1] for density in DENSITIES)
+    return contributions, totals, done[DENSITY_AIM][2], falls
 
 
 def write_curves(folder, bits, fine):

@@ -26,18 +26,31 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 ## Results
 
 doc/datasheet.md has the full results table, the plots and the limits that are not met, each figure
-with its run and its view. In short, on the extracted core and the model:
+with its run and its view. The figures below come from one run of `.ci/run` on a clean clone of
+commit 8a5f56d (44.7 minutes), which runs `signoff run` on both configurations over the three corners
+and the 30 fixed-seed mismatch samples where a row asks for them. Every bench simulates the extracted
+comparator, pair and fine DAC.
 
-| row | limit | figure | run |
+| row | limit | figure (worst over corners and samples) | view |
 |---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt, 19.3 us ss_cold, 23.3 us ff_hot | loop bench, `signoff sim` a corner |
-| function_typical, function_locked | 0.12 to 0.30; at most 5 kHz | 0.219; 1.46 kHz worst | same runs |
-| model_agreement | at most 5 % | 2.25 % worst (ss_cold) | same runs |
-| resolution | at most 41 Hz rms | 50.6 Hz at tt, worst of five densities (33.5 Hz at 0.4), not met | model bench at the three corners |
-| dither_criterion | at least 1 | 2.0 at every corner | same runs |
-| logic_bench, logic_reset | 0 | 0 failures in 28,661 vectors, 0 unknown bits | logic bench |
-| flow rows | 0 violations, slack at least 0 | 0; setup 16.7 and 18.6 ns, hold 0.29 and 0.12 ns | flow bench |
-| other rows | see the datasheet | all met in CI of commit 77e7a2d | `.ci/run` |
+| lock_time | at most 30 us | 28.3 us at tt (19.3 us ss_cold, 23.3 us ff_hot) | whole loop |
+| startup_margin | at least 2 | 3.57, ss_cold sample 13 | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 | extracted core |
+| analog_power | at most 360 uW | 304.5 uW at tt | extracted core |
+| powerdown_current | at most 1 uA | 0.086 uA at ff_hot | extracted core |
+| resolution | at most 41 Hz rms | 50.6 Hz at tt, worst of five densities (33.5 Hz at 0.4), not met | model |
+| function_typical | 0.12 to 0.30 | 0.219 at tt | whole loop |
+| function_locked | at most 5 kHz | 1.46 kHz at tt | whole loop |
+| model_agreement | at most 5 % of the fine span | 2.25 % at ss_cold | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 | model |
+| logic_bench, logic_reset | 0 | 0 failures in 28,661 vectors, 0 unknown bits | RTL in Icarus |
+| flow_routing and the four slack rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | routed logic |
+| fine_step_agreement (the project's own) | at most 2 % | 0.60 % at ss_cold | extracted fine DAC |
+
+signoff/core.toml passed (SIGNOFF PASS, 980 s with the other configuration running beside it), and
+signoff/teatouchlock.toml ended SIGNOFF OPEN (2594 s) with the resolution row as its only failure,
+which stands in signoff/pending. The three planted faults in CI are caught.
 
 A locked loop's response to a touch comes from `make step` (the model, a loop at density 0.4 and a
 48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it slips cycles in runs
@@ -113,11 +126,11 @@ Single thread, one sample, while other runs shared the machine (finding R13 of t
 | finestep, one corner (six 7 us transients) | about 5 min |
 | comparator_noise, one corner | about 1 min |
 | dco_noise, one corner (three 5 us transients and two .noise) | about 2 min |
-| model, one corner (finestep, comparator_noise and dco_noise decks, eight one-second model runs) | about 11 min alone |
+| model, one corner (finestep, comparator_noise and dco_noise decks, ten one-second model runs) | about 700 s in CI |
 | logic (both Icarus benches) | about 20 s |
-| flow (OpenROAD, two cores) | about 12 min |
+| flow (OpenROAD, two cores) | 640 s in CI |
 | loading, one sample | about 10 s |
 | power (14 us transient) | about 5 min |
 | powerdown (6 us transient, 1 ns step) | about 40 s |
-| loop, one corner (trim and one or two 53 us wakes) | 936 s at tt alone, 1172 to 1252 s in CI of 77e7a2d |
-| signoff/core.toml, whole | 522 s in CI |
+| loop, one corner (trim and one or two 53 us wakes) | 936 s at tt alone, 1631 to 1707 s in CI |
+| signoff/core.toml, whole | 980 s in CI, beside the other configuration |

@@ -14,7 +14,7 @@ A StrongARM comparator samples the tank once every eight oscillator cycles and a
 | pd | input | power-down, active high |
 | rst_n | input | reset, active low |
 | coarse[4:0] | input | coarse capacitor code, latched at pd release |
-| tail[7:0] | input | tail current code, 2 uA a step, latched at pd release |
+| tail[7:0] | input | tail current code, 2 uA a step by design (2.4 uA measured at tt), latched at pd release |
 | kp[3:0], ki[3:0] | input | tracking shifts, latched at pd release (9 and 9) |
 | bs | output | bitstream, the sensor output, 0 in power-down |
 | ready | output | the loop is tracking |
@@ -31,7 +31,7 @@ A StrongARM comparator samples the tank once every eight oscillator cycles and a
 | coil | 550 nH with a Q of 30 (Rp about 2.5 kohm) across 60 pF |
 | reference | 6 MHz |
 | bias current | 10 uA |
-| tail code | 90 (180 uA) |
+| tail code | 90 (180 uA by design, 217 uA measured at tt) |
 | tracking shifts | kp = 9, ki = 9 |
 
 ## Wake-up
@@ -46,40 +46,42 @@ The macro has no oscillator output, so its user trims the coarse code from ready
 
 ![DCO frequency against coarse code](ds_coarse.png)
 
-The plot shows the free-running frequency with the fine capacitor off at every coarse code (steps bench, nominal sample, extracted pair and fine DAC, run B). 24 MHz lies near code 19 to 23 at the three corners, and the coarse step is at most 0.483 of the fine step.
+The plot shows the free-running frequency with the fine capacitor off at every coarse code (steps bench, nominal sample, extracted pair and fine DAC, run B). 24 MHz lies between codes 19 and 25 at the three corners, and the loop bench's trim picks codes 21 to 23 (run A).
 
 ## Results
 
 Every figure names its run and its view. The runs are:
 
-- A: `.ci/run` on a clean clone of commit 77e7a2d, every row at its corners and its 30 fixed-seed samples. That commit predates the tail DAC at 1.4 um and the sequencer's gated en and kick.
-- B: `signoff sim` of single benches at single corners, nominal sample, on this datasheet's design. The loop bench runs in B had a slip rule in the logic that has since been withdrawn. It never fired in them (no fall-back in their traces), so the logic as it stands gives the same wakes.
+- A: `.ci/run` on a clean clone of commit 8a5f56d, which holds this design. It runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml, every row at its corners and its 30 fixed-seed mismatch samples, and took 44.7 minutes.
+- B: `signoff sim` of single benches at single corners, nominal sample, for the plots. The loop bench's run in B had a slip rule in the logic that has since been withdrawn. It never fired in that run (no fall-back in its trace), so the logic as it stands gives the same wake.
 
-| row | limit | figure | run | view |
-|---|---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt | B | whole loop, extracted core |
-| lock_time | at most 30 us | 19.3 us at ss_cold, 23.3 us at ff_hot | B | whole loop, extracted core |
-| startup_margin | at least 2 | 3.61 at ss_cold, nominal (3.39 worst of 30 samples in A) | B | extracted pair |
-| comparator_regeneration | at most 10 ns | 4.33 ns, worst of 90 | A | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.483 at ss_cold, nominal (0.484 worst of 90 in A) | B | extracted fine DAC |
-| analog_power | at most 360 uW | 304.5 uW at tt | B | extracted core |
-| powerdown_current | at most 1 uA | 0.086 uA at ff_hot | A | extracted core |
-| resolution | at most 41 Hz rms | 50.6 Hz at tt, 47.8 Hz at ss_cold and ff_hot, worst of five densities (31.2 to 33.5 Hz at density 0.4), not met | B | model from block simulations |
-| function_typical | 0.12 to 0.30 | 0.219 at tt | B | whole loop, extracted core |
-| function_locked | at most 5 kHz | 1.46 kHz at tt, 0.39 kHz at ss_cold, 1.38 kHz at ff_hot | B | whole loop, extracted core |
-| model_agreement | at most 5 % of the fine span | 0.98 % at tt, 2.25 % at ss_cold, 0.20 % at ff_hot | B | model against the whole loop |
-| dither_criterion | at least 1 | 2.0 at every corner | B | model |
-| logic_bench | 0 failures | 0 of 28,661 vectors | B | RTL in Icarus |
-| logic_reset | 0 unknown bits | 0 | B | RTL in Icarus |
-| flow_routing | 0 violations | 0 | B | routed logic, stock OpenROAD flow |
-| flow setup and hold slack, slow | at least 0 ns | 16.7 ns and 0.29 ns | B | routed logic with its parasitics |
-| flow setup and hold slack, fast | at least 0 ns | 18.6 ns and 0.12 ns | B | routed logic with its parasitics |
-| fine_step_agreement (the project's own) | at most 2 % | 0.60 % at ss_cold (0.08 % tt, 0.11 % ff_hot) | B | extracted fine DAC, in the model bench |
-| tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | A | extracted fine DAC |
+| row | limit | figure (run A, worst over corners and samples) | view |
+|---|---|---|---|
+| lock_time | at most 30 us | 28.3 us at tt (19.3 us ss_cold, 23.3 us ff_hot) | whole loop, extracted core |
+| startup_margin | at least 2 | 3.57, ss_cold sample 13 (30 values up to 3.67) | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 (90 values from 2.47 ns) | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 (90 values from 0.480) | extracted pair and fine DAC |
+| analog_power | at most 360 uW | 304.5 uW at tt | extracted core |
+| powerdown_current | at most 1 uA | 0.086 uA at ff_hot | extracted core |
+| resolution | at most 41 Hz rms | 50.6 Hz at tt (47.8 Hz ss_cold and ff_hot), not met | model from block simulations |
+| function_typical | 0.12 to 0.30 | 0.219 at tt | whole loop, extracted core |
+| function_locked | at most 5 kHz | 1.46 kHz at tt (0.39 kHz ss_cold, 1.38 kHz ff_hot) | whole loop, extracted core |
+| model_agreement | at most 5 % of the fine span | 2.25 % at ss_cold (0.98 % tt, 0.20 % ff_hot) | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 at every corner | model |
+| logic_bench | 0 failures | 0 in 28,661 vectors | RTL in Icarus |
+| logic_reset | 0 unknown bits | 0 | RTL in Icarus |
+| flow_routing | 0 violations | 0 | routed logic, stock OpenROAD flow |
+| flow setup and hold slack, slow | at least 0 ns | 16.69 ns and 0.287 ns | routed logic with its parasitics |
+| flow setup and hold slack, fast | at least 0 ns | 18.60 ns and 0.122 ns | routed logic with its parasitics |
+| fine_step_agreement (the project's own) | at most 2 % | 0.60 % at ss_cold (0.08 % tt, 0.11 % ff_hot) | extracted fine DAC, in the model bench |
+| tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | extracted fine DAC |
+| resolution_stretch | at most 20.5 Hz rms | 50.6 Hz, not met | model |
 
-The model bench (benches/model.py) runs its own block simulations at each corner: the fine step from toggling transients at densities 0.25 and 0.75, the comparator's input-referred noise from .noise turned into time error at the tank slope, and the DCO's noise from .noise at a frozen operating point with the tail current's flicker through the measured pushing. Both noise figures are estimates from .noise. The model then runs the loop, bit for bit with the RTL, for one second at each of densities 0.25, 0.4 and 0.5 and decimates bs with a sinc2 of decimation 333, whose noise bandwidth is 3 kHz.
+The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passes DRC and LVS for all three blocks and its rows over 30 samples: regeneration 3.02 ns, start-up margin 3.57 and step ratio 0.483. The planted faults are caught: the fine DAC's MIM plates reversed by LVS, the coarse DAC's LSB at twice its area by coarse_step_ratio, and the delta-sigma carry from the wrong bit by logic_bench.
 
-| model figure at tt (run B) | value |
+The model bench (benches/model.py) runs its own block simulations at each corner: the fine step from toggling transients at densities 0.25 and 0.75, the comparator's input-referred noise from .noise turned into time error at the tank slope, and the DCO's noise from .noise at a frozen operating point with the tail current's flicker through the measured pushing. Both noise figures are estimates from .noise. The model then runs the loop, bit for bit with the RTL, for one second at each of densities 0.25, 1/3, 0.4, 0.4922 and 0.5 and decimates bs with a sinc2 of decimation 333, whose noise bandwidth is 3 kHz.
+
+| model figure at tt (run A) | value |
 |---|---|
 | fine step, mean of densities 0.25 and 0.75 | 242.6 kHz |
 | comparator time error (estimate from .noise) | 2.76 ps rms |
@@ -96,7 +98,7 @@ The model bench (benches/model.py) runs its own block simulations at each corner
 
 ![Output noise and resolution against bandwidth](ds_noise.png)
 
-The left plot is the spectrum of bs times the fine step from the one-second run at density 0.4 (model, run B). The in-band floor is the DCO's frequency noise, mostly the tail current's flicker, with the loop's tracking error, and the first-order shaped noise of the loop rises above about 10 kHz. The right plot is the resolution of the same run against the sinc2's noise bandwidth.
+The left plot is the spectrum of bs times the fine step from the one-second run at density 0.4 (model, run B, the same figures as in run A). The in-band floor is the DCO's frequency noise, mostly the tail current's flicker, with the loop's tracking error, and the first-order shaped noise of the loop rises above about 10 kHz. The right plot is the resolution of the same run against the sinc2's noise bandwidth.
 
 ![A cold wake](ds_wake.png)
 
@@ -112,7 +114,7 @@ The comparator, the cross-coupled pair and the fine DAC are drawn with klayout.d
 |---|---|---|
 | resolution | 50.6 Hz rms in 3 kHz at tt (limit 41), 31 to 34 Hz at density 0.4 | near simple fractions of the fine step the loop's phase wanders on the lattice of sampled phases and adds about 40 Hz of tracking error to the DCO's own 25 Hz; three attempts are recorded in doc/design_notes.md |
 | resolution_stretch | same (stretch limit 20.5) | as above |
-| loop bench wall time | 15.6 to 18.7 minutes a corner alone, about 20 in CI | the kit's transistor models at a 0.2 ns step |
+| loop bench wall time | 27 to 28 minutes a corner in run A, 15.6 to 18.7 alone | the kit's transistor models at a 0.2 ns step, with every CI simulation sharing eight cores |
 | touch within a wake | not re-acquired until the next wake | runs of slipped cycles never reach the run limit (doc/logic.md) |
 | tail step | about 2.4 uA at tt instead of 2 uA | code 90 gives 216.6 uA at dc |
 
