@@ -292,31 +292,31 @@ def pins_while_running(v):
     v.require(v.logic.latched == {"coarse": 30, "tail": 255, "kp": 7, "ki": 6}, "pins taken at the next wake")
 
 
-def saturation_top(v):
+def saturation(v, top):
     # The first two decisions make a crossing with polarity 0, so early is the decision.
-    v.case("saturation_top")
+    push, pull = (1, 0) if top else (0, 1)
+    v.case("saturation_top" if top else "saturation_bottom")
     v.power_down(3)
     v.change(kp=15, ki=15)
     v.cycle()
-    v.wake([1, 0] + [1] * 69 + ([0] * 3 + [1] * 8) * 3 + [1] * 60 + [0] + [1] * 60)
+    v.wake([1, 0] + [push] * 69 + ([pull] * 3 + [push] * 8) * 3 + [push] * 60 + [pull] + [push] * 60)
     counts = [c for _, c, _ in v.history]
     words = [w for _, _, w in v.history]
-    v.require(max(counts) == loop_model.INTEGRATOR_TOP, "integrator at its top")
-    v.require(max(words) == loop_model.WORD - 1, "delta-sigma word at its top")
+    if top:
+        v.require(max(counts) == loop_model.INTEGRATOR_TOP, "integrator at its top")
+        v.require(max(words) == loop_model.WORD - 1, "delta-sigma word at its top")
+    else:
+        v.require(min(counts) == 0, "integrator at 0")
+        v.require(min(words) == 0, "delta-sigma word at 0")
     v.require(loop_model.TRACK in v.gears() and v.gears()[-1] == loop_model.TRACK, "no fall-back")
+
+
+def saturation_top(v):
+    saturation(v, top=True)
 
 
 def saturation_bottom(v):
-    v.case("saturation_bottom")
-    v.power_down(3)
-    v.change(kp=15, ki=15)
-    v.cycle()
-    v.wake([1, 0] + [0] * 69 + ([1] * 3 + [0] * 8) * 3 + [0] * 60 + [1] + [0] * 60)
-    counts = [c for _, c, _ in v.history]
-    words = [w for _, _, w in v.history]
-    v.require(min(counts) == 0, "integrator at 0")
-    v.require(min(words) == 0, "delta-sigma word at 0")
-    v.require(loop_model.TRACK in v.gears() and v.gears()[-1] == loop_model.TRACK, "no fall-back")
+    saturation(v, top=False)
 
 
 def reacquire(v):

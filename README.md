@@ -126,11 +126,11 @@ Single thread, one sample, while other runs shared the machine (finding R13 of t
 | finestep, one corner (six 7 us transients) | about 5 min |
 | comparator_noise, one corner | about 1 min |
 | dco_noise, one corner (three 5 us transients and two .noise) | about 2 min |
-| model, one corner (finestep, comparator_noise and dco_noise decks, ten one-second model runs) | about 700 s in CI |
+| model, one corner (finestep, comparator_noise and dco_noise decks, ten one-second model runs) | 634 to 655 s in CI of 6de6ab5 |
 | logic (both Icarus benches) | about 20 s |
-| flow (OpenROAD, two cores) | 640 s in CI |
+| flow (OpenROAD, two cores) | 717 s in CI of 6de6ab5 |
 | loading, one sample | about 10 s |
 | power (14 us transient) | about 5 min |
 | powerdown (6 us transient, 1 ns step) | about 40 s |
-| loop, one corner (trim and one or two 53 us wakes) | 936 s at tt alone, 1631 to 1707 s in CI |
-| signoff/core.toml, whole | 980 s in CI, beside the other configuration |
+| loop, one corner (trim and one or two 53 us wakes) | 936 s at tt alone, 1264 to 1473 s in CI of 6de6ab5 |
+| signoff/core.toml, whole | 2079 s in CI of 6de6ab5, at lower priority beside the other configuration |
