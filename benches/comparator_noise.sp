@@ -7,13 +7,13 @@ comparator input-referred noise (.noise estimate) and the time error it gives at
 .include spice/finedac.spice
 .include benches/lib/coil.spice
 
-.param vdd=1.2 coarse_code=19 tail_code=90
+.param vdd=1.2 coarse_code=19 tail_code=108
 .csparam supply={vdd}
 
 * supplies and bench current
 Vdda vdda 0 {vdd}
 Vref vref 0 {vdd}
-Iref vref ibias 10u
+Iref vref ibias 40u
 
 * free-running oscillator, leaves only
 * The leaves are placed one by one instead of the dco level, so the deck does not follow changes

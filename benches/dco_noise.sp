@@ -7,14 +7,14 @@ DCO noise (.noise estimate at a frozen operating point), tail current noise and 
 .include spice/finepulse.spice
 .include benches/lib/coil.spice
 
-.param vdd=1.2 coarse_code=19 tail_code=90
+.param vdd=1.2 coarse_code=19 tail_code=108
 .csparam supply={vdd}
 
 * supplies and bench current
 * Iref is a plain source and makes no noise, so the tail noise below leaves out the reference's own.
 Vdda vdda 0 {vdd}
 Vref vref 0 {vdd}
-Iref vref ibias 10u
+Iref vref ibias 40u
 
 * free-running oscillator, leaves only
 * The fine DAC is off (bs low). Vtail senses the tail current.
@@ -121,9 +121,9 @@ let tail_2f0 = 0
 * Maximum step 0.2 ns, as in every bench that measures a frequency. The amplitude is settled by
 * 3 us (checked against its peak over 3 to 3.5 us), so we measure over 4 to 5 us. The pushing
 * runs move the bench current by 5 % either way, which moves every DAC unit alike.
-let currents[0] = 10u
-let currents[1] = 9.5u
-let currents[2] = 10.5u
+let currents[0] = 40u
+let currents[1] = 38u
+let currents[2] = 42u
 let run = 0
 while run < 3
   alter iref dc = currents[run]
@@ -173,7 +173,7 @@ while run < 3
   destroy all
   let run = run + 1
 end
-alter iref dc = 10u
+alter iref dc = 40u
 let valid = (tail_currents[2] gt tail_currents[0])*(tail_currents[0] gt tail_currents[1])
 if valid < 0.5
   echo "Error: the tail current does not follow the bench current"

@@ -9,14 +9,14 @@
 
 * bs is high in the first ones of every four reference cycles, and the
 * pattern starts shift quarter tank periods late
-.param coarse_code=19 tail_code=90 ones=1 shift=0
+.param coarse_code=19 tail_code=108 ones=1 shift=0
 .param tref=333.333n edge=100p quarter=10.4n
 
 * supplies and bench current
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VREF vref 0 {vdd}
-IREF vref ibias 10u
+IREF vref ibias 40u
 
 * tank, coil with its series loss, external capacitor, pads
 LCOIL tank_p coil 550n

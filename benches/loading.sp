@@ -6,14 +6,14 @@
 .include spice/finedac.spice
 .include spice/finepulse.spice
 
-.param coarse_code=16 tail_code=90 fine_on=0
+.param coarse_code=16 tail_code=108 fine_on=0
 .csparam coarse_code=coarse_code
 
 * supplies and bench current
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VREF vref 0 {vdd}
-IREF vref ibias 10u
+IREF vref ibias 40u
 
 * tank, coil with its series loss, external capacitor, pads
 LCOIL tank_p coil 550n

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import loop_model  # noqa: E402
 
 STEP_NS = 0.2
-TAIL_CODE = 90
+TAIL_CODE = 108
 KP, KI = loop_model.TRACK_KP, loop_model.TRACK_KI
 INDUCTANCE = 550e-9
 STEP_DOWN = 0.996

@@ -84,9 +84,11 @@ def sources(blocks):
 
 
 def noisy_resolution(density, fine, source):
-    bits, gear = noise_model.run_noisy(density, fine, noise_model.ONE_SECOND, SEED, **source)
+    run = noise_model.run_noisy(density, fine, noise_model.ONE_SECOND, SEED, **source)
+    gear = run.gear
     falls = int(np.sum((gear[1:] == loop_model.SEARCH) & (gear[:-1] == loop_model.TRACK)))
-    return noise_model.resolution_hz(bits, fine), falls, bits
+    return (noise_model.resolution_hz(run.bits, fine), falls, run.bits,
+            noise_model.random_time_error(run, fine))
 
 
 def resolution_runs(fine, noise):
@@ -106,7 +108,7 @@ def resolution_runs(fine, noise):
     contributions = {key: done[key][0] for key in ["quantisation"] + list(noise)}
     totals = {density: done[density][0] for density in DENSITIES}
     falls = sum(done[density][1] for density in DENSITIES)
-    return contributions, totals, done[DENSITY_AIM][2], falls
+    return contributions, totals, done[DENSITY_AIM][2], falls, done[DENSITY_AIM][3]
 
 
 def write_curves(folder, bits, fine):
@@ -147,20 +149,8 @@ def main():
     print(f"dco_tail_fm_1k_hz2 = {derived['tail_fm_1k']:.4g}")
     print(f"phase_noise_1k_dbc = {noise_model.phase_noise_dbc(1e3, derived['white_fm'], derived['tail_fm_1k']):.1f}")
 
-    # limit-cycle criterion at the tracking gains
-    bound = noise_model.dither_bound_s(noise_model.proportional_step_hz(fine))
-    dither = noise_model.dither_time_s(fine)
-    physical = math.sqrt(sum(value ** 2 for value in (noise["comparator"]["comparator_s"],
-                                                      noise["reference"]["reference_s"])))
-    dco_cycle = math.sqrt(derived["white_fm"] / (2 * noise_model.F_REF)) / noise_model.F_TANK
-    random_s = math.sqrt(dither ** 2 + physical ** 2 + dco_cycle ** 2)
-    print(f"limit_cycle_bound_ps = {bound * 1e12:.2f}")
-    print(f"dither_time_ps = {dither * 1e12:.2f}")
-    print(f"random_time_ps = {random_s * 1e12:.2f}")
-    print(f"dither_margin = {random_s / bound:.3f}")
-
     # one second at each density
-    contributions, totals, aim_bits, falls = resolution_runs(fine, noise)
+    contributions, totals, aim_bits, falls, random = resolution_runs(fine, noise)
     print(f"resolution_reacquisitions = {falls}")
     quantisation = contributions["quantisation"]
     print(f"resolution_quantisation_hz = {quantisation:.2f}")
@@ -172,7 +162,17 @@ def main():
     print(f"resolution_hz = {max(totals.values()):.2f}")
     write_curves(env["folder"], aim_bits, fine)
 
+    # limit-cycle criterion at the tracking gains, from the run at the aim with every source
+    bound = noise_model.dither_bound_s(noise_model.proportional_step_hz(fine))
+    print(f"limit_cycle_bound_ps = {bound * 1e12:.2f}")
+    print(f"dither_time_ps = {random['dither'] * 1e12:.2f}")
+    print(f"sample_time_ps = {random['sample'] * 1e12:.2f}")
+    print(f"dco_time_ps = {random['dco'] * 1e12:.3f}")
+    print(f"random_time_ps = {random['total'] * 1e12:.2f}")
+    print(f"dither_margin = {random['total'] / bound:.3f}")
+
     # lock grid at this corner's fine step, without noise and with the random time error
+    physical = math.hypot(noise["comparator"]["comparator_s"], noise["reference"]["reference_s"])
     grid = [loop_model.sweep([fine], noise_ps=noise_ps)[fine] for noise_ps in (0.0, physical * 1e12)]
     print(f"lock_time_us = {max(result['worst_us'] for result in grid):.2f}")
     print(f"window_gap_lsb = {max(result['window_gap_lsb'] for result in grid):.3f}")

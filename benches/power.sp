@@ -14,7 +14,7 @@
 
 .include benches/lib/board.spice
 .include benches/lib/macro.spice
-.param inductance=550n coarse_code=22 tail_code=90 kp_code=12 ki_code=0
+.param inductance=550n coarse_code=22 tail_code=108 kp_code=12 ki_code=0
 
 * reset, then wake
 Vrst rst_src 0 pwl(0 0 200n 0 200.2n {vddd})
@@ -33,5 +33,11 @@ let differential = v(tank_p) - v(tank_n)
 meas tran swing_v max differential from=12u to=14u
 echo "analog_uw = $&analog_uw"
 echo "swing_v = $&swing_v"
+
+* a quiet tank would pass the row on a fraction of the power
+if swing_v < 0.1
+  echo "Error: the tank swings $&swing_v V, so the oscillator is not running"
+  quit 1
+end
 .endc
 .end

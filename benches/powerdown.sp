@@ -14,7 +14,7 @@
 
 .include benches/lib/board.spice
 .include benches/lib/macro.spice
-.param inductance=550n coarse_code=22 tail_code=90 kp_code=12 ki_code=0
+.param inductance=550n coarse_code=22 tail_code=108 kp_code=12 ki_code=0
 
 * reset pulse, pd held high throughout
 Vrst rst_src 0 pwl(0 0 200n 0 200.2n {vddd})
@@ -39,5 +39,16 @@ meas tran clk_cmp_max max v(clk_cmp) from=1u to=6u
 echo "analog_ua = $&analog_ua"
 echo "bs_edges = $&bs_edges"
 echo "clk_cmp_max_v = $&clk_cmp_max"
+
+* the row counts a still macro only
+let half = v(vdda)[0] / 2
+if bs_edges > 0.5
+  echo "Error: bs moved $&bs_edges times in power-down"
+  quit 1
+end
+if clk_cmp_max > half
+  echo "Error: clk_cmp reached $&clk_cmp_max V in power-down"
+  quit 1
+end
 .endc
 .end

@@ -6,14 +6,14 @@
 .include spice/finedac.spice
 .include spice/finepulse.spice
 
-.param coarse_code=31 tail_code=90 fine_on=0
+.param coarse_code=31 tail_code=108 fine_on=0
 .csparam coarse_code=coarse_code
 
 * supplies and bench current
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VREF vref 0 {vdd}
-IREF vref ibias 10u
+IREF vref ibias 40u
 
 * tank, coil with its series loss, external capacitor, pads
 LCOIL tank_p coil 550n
@@ -109,7 +109,17 @@ let fine_state = 0
 while fine_state < 2
   alterparam fine_on = $&fine_state
   reset
+
+* A failed op must void the run. ngspice would otherwise take the end of a
+* short transient as the operating point and say so only in a note, so the
+* transient fallback is turned off and every analysis checks sim_status.
+  optran 1 1 1 0 10u 0
   op
+  if $sim_status > 0
+    echo "Error: no dc operating point with fine_on $&fine_state"
+    quit 1
+  end
+
   let tail_mv = v(tail)*1000
   let tail_ua = -i(vdda)*1e6
   let cm_v = (v(tank_p) + v(tank_n))/2
@@ -117,6 +127,10 @@ while fine_state < 2
   set tail_ua = $&tail_ua
   set cm_v = $&cm_v
   ac lin 401 20meg 30meg
+  if $sim_status > 0
+    echo "Error: no ac operating point with fine_on $&fine_state"
+    quit 1
+  end
 
 * admittances at the pins, pair and banks
   let vd = v(tank_p) - v(tank_n)

@@ -7,13 +7,13 @@
 .include spice/finepulse.spice
 .include spice/dco.spice
 
-.param coarse_code=0 tail_code=90 fine_on=0
+.param coarse_code=0 tail_code=108 fine_on=0
 
 * supplies and bench current
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VREF vref 0 {vdd}
-IREF vref ibias 10u
+IREF vref ibias 40u
 
 * tank, coil with its series loss, external capacitor, pads
 LCOIL tank_p coil 550n

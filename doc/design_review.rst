@@ -6,7 +6,9 @@ concrete cases by hand. A second reading of the plan and the specification added
 After the first landing, the loop section of the plan was revised and reviewed again (V1 to V8).
 W1 to W4 were found later by simulation, in the model bench, the logic benches and the model's step
 response. The changes made for them were reviewed in the same way, by a reviewer who had no part in
-them and got the specification, the plan and the changes, and that review gave X1 to X6.
+them and got the specification, the plan and the changes, and that review gave X1 to X6. Y1 to Y8
+were found afterwards by new benches (swing, tail_lsb, fineloss), the loop bench, the known-answer tests of the
+decks and by reading the model bench; they were not given to an outside reviewer.
 Every finding is kept below with the test or run that covers it. "Exists" says whether that test is
 built and run in CI today.
 
@@ -94,13 +96,13 @@ built and run in CI today.
      - high
      - Only random time error counts. Tracking kp of one word LSB, and a differenced LFSR dither on
        the delta-sigma word that meets the criterion with a margin of 2 by itself.
-     - dither_criterion from the model bench at every corner (margin 2.0 at tt)
+     - dither_criterion from the model bench at every corner (margin 2.0 at tt, measured since Y7)
      - yes
    * - R12
      - Decision quantisation is 8 to 16 Hz in 3 kHz, not under 5 Hz.
      - low
      - Budget corrected, root sum square near 36 Hz.
-     - resolution from the model bench at every corner, printing each contribution (unmet, see W3 and W4)
+     - resolution from the model bench at every corner, printing each contribution (see W3 and W4)
      - yes
    * - R13
      - The CI time budget left out build, trim and the model's block simulations.
@@ -215,7 +217,8 @@ built and run in CI today.
      - The tail current's flicker noise through the pushing (-1.2 kHz/uA) gave 47.7 Hz rms in 3 kHz at
        density 0.4, over the 41 Hz of the resolution row.
      - high
-     - Tail DAC units and bias diode at 1.4 um instead of 0.7 um: 33.3 Hz at 0.4.
+     - Tail DAC units and bias diode at 1.4 um instead of 0.7 um: 33.3 Hz at 0.4. Then the diode at
+       24 units and 40 uA, which cuts its share of the tail noise (22.1 Hz at 0.4, tt).
      - resolution from the model bench, with the dco_noise deck's tail noise and pushing
      - yes
    * - W4
@@ -223,8 +226,9 @@ built and run in CI today.
        0.02-cycle lattice, the loop's phase wanders within it once the DCO wanders, and the tracking
        error adds about 40 Hz in 3 kHz, about 50 Hz rms in all.
      - high
-     - None found. A larger dither did not help and a smaller DCO noise alone cannot reach 41 Hz
-       (doc/design_notes.md). The row stays unmet.
+     - A larger dither did not help, and the excess stays. The fourth attempt cut the DCO's own noise
+       instead (bias diode of 24 units at 40 uA, see doc/design_notes.md): 34.9 Hz at tt, 35.9 Hz at
+       ss_cold and 32.6 Hz at ff_hot in the model bench (signoff sim, one corner each).
      - resolution from the model bench, worst of densities 0.25, 1/3, 0.4, 0.4922 and 0.5
      - yes
    * - X1
@@ -267,6 +271,66 @@ built and run in CI today.
      - At tt, tail code 90 gives 216.6 uA at dc (221.8 uA oscillating), a step of about 2.4 uA against
        the specified 2 uA.
      - low
-     - None yet. analog_power still holds (304.5 uW).
-     - listed in signoff/pending
+     - The bias diode is sized for the units' higher drain voltage (1.2 units per 2 uA of input) and
+       the tail code is 108. The step is 1.985 uA at tt, 1.55 uA at ss_cold and 2.45 uA at ff_hot,
+       because the uncascoded units follow the tail voltage (212 to 640 mV).
+     - tail_lsb bench (signoff sim, not in CI because the specification gives no tolerance)
      - no
+   * - Y1
+     - An off coarse switch sees 1.70 V drain to gate and its clamp 1.70 V drain to source at ff_hot,
+       and a fine-DAC clamp 1.56 V, over the kit's 1.6 V and 1.5 V for sg13_lv devices.
+     - high
+     - None yet. A mid-supply bias of the off units, gated in power-down, brought the coarse figures
+       to 1.04 V in a trial copy; the drawn fine DAC needs stacked clamps.
+     - swing bench (signoff sim), listed in signoff/pending
+     - no
+   * - Y2
+     - The pair is in triode at the peak swing at every corner and code (-320 to -554 mV of margin),
+       against the plan.
+     - medium
+     - None. Out of triode needs a swing of about 0.15 V, which the noise budget cannot afford.
+     - swing bench (signoff sim), listed in signoff/pending
+     - no
+   * - Y3
+     - The start-up deck's operating point could fall back to a transient solution and print wrong
+       currents with no error (seen once on the extracted pair, not reproduced since).
+     - medium
+     - The fallback is switched off and a failed operating point voids the run.
+     - startup_margin at every corner and sample, and a deck test with a pair that has no dc solution
+     - yes
+   * - Y4
+     - The fine DAC's loss while its recharge pulse lasts came from a small-signal deck and left out
+       the drain junctions.
+     - low
+     - Measured on transients: toggling at 1010 costs 0.83 to 0.93 % of Rp averaged, within the
+       loading budget.
+     - fineloss bench (signoff sim) and tests/test_fineloss.py
+     - no
+   * - Y5
+     - The power deck printed a figure with the tank not oscillating.
+     - medium
+     - The deck voids the run below 0.1 V of swing.
+     - tests/test_decks.py, a still tank
+     - yes
+   * - Y6
+     - The power-down deck printed bs edges and clk_cmp but judged neither, so a macro still clocking
+       in power-down passed on its current.
+     - medium
+     - The deck voids the run on any bs edge or clk_cmp above half the supply.
+     - tests/test_decks.py, clocks left running
+     - yes
+   * - Y7
+     - dither_criterion was 2.0 by construction, because the dither's time error came from its width.
+     - medium
+     - The model bench takes every term from its one-second run at density 0.4, the dither from the
+       run's own dither words.
+     - dither_criterion from the model bench, tests/test_noise_model.py
+     - yes
+   * - Y8
+     - At a fine step of 213.0 kHz with 5 ps of random time error, one case of the model's lock grid
+       (density 0.1, start phase 0.47) reaches the run limit, goes back to the search and locks at
+       95.4 us.
+     - medium
+     - None yet. No other fine step from 195 to 334 kHz in 1 kHz steps shows it.
+     - the loop bench's window proof at its corner (model_lock_time_us), listed in signoff/pending
+     - yes

@@ -1,6 +1,7 @@
 """Errors and noise of the teatouchlock loop over long runs, on the bit-exact filter of loop_model."""
 
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -176,7 +177,7 @@ def proportional_step_hz(fine_step_hz, kp=lm.TRACK_KP):
 
 
 def dither_time_s(fine_step_hz):
-    """rms time error of the differenced LFSR dither at the sample.
+    """rms time error of the differenced LFSR dither at the sample, for a uniform dither.
 
     v(k) - v(k-1) on the delta-sigma word leaves v(k) / 2^16 of a fine step's phase
     per reference period in the tank phase, uniform over 2^12 values.
@@ -185,9 +186,39 @@ def dither_time_s(fine_step_hz):
     return width / math.sqrt(12)
 
 
+class NoisyRun(NamedTuple):
+    """A long wake: bs, gear, the dither word and the random tank-phase errors (cycles) per cycle."""
+    bits: np.ndarray
+    gear: np.ndarray
+    dither: np.ndarray
+    sample: np.ndarray
+    wander: np.ndarray
+
+
+def random_time_error(run, fine_step_hz, minimum_cycles=1000):
+    """rms random time error (s) at the phase detector over the run's tracking cycles.
+
+    The dither term is the phase that the differenced dither words of this run
+    leave in the tank, step x v(k) / 2^16, the sample term the comparator and
+    reference errors drawn at each sample, and the DCO term the tank phase that
+    its noise adds over one reference period.
+    """
+    tracking = run.gear == lm.TRACK
+    if np.count_nonzero(tracking) < minimum_cycles:
+        raise ValueError("too few tracking cycles to measure the random time error")
+    step = fine_step_hz / F_REF
+    terms = {
+        "dither": float(np.std(run.dither[tracking] * step / lm.WORD)) / F_TANK,
+        "sample": float(np.std(run.sample[tracking])) / F_TANK,
+        "dco": float(np.std(run.wander[tracking])) / F_TANK,
+    }
+    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
+
+
 def run_noisy(density, fine_step_hz, cycles, seed, comparator_s=0.0, reference_s=0.0,
               white_fm=0.0, flicker_fm=None, start_phase=0.1, kp=lm.TRACK_KP, ki=lm.TRACK_KI):
-    """One wake of cycles reference periods with the block noise. Returns bs and the gear per cycle.
+    """One wake of cycles reference periods with the block noise, as a NoisyRun.
 
     comparator_s and reference_s are rms time errors at each sample, white_fm the
     DCO's one-sided white frequency noise (Hz^2/Hz) and flicker_fm a function of f
@@ -212,6 +243,7 @@ def run_noisy(density, fine_step_hz, cycles, seed, comparator_s=0.0, reference_s
     loop = ScalarFilter(kp, ki)
     bs_out = np.zeros(cycles, dtype=np.int8)
     gear_out = np.zeros(cycles, dtype=np.int8)
+    dither_out = np.zeros(cycles, dtype=np.int32)
     phase = start_phase
     bs = 0
     late = 1 - lm.DLF_DELAY
@@ -225,7 +257,8 @@ def run_noisy(density, fine_step_hz, cycles, seed, comparator_s=0.0, reference_s
         bs = bs_new
         bs_out[k] = bs
         gear_out[k] = loop.gear
-    return bs_out, gear_out
+        dither_out[k] = loop.dither
+    return NoisyRun(bs_out, gear_out, dither_out, sample_noise, walk)
 
 
 def sinc2(bits, decimation=DECIMATION):

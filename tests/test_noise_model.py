@@ -104,15 +104,35 @@ def test_resolution_refuses_a_short_run():
 
 def test_loop_tracks_white_frequency_noise():
     # With strong white FM the tracked frequency noise dominates: sqrt(S x 3 kHz)
-    bits, gear = noise.run_noisy(0.4, 240e3, 300_000, 1, white_fm=1.0)
-    assert np.all(gear[noise.SETTLE_CYCLES:] == model.TRACK)
-    assert noise.resolution_hz(bits, 240e3) == pytest.approx(math.sqrt(3e3), rel=0.2)
+    run = noise.run_noisy(0.4, 240e3, 300_000, 1, white_fm=1.0)
+    assert np.all(run.gear[noise.SETTLE_CYCLES:] == model.TRACK)
+    assert noise.resolution_hz(run.bits, 240e3) == pytest.approx(math.sqrt(3e3), rel=0.2)
 
 
 def test_quiet_loop_holds_its_density():
-    bits, _ = noise.run_noisy(0.4, 240e3, 60_000, 1)
+    bits = noise.run_noisy(0.4, 240e3, 60_000, 1).bits
     assert bits[noise.SETTLE_CYCLES:].mean() == pytest.approx(0.4, abs=0.005)
     with pytest.raises(ValueError):
         noise.run_noisy(1.2, 240e3, 1000, 1)
     with pytest.raises(ValueError):
         noise.run_noisy(0.4, 240e3, 1000, 1, comparator_s=-1e-12)
+
+
+def test_random_time_error_of_a_run():
+    run = noise.run_noisy(0.4, 240e3, 60_000, 1, comparator_s=10e-12, white_fm=400.0)
+    terms = noise.random_time_error(run, 240e3)
+    # the LFSR dither is uniform, so its measured rms meets the formula
+    assert terms["dither"] == pytest.approx(noise.dither_time_s(240e3), rel=0.03)
+    assert terms["sample"] == pytest.approx(10e-12, rel=0.03)
+    # sqrt(400 / 6 MHz) of a tank cycle a period, 0.34 ps
+    assert terms["dco"] == pytest.approx(math.sqrt(400 / 6e6) / noise.F_TANK, rel=0.03)
+    assert terms["total"] == pytest.approx(math.sqrt(terms["dither"] ** 2 + terms["sample"] ** 2
+                                                     + terms["dco"] ** 2))
+    # the dither term follows the fine step that this run was given
+    assert noise.random_time_error(run, 480e3)["dither"] == pytest.approx(2 * terms["dither"])
+
+
+def test_random_time_error_needs_tracking_cycles():
+    run = noise.run_noisy(0.4, 240e3, 200, 1)
+    with pytest.raises(ValueError):
+        noise.random_time_error(run, 240e3)

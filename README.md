@@ -19,38 +19,39 @@ change in density. The watch duty-cycles the macro through its power-down pin.
           |  +------+  +------------+  +---------+   |  delta-sigma    |--> bs
           +--| pair |  | coarse DAC |  | fine DAC|<--|                 |--> ready
           |  +--+---+  +-----^------+  +---------+   +--------^--------+
-          |  tail DAC, footer <-- bias <-- ibias 10 uA        |
+          |  tail DAC, footer <-- bias <-- ibias 40 uA        |
           |     ^ tail[7:0]      ^ coarse[4:0]     pd, rst_n, kp, ki
 ```
 
 ## Results
 
 doc/datasheet.md has the full results table, the plots and the limits that are not met, each figure
-with its run and its view. The figures below come from one run of `.ci/run` on a clean clone of
-commit 8a5f56d (44.7 minutes), which runs `signoff run` on both configurations over the three corners
-and the 30 fixed-seed mismatch samples where a row asks for them. Every bench simulates the extracted
-comparator, pair and fine DAC.
+with its run and its view. Run A is `.ci/run` on a clean clone of commit 8a5f56d (44.7 minutes), which
+runs `signoff run` on both configurations over the three corners and the 30 fixed-seed mismatch
+samples where a row asks for them, on the design before the bias diode went to 24 units at 40 uA.
+Run B is `signoff sim` of single benches, one corner at a time, on the present design. Every bench
+simulates the extracted comparator, pair and fine DAC.
 
-| row | limit | figure (worst over corners and samples) | view |
-|---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt (19.3 us ss_cold, 23.3 us ff_hot) | whole loop |
-| startup_margin | at least 2 | 3.57, ss_cold sample 13 | extracted pair |
-| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 | extracted core |
-| analog_power | at most 360 uW | 304.5 uW at tt | extracted core |
-| powerdown_current | at most 1 uA | 0.086 uA at ff_hot | extracted core |
-| resolution | at most 41 Hz rms | 50.6 Hz at tt, worst of five densities (33.5 Hz at 0.4), not met | model |
-| function_typical | 0.12 to 0.30 | 0.219 at tt | whole loop |
-| function_locked | at most 5 kHz | 1.46 kHz at tt | whole loop |
-| model_agreement | at most 5 % of the fine span | 2.25 % at ss_cold | model against the whole loop |
-| dither_criterion | at least 1 | 2.00 | model |
-| logic_bench, logic_reset | 0 | 0 failures in 28,661 vectors, 0 unknown bits | RTL in Icarus |
-| flow_routing and the four slack rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | routed logic |
-| fine_step_agreement (the project's own) | at most 2 % | 0.60 % at ss_cold | extracted fine DAC |
+| row | limit | figure (worst over corners and samples) | run | view |
+|---|---|---|---|---|
+| lock_time | at most 30 us | 28.3 us at tt (24.0 us ss_cold and ff_hot) | B | whole loop |
+| startup_margin | at least 2 | 3.60 at ss_cold, 30 samples | B | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 | A | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 | B | extracted core |
+| analog_power | at most 360 uW | 344.1 uW at tt | B | extracted core |
+| powerdown_current | at most 1 uA | 0.109 uA at ff_hot | B | extracted core |
+| resolution | at most 41 Hz rms | 35.9 Hz at ss_cold (34.9 tt, 32.6 ff_hot), worst of five densities | B | model |
+| function_typical | 0.12 to 0.30 | 0.203 at tt | B | whole loop |
+| function_locked | at most 5 kHz | 1.20 kHz at ss_cold | B | whole loop |
+| model_agreement | at most 5 % of the fine span | 1.56 % at ff_hot | B | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 at every corner | B | model |
+| logic_bench, logic_reset | 0 | 0 failures in 28,661 vectors, 0 unknown bits | A | RTL in Icarus |
+| flow_routing and the four slack rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | A | routed logic |
+| fine_step_agreement (the project's own) | at most 2 % | 0.63 % at ss_cold | B | extracted fine DAC |
 
-signoff/core.toml passed (SIGNOFF PASS, 980 s with the other configuration running beside it), and
-signoff/teatouchlock.toml ended SIGNOFF OPEN (2594 s) with the resolution row as its only failure,
-which stands in signoff/pending. The three planted faults in CI are caught.
+CI runs all four planted faults: the fine DAC's MIM plates reversed (core LVS), the coarse DAC's LSB
+at twice its area (coarse_step_ratio), the fine DAC's recharge-pulse resistor ten times too long
+(fine_step_agreement) and the delta-sigma carry from the wrong bit (logic_bench).
 
 A locked loop's response to a touch comes from `make step` (the model, a loop at density 0.4 and a
 48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it slips cycles in runs
@@ -106,7 +107,7 @@ everything that failed stands in `signoff/pending` with its reason.
 | spice/ | one hand-written subcircuit a block: comparator, pair, taildac, bias, coarsedac, finedac, finepulse; dco and analog_top only connect them |
 | layout/ | one klayout.db script a drawn block (comparator, pair, finedac), building the GDS into build/gds |
 | rtl/ | the loop logic in SystemVerilog: divider, sequencer, loopfilter, dsm and the top |
-| benches/ | ngspice decks (comparator, comparator_noise, dco_noise, startup, steps, finestep, loading, power, powerdown), the loop and model benches and their measurements, the logic bench and reset test, the flow bench, the bench coil, reference and logic wrapper |
+| benches/ | ngspice decks (comparator, comparator_noise, dco_noise, startup, steps, finestep, loading, power, powerdown, swing, tail_lsb, fineloss), the loop and model benches and their measurements, the logic bench and reset test, the flow bench, the bench coil, reference and logic wrapper |
 | model/ | the behavioural loop model, bit for bit with the RTL, its noise model and the logic bench's vectors |
 | flow/ | the OpenROAD flow's configuration and constraints for the logic |
 | scripts/ | the d_cosim build, the finger merge of the extracted netlists, the crossed-corner runs, the flow, the layout pictures and the datasheet's plots |
@@ -126,11 +127,14 @@ Single thread, one sample, while other runs shared the machine (finding R13 of t
 | finestep, one corner (six 7 us transients) | about 5 min |
 | comparator_noise, one corner | about 1 min |
 | dco_noise, one corner (three 5 us transients and two .noise) | about 2 min |
-| model, one corner (finestep, comparator_noise and dco_noise decks, ten one-second model runs) | 634 to 655 s in CI of 6de6ab5 |
+| model, one corner (finestep, comparator_noise and dco_noise decks, ten one-second model runs) | 634 to 655 s in CI of 6de6ab5, 379 to 486 s alone |
 | logic (both Icarus benches) | about 20 s |
 | flow (OpenROAD, two cores) | 717 s in CI of 6de6ab5 |
 | loading, one sample | about 10 s |
 | power (14 us transient) | about 5 min |
 | powerdown (6 us transient, 1 ns step) | about 40 s |
-| loop, one corner (trim and one or two 53 us wakes) | 936 s at tt alone, 1264 to 1473 s in CI of 6de6ab5 |
+| swing, one corner (eight 5 us transients) | 4.5 to 7 min |
+| tail_lsb, one corner (dc sweeps) | 3 to 6 s |
+| fineloss, one corner (five 6 us transients) | about 4 min |
+| loop, one corner (trim and one or two 53 us wakes) | 725 to 810 s with two corners side by side, 1264 to 1473 s in CI of 6de6ab5 |
 | signoff/core.toml, whole | 2079 s in CI of 6de6ab5, at lower priority beside the other configuration |

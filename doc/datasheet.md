@@ -9,12 +9,12 @@ A StrongARM comparator samples the tank once every eight oscillator cycles and a
 | pin | direction | description |
 |---|---|---|
 | tank_p, tank_n | analog | coil and 60 pF capacitor, with pads |
-| ibias | input | 10 uA bias current sourced into the pin |
+| ibias | input | 40 uA bias current sourced into the pin |
 | ref_clk | input | 6 MHz reference |
 | pd | input | power-down, active high |
 | rst_n | input | reset, active low |
 | coarse[4:0] | input | coarse capacitor code, latched at pd release |
-| tail[7:0] | input | tail current code, 2 uA a step by design (2.4 uA measured at tt), latched at pd release |
+| tail[7:0] | input | tail current code, 2 uA a step at tt (1.55 uA at ss_cold, 2.45 uA at ff_hot), latched at pd release |
 | kp[3:0], ki[3:0] | input | tracking shifts, latched at pd release (9 and 9) |
 | bs | output | bitstream, the sensor output, 0 in power-down |
 | ready | output | the loop is tracking |
@@ -30,9 +30,11 @@ A StrongARM comparator samples the tank once every eight oscillator cycles and a
 | temperature | -20 to 85 C |
 | coil | 550 nH with a Q of 30 (Rp about 2.5 kohm) across 60 pF |
 | reference | 6 MHz |
-| bias current | 10 uA |
-| tail code | 90 (180 uA by design, 217 uA measured at tt) |
+| bias current | 40 uA, with at most about 9 pA per root Hz of noise at 1 kHz |
+| tail code | 108 (217 uA at tt, 169 uA at ss_cold and 268 uA at ff_hot, tail_lsb bench) |
 | tracking shifts | kp = 9, ki = 9 |
+
+The bias current reaches the tail 4.5 times amplified at tail code 108. The dco_noise bench puts the tail's own noise at 0.12 nA per root Hz at 1 kHz (tt, run B, an estimate from .noise), so a bias source of 9 pA per root Hz adds about 10 % to that noise power. The benches feed a noiseless bench source.
 
 ## Wake-up
 
@@ -46,59 +48,62 @@ The macro has no oscillator output, so its user trims the coarse code from ready
 
 ![DCO frequency against coarse code](ds_coarse.png)
 
-The plot shows the free-running frequency with the fine capacitor off at every coarse code (steps bench, nominal sample, extracted pair and fine DAC, run B). 24 MHz lies between codes 19 and 25 at the three corners, and the loop bench's trim picks codes 21 to 23 (run A).
+The plot shows the free-running frequency with the fine capacitor off at every coarse code (steps bench, nominal sample, extracted pair and fine DAC, run B). 24 MHz lies between codes 19 and 25 at the three corners, and the loop bench's trim picks codes 21 to 23 (run A; code 22 at tt in run B).
 
 ## Results
 
 Every figure names its run and its view. The runs are:
 
-- A: `.ci/run` on a clean clone of commit 8a5f56d, which holds this design. It runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml, every row at its corners and its 30 fixed-seed mismatch samples, and took 44.7 minutes.
-- B: `signoff sim` of single benches at single corners, nominal sample, for the plots. The loop bench's run in B had a slip rule in the logic that has since been withdrawn. It never fired in that run (no fall-back in its trace), so the logic as it stands gives the same wake.
+- A: `.ci/run` on a clean clone of commit 8a5f56d. It runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml, every row at its corners and its 30 fixed-seed mismatch samples, and took 44.7 minutes. That design had the bias diode five units wide at 10 uA and tail code 90.
+- B: `signoff sim` of single benches on the present design, which also made the plots (bias diode 24 units wide at 40 uA, tail code 108), one corner at a time, with the extracted comparator, pair and fine DAC and the other blocks' schematics, nominal sample unless samples are named. Rows that B did not rerun keep their run A figure; they are the comparator, the logic and the flow, which do not depend on the bias, and the loading stretch row.
 
-| row | limit | figure (run A, worst over corners and samples) | view |
-|---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt (19.3 us ss_cold, 23.3 us ff_hot) | whole loop, extracted core |
-| startup_margin | at least 2 | 3.57, ss_cold sample 13 (30 values up to 3.67) | extracted pair |
-| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 (90 values from 2.47 ns) | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 (90 values from 0.480) | extracted pair and fine DAC |
-| analog_power | at most 360 uW | 304.5 uW at tt | extracted core |
-| powerdown_current | at most 1 uA | 0.086 uA at ff_hot | extracted core |
-| resolution | at most 41 Hz rms | 50.6 Hz at tt (47.8 Hz ss_cold and ff_hot), not met | model from block simulations |
-| function_typical | 0.12 to 0.30 | 0.219 at tt | whole loop, extracted core |
-| function_locked | at most 5 kHz | 1.46 kHz at tt (0.39 kHz ss_cold, 1.38 kHz ff_hot) | whole loop, extracted core |
-| model_agreement | at most 5 % of the fine span | 2.25 % at ss_cold (0.98 % tt, 0.20 % ff_hot) | model against the whole loop |
-| dither_criterion | at least 1 | 2.00 at every corner | model |
-| logic_bench | 0 failures | 0 in 28,661 vectors | RTL in Icarus |
-| logic_reset | 0 unknown bits | 0 | RTL in Icarus |
-| flow_routing | 0 violations | 0 | routed logic, stock OpenROAD flow |
-| flow setup and hold slack, slow | at least 0 ns | 16.69 ns and 0.287 ns | routed logic with its parasitics |
-| flow setup and hold slack, fast | at least 0 ns | 18.60 ns and 0.122 ns | routed logic with its parasitics |
-| fine_step_agreement (the project's own) | at most 2 % | 0.60 % at ss_cold (0.08 % tt, 0.11 % ff_hot) | extracted fine DAC, in the model bench |
-| tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | extracted fine DAC |
-| resolution_stretch | at most 20.5 Hz rms | 50.6 Hz, not met | model |
+| row | limit | figure (worst over corners and samples) | run | view |
+|---|---|---|---|---|
+| lock_time | at most 30 us | 28.3 us at tt (24.0 us ss_cold, 24.0 us ff_hot) | B | whole loop, extracted core |
+| startup_margin | at least 2 | 3.60, ss_cold, 30 samples from 3.60 to 3.64 | B | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 (90 values from 2.47 ns) | A | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 (30 values from 0.480) | B | extracted pair and fine DAC |
+| analog_power | at most 360 uW | 344.1 uW at tt | B | extracted core |
+| powerdown_current | at most 1 uA | 0.109 uA at ff_hot | B | extracted core |
+| resolution | at most 41 Hz rms | 35.9 Hz at ss_cold (34.9 Hz tt, 32.6 Hz ff_hot), worst of five densities | B | model from block simulations |
+| function_typical | 0.12 to 0.30 | 0.203 at tt | B | whole loop, extracted core |
+| function_locked | at most 5 kHz | 1.20 kHz at ss_cold (1.14 kHz tt, 0.14 kHz ff_hot) | B | whole loop, extracted core |
+| model_agreement | at most 5 % of the fine span | 1.56 % at ff_hot (0.98 % tt, 0.39 % ss_cold) | B | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 at every corner | B | model |
+| logic_bench | 0 failures | 0 in 28,661 vectors | A | RTL in Icarus |
+| logic_reset | 0 unknown bits | 0 | A | RTL in Icarus |
+| flow_routing | 0 violations | 0 | A | routed logic, stock OpenROAD flow |
+| flow setup and hold slack, slow | at least 0 ns | 16.69 ns and 0.287 ns | A | routed logic with its parasitics |
+| flow setup and hold slack, fast | at least 0 ns | 18.60 ns and 0.122 ns | A | routed logic with its parasitics |
+| fine_step_agreement (the project's own) | at most 2 % | 0.63 % at ss_cold (0.18 % tt, 0.03 % ff_hot) | B | extracted fine DAC, in the model bench |
+| tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | A | extracted fine DAC |
+| resolution_stretch | at most 20.5 Hz rms | 35.9 Hz, not met | B | model |
 
-The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passes DRC and LVS for all three blocks and its rows over 30 samples: regeneration 3.02 ns, start-up margin 3.57 and step ratio 0.483. The planted faults are caught: the fine DAC's MIM plates reversed by LVS, the coarse DAC's LSB at twice its area by coarse_step_ratio, and the delta-sigma carry from the wrong bit by logic_bench.
+The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passes DRC and LVS for all three blocks and its rows over 30 samples: regeneration 3.02 ns, start-up margin 3.57 and step ratio 0.483. Four planted faults are in CI: the fine DAC's MIM plates reversed (caught by LVS in run A), the coarse DAC's LSB at twice its area (coarse_step_ratio, run A), the delta-sigma carry from the wrong bit (logic_bench, run A), and the fine DAC's recharge-pulse resistor drawn ten times too long, which stretches the pulse to 40.6 ns and makes the fine step at density 0.25 5.8 % larger than at 0.75 (finestep bench at tt, signoff sim on the design just before the bias went to 40 uA, which the pulse does not depend on), against the 2 % of fine_step_agreement.
+
+Three benches are not rows and run under `signoff sim` only. The tail_lsb bench holds the tail at its balanced voltage and reads 1.985 uA a step at tt, 1.55 uA at ss_cold and 2.45 uA at ff_hot, with the INL within 1.01 LSB and the DNL within 0.03 LSB. The fineloss bench reads the tank loss of bs toggling at 1010 as 0.83 % of Rp at tt, 0.82 % at ss_cold and 0.93 % at ff_hot, averaged over time. The swing bench reads the device voltages and the pair's saturation at the steady swing; its figures are under Limits not met.
 
 The model bench (benches/model.py) runs its own block simulations at each corner: the fine step from toggling transients at densities 0.25 and 0.75, the comparator's input-referred noise from .noise turned into time error at the tank slope, and the DCO's noise from .noise at a frozen operating point with the tail current's flicker through the measured pushing. Both noise figures are estimates from .noise. The model then runs the loop, bit for bit with the RTL, for one second at each of densities 0.25, 1/3, 0.4, 0.4922 and 0.5 and decimates bs with a sinc2 of decimation 333, whose noise bandwidth is 3 kHz.
 
-| model figure at tt (run A) | value |
+| model figure at tt (run B) | value |
 |---|---|
-| fine step, mean of densities 0.25 and 0.75 | 242.6 kHz |
-| comparator time error (estimate from .noise) | 2.76 ps rms |
+| fine step, mean of densities 0.25 and 0.75 | 242.3 kHz |
+| comparator time error (estimate from .noise) | 2.75 ps rms |
 | reference jitter (stated) | 2 ps rms |
-| tank noise current (estimate from .noise) | 6.19 pA per root Hz |
-| DCO phase noise at 1 kHz (estimate) | -73.3 dBc/Hz |
+| tank noise current (estimate from .noise) | 6.21 pA per root Hz |
+| DCO phase noise at 1 kHz (estimate) | -79.2 dBc/Hz |
 | resolution from quantisation alone, density 0.4 | 2.6 Hz rms |
-| added by the DCO's white noise, density 0.4 | 5.5 Hz rms |
-| added by the tail current's flicker, density 0.4 | 33.0 Hz rms |
+| added by the DCO's white noise, density 0.4 | 7.0 Hz rms |
+| added by the tail current's flicker, density 0.4 | 22.3 Hz rms |
 | added by comparator and reference | below 0.01 Hz rms |
-| resolution at densities 0.25, 1/3, 0.4, 0.4922 and 0.5 | 50.6, 46.6, 33.5, 24.2 and 48.2 Hz rms |
-| dither margin (random time error over the limit-cycle bound) | 2.0 |
+| resolution at densities 0.25, 1/3, 0.4, 0.4922 and 0.5 | 34.9, 32.0, 22.1, 12.9 and 33.6 Hz rms |
+| random time error at the sample: dither, comparator and reference, DCO | 60.7, 3.4 and 0.5 ps rms |
+| dither margin (random time error over the limit-cycle bound of 30.4 ps) | 2.0 |
 | worst lock time over the model's grid, window gap | 28.75 us, 1.0 LSB |
 
 ![Output noise and resolution against bandwidth](ds_noise.png)
 
-The left plot is the spectrum of bs times the fine step from the one-second run at density 0.4 (model, run B, the same figures as in run A). The in-band floor is the DCO's frequency noise, mostly the tail current's flicker, with the loop's tracking error, and the first-order shaped noise of the loop rises above about 10 kHz. The right plot is the resolution of the same run against the sinc2's noise bandwidth.
+The left plot is the spectrum of bs times the fine step from the one-second run at density 0.4 (model, run B at tt). The in-band floor is the DCO's frequency noise, mostly the tail current's flicker, with the loop's tracking error, and the first-order shaped noise of the loop rises above about 10 kHz. The right plot is the resolution of the same run against the sinc2's noise bandwidth.
 
 ![A cold wake](ds_wake.png)
 
@@ -112,10 +117,11 @@ The comparator, the cross-coupled pair and the fine DAC are drawn with klayout.d
 
 | row or item | figure | reason |
 |---|---|---|
-| resolution | 50.6 Hz rms in 3 kHz at tt (limit 41), 31 to 34 Hz at density 0.4 | near simple fractions of the fine step the loop's phase wanders on the lattice of sampled phases and adds about 40 Hz of tracking error to the DCO's own 25 Hz; three attempts are recorded in doc/design_notes.md |
-| resolution_stretch | same (stretch limit 20.5) | as above |
+| resolution_stretch | 35.9 Hz rms in 3 kHz at ss_cold (stretch limit 20.5) | the tail current's flicker through the pushing and the loop's tracking error near simple fractions of the fine step |
+| device voltages | 1.70 V drain to gate on an off coarse switch and drain to source on its clamp at ff_hot, 1.56 V drain to source on a fine-DAC clamp, against 1.6 V and 1.5 V | the off units' nodes sit at vdda and ride the tank swing (swing bench, run B) |
+| pair out of triode at the peak swing | -320 to -554 mV of margin at every corner and coarse code | a complementary pair leaves triode only below about 0.15 V of swing (swing bench, run B) |
 | loop bench wall time | 27 to 28 minutes a corner in run A, 15.6 to 18.7 alone | the kit's transistor models at a 0.2 ns step, with every CI simulation sharing eight cores |
 | touch within a wake | not re-acquired until the next wake | runs of slipped cycles never reach the run limit (doc/logic.md) |
-| tail step | about 2.4 uA at tt instead of 2 uA | code 90 gives 216.6 uA at dc |
+| lock in the model's grid | one case of 556 locks at 95.4 us at a fine step of 213.0 kHz with 5 ps of noise (loop bench's window proof at ff_hot, run B) | it reaches the run limit at density 0.1 and goes back to the search |
 
-signoff/pending lists every open item, including checks that were not made (coarse switch stress, the pair out of triode at every corner, a 1 ms transistor run).
+signoff/pending lists every open item with its reason, including a check that was not made (a 1 ms transistor run).

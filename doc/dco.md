@@ -1,6 +1,6 @@
 # Oscillator
 
-The oscillator is a complementary cross-coupled pair on an off-chip tank. The PMOS pair sits on vdda and the NMOS pair on a tail node, which an 8-bit binary current DAC pulls down through a short power-down footer. The DAC units copy a simple mirror fed by the 10 uA bench current. A 5-bit coarse bank and a 1-bit fine bank of series MIM pairs with an NMOS switch between them set the frequency. The level above, `dco`, only connects the leaves.
+The oscillator is a complementary cross-coupled pair on an off-chip tank. The PMOS pair sits on vdda and the NMOS pair on a tail node, which an 8-bit binary current DAC pulls down through a short power-down footer. The DAC units copy a simple mirror fed by the 40 uA bench current. A 5-bit coarse bank and a 1-bit fine bank of series MIM pairs with an NMOS switch between them set the frequency. The level above, `dco`, only connects the leaves.
 
 ## Leaves
 
@@ -18,7 +18,7 @@ We keep PMOS fingers under 4 um. A single wide finger of the kit model shows a t
 
 The tail DAC units share nbias on their gates, and each bit has a series switch in its drain, sized by hand for about 2 mV at the bit's full current (not simulated on its own; the compliance at ss_cold moved from 218 to 219 mV with the change). An earlier cut steered the unit gates between nbias and ground, which needed a complement line and two devices for every bit. With the static code lines driven by kit cells in the whole-loop run, those 24 extra transistors cost about a fifth of the run time, and the drain switch costs only a few mV of the 218 mV compliance at ss_cold. Each bit is one instance with its weight in fingers, so bits mismatch independently of each other.
 
-The coarse switch nodes are biased through rhigh to the complement bit. An on unit has its nodes at 0 V and its gate at vdd. An off unit has its nodes at vdd and its gate at 0 V, so the coupled tank swing (about 0.4 V peak on each pin) neither turns it on nor forward-biases a junction. Note that the drain of an off switch then peaks at about vdd plus the pin swing (1.7 V at ff_hot) against a gate at 0 V, which is above the nominal rating of sg13_lv. This has not been checked against the kit's reliability rules.
+The coarse switch nodes are biased through rhigh to the complement bit. An on unit has its nodes at 0 V and its gate at vdd. An off unit has its nodes at vdd and its gate at 0 V, so the coupled tank swing (about 0.4 V peak on each pin) neither turns it on nor forward-biases a junction. Note that the drain of an off switch then peaks at about vdd plus the pin swing (1.7 V at ff_hot) against a gate at 0 V, which is above the nominal rating of sg13_lv. The swing bench reads 1.70 V drain to gate on the switch and drain to source on its clamp at ff_hot, against the kit's 1.6 V and 1.5 V, so this is not met (signoff/pending).
 
 The low coarse bits carry 0.1 to 1.4 % more MIM area. Every bit has the same two bias resistors, whose parasitic capacitance costs a small bit a larger share of its step. Without the correction the carry from code 15 to 16 was 0.776 pF against 0.733 pF for the LSB, and the worst step ratio at tt was 0.4998.
 
@@ -54,7 +54,7 @@ Every control input is a full-swing logic level from a kit standard cell, and ev
 | charge_b | made inside the dco by finepulse, low for a few ns after every falling bs, recharges the fine-bank switch nodes |
 | coarse k | high switches 2^k units in and lowers the frequency |
 | tail k | high adds 2^k units of 2 uA (nominal) |
-| ibias | 10 uA sourced into the pin |
+| ibias | 40 uA sourced into the pin |
 
 ## Benches
 
@@ -64,7 +64,7 @@ The steps bench measures the dco admittance at 24 MHz for every coarse code with
 
 The loading bench takes the banks at code 16 and prints their loss as a share of the coil Rp at f0, in the worse bs state. It also prints the fine bank's own share (fine_loss_pct), through a sense source of its own.
 
-The finestep bench runs the dco free at coarse code 19 and tail code 90, with bs and bs_b from kit inverters and the static lines through 1 kohm. bs follows a 3 MHz pattern as the delta-sigma would clock it: 1000 repeated for density 0.25, 1110 for 0.75, and static 0 and 1. `benches/finestep.py` takes the mean frequency over three whole patterns from the tank phase, which it interpolates between rising zero crossings. The window starts 2.8 us after the kick and both of its ends sit in the middle of a reference cycle, where the frequency is steady. The step at density d is the frequency with bs static 0 less the toggling frequency, over d. Each toggling case is run twice, with the pattern a quarter tank period (10.4 ns) later in the second run, and the two are averaged. The switching kick depends on the tank phase at the bs edge, and a free-running tank walks through that phase only slowly. In a run at tt with the earlier 1 um clamps, the mean frequency of single patterns at density 0.25 drifted by 1.9 kHz over three patterns in one run, which alone would be 3 % of the step, and by 1.3 kHz the other way in the other. The bench prints both toggling steps, the static step and their mismatch (the difference over the smaller of the two toggling steps), which must stay within 2 %.
+The finestep bench runs the dco free at coarse code 19 and tail code 108, with bs and bs_b from kit inverters and the static lines through 1 kohm. bs follows a 3 MHz pattern as the delta-sigma would clock it: 1000 repeated for density 0.25, 1110 for 0.75, and static 0 and 1. `benches/finestep.py` takes the mean frequency over three whole patterns from the tank phase, which it interpolates between rising zero crossings. The window starts 2.8 us after the kick and both of its ends sit in the middle of a reference cycle, where the frequency is steady. The step at density d is the frequency with bs static 0 less the toggling frequency, over d. Each toggling case is run twice, with the pattern a quarter tank period (10.4 ns) later in the second run, and the two are averaged. The switching kick depends on the tank phase at the bs edge, and a free-running tank walks through that phase only slowly. In a run at tt with the earlier 1 um clamps, the mean frequency of single patterns at density 0.25 drifted by 1.9 kHz over three patterns in one run, which alone would be 3 % of the step, and by 1.3 kHz the other way in the other. The bench prints both toggling steps, the static step and their mismatch (the difference over the smaller of the two toggling steps), which must stay within 2 %.
 
 ## Results
 
@@ -126,8 +126,8 @@ The drawn cell is 6410 um2. It has no DRC errors in the kit's deck and matches i
 
 ## Open points
 
-- The tail current at code 90 is 164 uA at ss_cold, 224 uA at tt and 296 uA at ff_hot. The units sit at a drain voltage of 0.2 to 0.6 V against about 0.25 V on the diode, and at L = 0.7 um in weak inversion the drain-induced barrier lowering moves the current by that much. Longer units and diode (2 um or more) would cut it at the cost of area.
+- The tail current at code 108, with the tail held at its balanced voltage, is 169 uA at ss_cold, 217 uA at tt and 268 uA at ff_hot (tail_lsb bench, 1.55, 1.985 and 2.45 uA a step). The units sit at a drain voltage of 0.2 to 0.6 V against about 0.3 V on the diode, and in weak inversion the drain-induced barrier lowering moves the current by that much even at L = 1.4 um.
 - The free-running range is about 0.45 MHz above the plan at code 0 (27.05 against 26.6 MHz). About 2.2 pF of fixed on-chip capacitance is missing, so the fine step exceeds 330 kHz at code 0 at ss_cold and the coarse step exceeds 155 kHz near code 0 at tt and ss_cold. 24 MHz is inside the range at every corner.
-- Out-of-triode operation of the pair at the peak swing was not simulated. Power-down leakage is covered by the powerdown bench.
+- The pair is in triode at the peak swing at every corner and coarse code, 320 to 554 mV below saturation (swing bench), against the plan (signoff/pending). Power-down leakage is covered by the powerdown bench.
 - The spread of the step ratio over 30 samples is about 1e-4. The samples load the kit's MIM mismatch library, but whether it varies cap_cmim has not been checked.
 - The measurements in the three benches have no known-answer tests yet.

@@ -217,7 +217,63 @@ the model. A larger dither (1/8, 1/4 and 1/2 of a fine step instead of 1/16) lef
 47.2 to 47.9 Hz with 20 Hz of white frequency noise (46.6 Hz at 1/16), and the largest one broke the
 lock grid with over 1100 re-acquisitions. White frequency noise alone of 10, 15 and 20 Hz in 3 kHz
 gave 34, 39 and 47 Hz at density 0.25 against 19, 24 and 28 Hz at 0.4, so no tail DAC sizing alone
-can meet 41 Hz at every density. The row stays unmet.
+can meet 41 Hz at every density with the tail noise as it was. The fourth attempt, below, cut that
+noise at its source.
+
+**The tail step was 2.4 uA instead of 2 uA.** Tail code 90 gave 216.6 uA at tt with the bias diode
+five units wide at 10 uA. The units sit at 0.2 to 0.6 V of drain against about 0.3 V on the diode,
+and at L = 1.4 um that drain voltage still raises their current by about a fifth. The diode is now
+sized for it (1.2 units per 2 uA of input), and the tail code is 108 for about the same current.
+The tail_lsb bench, with the tail held at its balanced voltage, reads 1.985 uA a step at tt, but
+1.55 uA at ss_cold and 2.45 uA at ff_hot, where that voltage is 213 and 640 mV. An uncascoded unit
+follows its drain, so the step holds at tt only.
+
+**Attempt 4: the bias diode set the tail noise.** The diode's flicker current reaches the tail
+multiplied by the unit ratio, so with N units on and a diode of M units its share of the tail noise
+power goes as N^2/M against N for the units themselves. At six units and code 108 that is 1944 against
+108, and the model bench at tt gave 47.8 Hz at density 0.25 with 31.7 Hz of it from the tail. The diode
+is now 24 units wide and takes 40 uA at the ibias pin. The dco_noise deck read 0.12 nA per root Hz at
+1 kHz instead of about 0.24, and the model bench at tt (signoff sim on the schematic tail and bias)
+gave 34.9 Hz at density 0.25, 22.1 Hz at 0.4 and 33.6 Hz at 0.5, the worst of its five densities,
+and 35.9 Hz at ss_cold and 32.6 Hz at ff_hot (one run each). It costs 36 uW of the reference's
+current, and the power bench read 344.1 uW at tt against 360 uW. Longer units would have cut their
+own noise as well, but their gate capacitance on nbias would have delayed every wake by microseconds.
+
+**The pair is in triode at the peak swing, and the off switches see too much voltage.** The swing
+bench watches copies of the pair devices driven from the tank, tail and supply nodes. At every corner
+and coarse code the pair's drain-source voltage falls 320 to 554 mV below saturation at the peak. A
+complementary pair leaves triode only for a differential swing under about its threshold, which our
+noise budget cannot afford, so this part of the plan is not met. The same bench reads 1.70 V drain to
+gate on an off coarse switch and drain to source on its clamp at ff_hot, and 1.56 V on a fine-DAC
+clamp, over the kit's 1.6 V and 1.5 V. The off units' nodes sit at vdda through rhigh and ride the
+swing on top of it. A trial copy with those nodes at about vdda/2 brought the coarse figures to
+1.04 V with the same amplitude, but it needs a gated mid-supply bias and is not in the design yet.
+
+**The fine DAC's toggling loss is three times the small-signal estimate.** The fineloss bench
+compares the tank amplitude with bs toggling at 1010 against bs held low and high, calibrated with
+100 kohm across the tank. Toggling costs 0.83 % of Rp at tt, 0.82 % at ss_cold and 0.93 % at ff_hot,
+averaged over time, against 0.26 % from the earlier small-signal deck. The figure holds the bs edges'
+charge sharing as well as the recharge pulse, so it bounds the pulse's own share. It is well inside
+the start-up margin and the loading budget.
+
+**The start-up deck could take a transient operating point.** Once, on the extracted pair at ss_cold,
+the operating point with the fine DAC on failed gmin and source stepping, and ngspice fell back to a
+transient solution whose currents were wrong, with no error. The deck now switches that fallback off
+(`optran`) and voids the run when the operating point or the .ac fails. The case was not reproduced
+with the present netlists, so we do not know whether the old figures at that sample were wrong.
+
+**The dither criterion was computed, not measured.** The model bench took the dither's time error
+from its width, so the margin came out 2.0 by construction. It now takes every term from the one
+second run at density 0.4: the phase that the run's own dither words leave in the tank, and the
+comparator, reference and DCO errors drawn in it, over the tracking cycles. The figure is still 2.0,
+because the LFSR's words are uniform, and a dither that lost bits would now show.
+
+**One case of the lock grid re-acquires at 213 kHz.** With the bias at 40 uA the loop bench at
+ff_hot took a fine step of 213.0 kHz from its trim runs, and its window proof (the model's lock
+grid at that step with 5 ps of random time error) had one case, density 0.1 at start phase 0.47,
+fall back to the search and lock at 95.4 us. The transistor wake locked at 24.0 us. The same grid
+over 195 to 334 kHz in 1 kHz steps showed no other case, so it is rare, but the lock row does not
+hold for every start phase in the model there. It stands in signoff/pending.
 
 ## Logic benches
 

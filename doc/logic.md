@@ -78,7 +78,7 @@ No case falls back to the search. The worst lock time is the same at every fine 
 
 model/noise_model.py runs the same filter over long wakes. Its ScalarFilter repeats Filter.clock on plain integers, because a single case of a million cycles is slow in numpy, and tests/test_noise_model.py holds the two equal on the RTL's decision file and on noisy wakes. The oscillator is the ideal one above with three kinds of noise. The comparator's time error and the reference jitter are added to each sample. The DCO's white frequency noise comes from the tank's equivalent noise current through the impulse sensitivity function of a sinusoidal LC tank, S = Gamma^2 i^2 / (4 pi^2 q^2) with Gamma^2 = 1/2 and q the tank's peak charge, and the tail current's noise (a/f + b from its values at 1 and 10 kHz) moves the frequency through the measured pushing. Each reference period the tank phase gains the frequency noise's mean over the period.
 
-The model bench (benches/model.py) takes every parameter from its own block simulations at the corner: the fine step and free-running frequency from benches/finestep.sp, the comparator's time error from benches/comparator_noise.sp, and the tank noise, tail noise and pushing from benches/dco_noise.sp. The reference jitter is a stated 2 ps. It runs one second (3 million cycles, seed 1) at densities 0.25, 0.4 and 0.5 with all sources, and at 0.4 with no noise and with each source alone, decimates bs with a sinc2 of decimation 333 (noise bandwidth f_ref / 3M, 3 kHz) and prints the rms of the decimated frequency. The resolution row takes the worst density. The dither margin is the rms of the random time error at the sample (the LFSR dither, comparator, reference and one period of the DCO's jitter) over the limit-cycle bound of the reference paper's Section III-C, equation (11), rebuilt from its variables as (1 + D) N beta K_DCO / (sqrt(3) f^2) with D = 1, N = 8 and the proportional step in Hz. The bench also runs the lock grid at its fine step, without noise and with its random time error.
+The model bench (benches/model.py) takes every parameter from its own block simulations at the corner: the fine step and free-running frequency from benches/finestep.sp, the comparator's time error from benches/comparator_noise.sp, and the tank noise, tail noise and pushing from benches/dco_noise.sp. The reference jitter is a stated 2 ps. It runs one second (3 million cycles, seed 1) at densities 0.25, 1/3, 0.4, 0.4922 and 0.5 with all sources, and at 0.4 with no noise and with each source alone, decimates bs with a sinc2 of decimation 333 (noise bandwidth f_ref / 3M, 3 kHz) and prints the rms of the decimated frequency. The resolution row takes the worst density. The dither margin is the rms of the random time error at the sample over the limit-cycle bound of the reference paper's Section III-C, equation (11), rebuilt from its variables as (1 + D) N beta K_DCO / (sqrt(3) f^2) with D = 1, N = 8 and the proportional step in Hz. Every term of that error comes from the one-second run at density 0.4 with all sources, over its tracking cycles: the phase that the run's own dither words leave in the tank (step times v(k) / 2^16), the comparator and reference errors drawn at each sample, and the tank phase that the DCO's noise adds over one reference period. The bench also runs the lock grid at its fine step, without noise and with its random time error.
 
 ## RTL against the model
 
