@@ -159,7 +159,7 @@ built and run in CI today.
      - high
      - The pulse is made in the macro from bs and lasts a few ns (finepulse leaf), and the logic gives
        no charge line.
-     - the model bench's own toggling transients at densities 0.25 and 0.75, within 2 %
+     - the finestep bench's toggling transients at densities 0.25 and 0.75, within 2 %
        (fine_step_agreement), and the fine step the model uses
      - yes
    * - V4

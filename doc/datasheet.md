@@ -75,7 +75,7 @@ Every figure names its run and its view. The runs are:
 | flow_routing | 0 violations | 0 | A | routed logic, stock OpenROAD flow |
 | flow setup and hold slack, slow | at least 0 ns | 16.69 ns and 0.287 ns | A | routed logic with its parasitics |
 | flow setup and hold slack, fast | at least 0 ns | 18.60 ns and 0.122 ns | A | routed logic with its parasitics |
-| fine_step_agreement (the project's own) | at most 2 % | 0.63 % at ss_cold (0.18 % tt, 0.03 % ff_hot) | B | extracted fine DAC, in the model bench |
+| fine_step_agreement (the project's own) | at most 2 % | 0.63 % at ss_cold (0.18 % tt, 0.03 % ff_hot) | B | extracted fine DAC, finestep deck as the model bench runs it |
 | tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | A | extracted fine DAC |
 | resolution_stretch | at most 20.5 Hz rms | 35.9 Hz, not met | B | model |
 
