@@ -97,6 +97,9 @@ Xdco dco_p dco_n ibias kick en en_b bs bs_b
 
 .control
 set num_threads=1
+* Most of these operating points fail the direct Newton start and end in gmin
+* stepping anyway, so we go there first: a third less time, the same figures.
+option noopiter
 
 * free-running frequency per code and fine state
 * The dco capacitance is taken from its admittance at 24 MHz and turned

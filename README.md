@@ -123,7 +123,7 @@ Single thread, one sample, while other runs shared the machine (finding R13 of t
 |---|---|
 | comparator, one corner, 30 samples | 390 to 460 s |
 | startup, one sample | about 10 s |
-| steps, one sample | about 24 s |
+| steps, one sample | about 9 to 12 s |
 | finestep, one corner (six 7 us transients) | about 5 min |
 | comparator_noise, one corner | about 1 min |
 | dco_noise, one corner (three 5 us transients and two .noise) | about 2 min |
