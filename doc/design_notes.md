@@ -237,7 +237,8 @@ is now 24 units wide and takes 40 uA at the ibias pin. The dco_noise deck read 0
 gave 34.9 Hz at density 0.25, 22.1 Hz at 0.4 and 33.6 Hz at 0.5, the worst of its five densities,
 and 35.9 Hz at ss_cold and 32.6 Hz at ff_hot (one run each). It costs 36 uW of the reference's
 current, and the power bench read 344.1 uW at tt against 360 uW. Longer units would have cut their
-own noise as well, but their gate capacitance on nbias would have delayed every wake by microseconds.
+own noise as well, but by our estimate (not simulated) four times their gate area on nbias would
+have taken about 4 us to charge from 10 uA at every wake.
 
 **The pair is in triode at the peak swing, and the off switches see too much voltage.** The swing
 bench watches copies of the pair devices driven from the tank, tail and supply nodes. At every corner
