@@ -2,7 +2,6 @@ comparator input-referred noise (.noise estimate) and the time error it gives at
 .include spice/comparator.spice
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
 .include benches/lib/coil.spice
@@ -17,13 +16,12 @@ Iref vref ibias 40u
 
 * free-running oscillator, leaves only
 * The leaves are placed one by one instead of the dco level, so the deck does not follow changes
-* in the dco's port list. Fine DAC off (bs low) with its recharge held inactive.
+* in the dco's port list. Fine DAC off (bs low).
 Xcoil tank_p tank_n 0 coil
 Xpair tank_p tank_n tail kick vdda 0 pair
-Xtaildac tail nbias t0 t1 t2 t3 t4 t5 t6 t7 en 0 taildac
-Xbias ibias nbias en en_b 0 bias
-Xcoarse tank_p tank_n c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 0 coarsedac
-Xfine tank_p tank_n bs bs_b charge_b vdda 0 finedac
+Xtaildac tail ibias t0 t1 t2 t3 t4 t5 t6 t7 en en_b 0 taildac
+Xcoarse tank_p tank_n c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 settle voff vdda 0 coarsedac
+Xfine tank_p tank_n bs bs_b voff vdda 0 finedac
 
 * static lines through 1 kohm
 Ven en_src 0 {vdd}
@@ -34,8 +32,8 @@ Vbs bs_src 0 0
 Rbs bs_src bs 1k
 Vbsb bs_b_src 0 {vdd}
 Rbsb bs_b_src bs_b 1k
-Vcharge charge_src 0 {vdd}
-Rcharge charge_src charge_b 1k
+Vsettle settle_src 0 0
+Rsettle settle_src settle 1k
 Vc0 c0_src 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 Vc1 c1_src 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
 Vc2 c2_src 0 {vdd*(floor(coarse_code/4)-2*floor(coarse_code/8))}

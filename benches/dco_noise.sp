@@ -1,10 +1,8 @@
 DCO noise (.noise estimate at a frozen operating point), tail current noise and frequency pushing
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
-.include spice/finepulse.spice
 .include benches/lib/coil.spice
 
 .param vdd=1.2 coarse_code=19 tail_code=108
@@ -21,17 +19,17 @@ Iref vref ibias 40u
 Xcoil tank_p tank_n 0 coil
 Xpair tank_p tank_n tail kick vdda 0 pair
 Vtail tail tail_dac 0
-Xtaildac tail_dac nbias t0 t1 t2 t3 t4 t5 t6 t7 en 0 taildac
-Xbias ibias nbias en en_b 0 bias
-Xcoarse tank_p tank_n c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 0 coarsedac
-Xfine tank_p tank_n bs bs_b charge_b vdda 0 finedac
-Xpulse bs bs_b charge_b vdda 0 finepulse
+Xtaildac tail_dac ibias t0 t1 t2 t3 t4 t5 t6 t7 en en_b 0 taildac
+Xcoarse tank_p tank_n c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 settle voff vdda 0 coarsedac
+Xfine tank_p tank_n bs bs_b voff vdda 0 finedac
 
 * static lines through 1 kohm
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 Venb en_b_src 0 0
 Renb en_b_src en_b 1k
+Vsettle settle_src 0 0
+Rsettle settle_src settle 1k
 Vbs bs_src 0 0
 Rbs bs_src bs 1k
 Vbsb bs_b_src 0 {vdd}
@@ -288,7 +286,7 @@ foreach device xu0 xu1 xu2 xu3 xu4 xu5 xu6 xu7 xs0 xs1 xs2 xs3 xs4 xs5 xs6 xs7 x
   let flicker = flicker + onoise_n.xtaildac.{$device}.nsg13_lv_nmos_flicker^2
 end
 foreach device xdiode xsw xgnd
-  let flicker = flicker + onoise_n.xbias.{$device}.nsg13_lv_nmos_flicker^2
+  let flicker = flicker + onoise_n.xtaildac.{$device}.nsg13_lv_nmos_flicker^2
 end
 let share = flicker/onoise_spectrum^2
 let points = length(frequency)

@@ -1,10 +1,8 @@
 * DCO tank loss with bs toggling at its densest pattern
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
-.include spice/finepulse.spice
 .include spice/dco.spice
 
 * bs takes bs_first in the first and bs_second in the second reference cycle
@@ -51,6 +49,8 @@ VEN en_in 0 {vdd}
 REN en_in en 1k
 VENB en_b_in 0 0
 RENB en_b_in en_b 1k
+VSETTLE settle_in 0 0
+RSETTLE settle_in settle 1k
 VC0 c0_in 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 VC1 c1_in 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
 VC2 c2_in 0 {vdd*(floor(coarse_code/4)-2*floor(coarse_code/8))}
@@ -88,7 +88,7 @@ RT5 t5_in tail5 1k
 RT6 t6_in tail6 1k
 RT7 t7_in tail7 1k
 
-Xdco tank_p tank_n ibias kick en en_b bs bs_b
+Xdco tank_p tank_n ibias kick en en_b settle bs bs_b
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + vdda 0 dco

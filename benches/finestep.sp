@@ -1,10 +1,8 @@
 * DCO fine step from toggling bs patterns
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
-.include spice/finepulse.spice
 .include spice/dco.spice
 
 * bs is high in the first ones of every four reference cycles, and the
@@ -46,6 +44,8 @@ VEN en_in 0 {vdd}
 REN en_in en 1k
 VENB en_b_in 0 0
 RENB en_b_in en_b 1k
+VSETTLE settle_in 0 0
+RSETTLE settle_in settle 1k
 VC0 c0_in 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 VC1 c1_in 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
 VC2 c2_in 0 {vdd*(floor(coarse_code/4)-2*floor(coarse_code/8))}
@@ -83,7 +83,7 @@ RT5 t5_in tail5 1k
 RT6 t6_in tail6 1k
 RT7 t7_in tail7 1k
 
-Xdco tank_p tank_n ibias kick en en_b bs bs_b
+Xdco tank_p tank_n ibias kick en en_b settle bs bs_b
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + vdda 0 dco
@@ -110,15 +110,15 @@ wrdata finestep_ones4_shift0.txt vd
 
 * the second recharge pulse on charge_b, taken at half the bs swing
 alterparam ones = 1
-save v(bs) v(xdco.charge_b)
+save v(bs) v(xdco.xfine.charge_b)
 reset
 tran 0.2n 7u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift0.txt vd
 meas tran bs_top max v(bs) > /dev/null
 let half = bs_top/2
-meas tran pulse_start when v(xdco.charge_b)=half fall=2 > /dev/null
-meas tran pulse_end when v(xdco.charge_b)=half rise=2 > /dev/null
+meas tran pulse_start when v(xdco.xfine.charge_b)=half fall=2 > /dev/null
+meas tran pulse_end when v(xdco.xfine.charge_b)=half rise=2 > /dev/null
 let pulse_ns = (pulse_end - pulse_start)*1e9
 echo "pulse_ns = $&pulse_ns"
 

@@ -1,10 +1,8 @@
 * DCO bank and bias loss at mid coarse code
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
-.include spice/finepulse.spice
 
 .param coarse_code=16 tail_code=108 fine_on=0
 .csparam coarse_code=coarse_code
@@ -40,6 +38,9 @@ VEN en_in 0 {vdd}
 REN en_in en_drv 1k
 XBEN en en_drv vddd 0 sg13g2_buf_1
 XIEN en_b en_drv vddd 0 sg13g2_inv_1
+XBSETTLE settle settle_drv vddd 0 sg13g2_buf_1
+VSETTLE settle_in 0 0
+RSETTLE settle_in settle_drv 1k
 VKICK kick_in 0 {vdd}
 RKICK kick_in kick_drv 1k
 XBKICK kick kick_drv vddd 0 sg13g2_buf_1
@@ -96,13 +97,11 @@ XBT7 tail7 t7_drv vddd 0 sg13g2_buf_1
 
 * the dco leaves, pair and banks split at the sense sources
 Xpair pair_p pair_n tail kick vdda 0 pair
-Xtaildac tail nbias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
-+ en 0 taildac
-Xbias ibias nbias en en_b 0 bias
+Xtaildac tail ibias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
++ en en_b 0 taildac
 Xcoarse bank_p bank_n coarse0 coarse1 coarse2 coarse3 coarse4
-+ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b 0 coarsedac
-Xfine fine_p fine_n bs bs_b charge_b vdda 0 finedac
-Xpulse bs bs_b charge_b vdda 0 finepulse
++ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b settle voff vdda 0 coarsedac
+Xfine fine_p fine_n bs bs_b voff vdda 0 finedac
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ module logic_tb;
     localparam realtime TICK = 41.667;
     localparam realtime SETTLE = 20.0;
     localparam integer INPUTS = 8;
-    localparam integer OUTPUTS = 10;
+    localparam integer OUTPUTS = 11;
     localparam integer SHOWN = 10;
 
     logic       ref_clk = 1'b0;
@@ -17,23 +17,23 @@ module logic_tb;
     logic [7:0] tail = '0;
     logic [3:0] kp = '0;
     logic [3:0] ki = '0;
-    logic       clk_cmp, kick, en, bs, ready;
+    logic       clk_cmp, kick, en, bs, ready, settle;
     logic [6:0] freq;
     logic [4:0] coarse_q;
     logic [7:0] tail_q;
 
     teatouchlock_logic dut (
         .ref_clk (ref_clk), .pd (pd), .rst_n (rst_n), .dec (dec), .coarse (coarse), .tail (tail),
-        .kp (kp), .ki (ki), .clk_cmp (clk_cmp), .kick (kick), .en (en), .bs (bs), .ready (ready),
+        .kp (kp), .ki (ki), .clk_cmp (clk_cmp), .kick (kick), .settle (settle), .en (en), .bs (bs), .ready (ready),
         .freq (freq), .coarse_q (coarse_q), .tail_q (tail_q)
     );
 
     // vector fields
     string       names [0:INPUTS + OUTPUTS - 1] = '{
         "ref_clk", "rst_n", "pd", "dec", "coarse", "tail", "kp", "ki",
-        "clk_cmp", "kick", "en", "bs", "ready", "freq", "coarse_q", "tail_q", "counts", "dsm"};
+        "clk_cmp", "kick", "en", "bs", "ready", "settle", "freq", "coarse_q", "tail_q", "counts", "dsm"};
     integer      widths [0:INPUTS + OUTPUTS - 1] = '{
-        1, 1, 1, 1, 5, 8, 4, 4, 1, 1, 1, 1, 1, 7, 5, 8, 22, 16};
+        1, 1, 1, 1, 5, 8, 4, 4, 1, 1, 1, 1, 1, 1, 7, 5, 8, 22, 16};
     logic [31:0] field [0:INPUTS + OUTPUTS - 1];
     logic [31:0] observed [0:OUTPUTS - 1];
 
@@ -58,11 +58,12 @@ module logic_tb;
         observed[2] = en;
         observed[3] = bs;
         observed[4] = ready;
-        observed[5] = freq;
-        observed[6] = coarse_q;
-        observed[7] = tail_q;
-        observed[8] = dut.integrator;
-        observed[9] = dut.dsm_word;
+        observed[5] = settle;
+        observed[6] = freq;
+        observed[7] = coarse_q;
+        observed[8] = tail_q;
+        observed[9] = dut.integrator;
+        observed[10] = dut.dsm_word;
         for (int k = 0; k < OUTPUTS; k++) begin
             if (field[INPUTS + k] === 32'bx) continue;
             if (observed[k] !== field[INPUTS + k]) begin
@@ -109,10 +110,11 @@ module logic_tb;
                 ended = 1'b1;
             end else if (word == "v") begin
                 if (case_name == "") garbled("vector before any case");
-                count = $sscanf(line, "v %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %s",
+                count = $sscanf(line, "v %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %s",
                                 field[0], field[1], field[2], field[3], field[4], field[5],
                                 field[6], field[7], field[8], field[9], field[10], field[11],
-                                field[12], field[13], field[14], field[15], field[16], field[17], extra);
+                                field[12], field[13], field[14], field[15], field[16], field[17],
+                                field[18], extra);
                 if (count != INPUTS + OUTPUTS) garbled("wrong number of fields");
                 for (index = 0; index < INPUTS + OUTPUTS; index++) begin
                     if (index < INPUTS && $isunknown(field[index])) garbled("unknown input");

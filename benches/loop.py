@@ -56,7 +56,7 @@ def common(env, inductance):
 """
 
 
-ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
+ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b settle bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
           "t0 t1 t2 t3 t4 t5 t6 t7 dec vdda 0 teatouchlock_analog")
 
 
@@ -89,6 +89,7 @@ def trim_deck(env, code, fine):
 {driver("en", f"pwl(0 {level} 0.2u {level} 0.2002u 0)", level)}
 {driver("en_b", f"pwl(0 0 0.2u 0 0.2002u {level})", level)}
 {driver("kick", f"pwl(0 {level} 1.333u {level} 1.3332u 0)", level)}
+{driver("settle", level, level)}
 {driver("clk_cmp", f"pulse({level} 0 1.333u 200p 200p 166.47n 333.333n)", level, 4)}
 {driver("bs", level * (1 - fine), level, 4)}
 {driver("bs_b", level * fine, level, 4)}

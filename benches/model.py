@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import loop_model  # noqa: E402
 import noise_model  # noqa: E402
 
-BLOCKS = ["comparator", "pair", "taildac", "bias", "coarsedac", "finedac", "finepulse"]
+BLOCKS = ["comparator", "pair", "taildac", "coarsedac", "finedac"]
 INDUCTANCE = 550e-9
 DENSITY_AIM = 0.4
 # The resolution row takes the worst of these: the aim, simple fractions, and a

@@ -2,10 +2,8 @@
 .include spice/comparator.spice
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
-.include spice/finepulse.spice
 .include spice/dco.spice
 .include spice/analog_top.spice
 .include benches/lib/coil.spice

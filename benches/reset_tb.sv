@@ -8,7 +8,7 @@ module reset_tb;
     localparam realtime GAP = 150.0;
     localparam realtime HOLD = 600.0;
     localparam integer SHOWN = 10;
-    localparam integer BITS = 25;
+    localparam integer BITS = 26;
 
     logic       ref_clk = 1'b0;
     logic       running = 1'b1;
@@ -19,7 +19,7 @@ module reset_tb;
     logic [7:0] tail = 8'd90;
     logic [3:0] kp = 4'd9;
     logic [3:0] ki = 4'd9;
-    logic       clk_cmp, kick, en, bs, ready;
+    logic       clk_cmp, kick, settle, en, bs, ready;
     logic [6:0] freq;
     logic [4:0] coarse_q;
     logic [7:0] tail_q;
@@ -27,11 +27,11 @@ module reset_tb;
 
     teatouchlock_logic dut (
         .ref_clk (ref_clk), .pd (pd), .rst_n (rst_n), .dec (dec), .coarse (coarse), .tail (tail),
-        .kp (kp), .ki (ki), .clk_cmp (clk_cmp), .kick (kick), .en (en), .bs (bs), .ready (ready),
+        .kp (kp), .ki (ki), .clk_cmp (clk_cmp), .kick (kick), .settle (settle), .en (en), .bs (bs), .ready (ready),
         .freq (freq), .coarse_q (coarse_q), .tail_q (tail_q)
     );
 
-    assign outputs = {clk_cmp, kick, en, bs, ready, freq, coarse_q, tail_q};
+    assign outputs = {settle, clk_cmp, kick, en, bs, ready, freq, coarse_q, tail_q};
 
     // reference, stopped at whatever level it holds
     always #(HALF) if (running) ref_clk = ~ref_clk;
@@ -52,6 +52,7 @@ module reset_tb;
 
     function automatic string bit_names(input logic [BITS - 1:0] value);
         string text = "";
+        if ($isunknown(value[25]))    text = {text, " settle"};
         if ($isunknown(value[24]))    text = {text, " clk_cmp"};
         if ($isunknown(value[23]))    text = {text, " kick"};
         if ($isunknown(value[22]))    text = {text, " en"};

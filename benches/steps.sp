@@ -1,10 +1,8 @@
 * DCO coarse and fine frequency steps
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 .include spice/coarsedac.spice
 .include spice/finedac.spice
-.include spice/finepulse.spice
 .include spice/dco.spice
 
 .param coarse_code=0 tail_code=108 fine_on=0
@@ -36,6 +34,9 @@ VEN en_in 0 {vdd}
 REN en_in en_drv 1k
 XBEN en en_drv vddd 0 sg13g2_buf_1
 XIEN en_b en_drv vddd 0 sg13g2_inv_1
+XBSETTLE settle settle_drv vddd 0 sg13g2_buf_1
+VSETTLE settle_in 0 0
+RSETTLE settle_in settle_drv 1k
 VKICK kick_in 0 {vdd}
 RKICK kick_in kick_drv 1k
 XBKICK kick kick_drv vddd 0 sg13g2_buf_1
@@ -90,7 +91,7 @@ XBT5 tail5 t5_drv vddd 0 sg13g2_buf_1
 XBT6 tail6 t6_drv vddd 0 sg13g2_buf_1
 XBT7 tail7 t7_drv vddd 0 sg13g2_buf_1
 
-Xdco dco_p dco_n ibias kick en en_b bs bs_b
+Xdco dco_p dco_n ibias kick en en_b settle bs bs_b
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + vdda 0 dco

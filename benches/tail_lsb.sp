@@ -1,7 +1,6 @@
 * Tail DAC current at every code, tail node held by a source
 .include spice/pair.spice
 .include spice/taildac.spice
-.include spice/bias.spice
 
 * supplies and bench current
 VDDA vdda 0 {vdd}
@@ -35,8 +34,7 @@ RT7 t7_in tail7 1k
 
 * mirror and DAC under test, tail held by VTAIL
 VTAIL tail 0 0.4
-Xtaildac tail nbias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 en 0 taildac
-Xbias ibias nbias en en_b 0 bias
+Xtaildac tail ibias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 en en_b 0 taildac
 
 * reference oscillator core at code 108, balanced, for the hold voltage
 * The pair sits across the coil's series loss, as in the start-up bench, and
@@ -50,9 +48,8 @@ VHI_BAL hi_bal 0 {vdd}
 RHI_BAL hi_bal hi_line 1k
 RLO_BAL 0 lo_line 1k
 Xpair_bal bal_p bal_n tail_bal kick_bal vdda 0 pair
-Xtaildac_bal tail_bal nbias_bal lo_line lo_line hi_line hi_line lo_line hi_line hi_line lo_line
-+ hi_line 0 taildac
-Xbias_bal ibias_bal nbias_bal hi_line lo_line 0 bias
+Xtaildac_bal tail_bal ibias_bal lo_line lo_line hi_line hi_line lo_line hi_line hi_line lo_line
++ hi_line lo_line 0 taildac
 
 .control
 set num_threads=1

@@ -13,13 +13,16 @@ import loop_model  # noqa: E402
 # wake-up, counted in clk_cmp rising edges after pd falls
 SYNC_EDGES = 2
 EN_EDGE = SYNC_EDGES + 1
-KICK_EDGE = EN_EDGE + 3
+BANK_EDGE = EN_EDGE + 1
+SETTLE_EDGES = 2
+KICK_EDGE = BANK_EDGE + SETTLE_EDGES + 1
 START_EDGE = KICK_EDGE + 5
+ALL_UNITS = 31
 
 INPUTS = ("ref_clk", "rst_n", "pd", "dec", "coarse", "tail", "kp", "ki")
-OUTPUTS = ("clk_cmp", "kick", "en", "bs", "ready", "freq", "coarse_q", "tail_q", "counts", "dsm")
+OUTPUTS = ("clk_cmp", "kick", "en", "bs", "ready", "settle", "freq", "coarse_q", "tail_q", "counts", "dsm")
 WIDTHS = {"ref_clk": 1, "rst_n": 1, "pd": 1, "dec": 1, "coarse": 5, "tail": 8, "kp": 4, "ki": 4,
-          "clk_cmp": 1, "kick": 1, "en": 1, "bs": 1, "ready": 1, "freq": 7, "coarse_q": 5,
+          "clk_cmp": 1, "kick": 1, "en": 1, "bs": 1, "ready": 1, "settle": 1, "freq": 7, "coarse_q": 5,
           "tail_q": 8, "counts": loop_model.INTEGRATOR_BITS, "dsm": loop_model.DSM_BITS}
 PINS = ("coarse", "tail", "kp", "ki")
 HEADER = "# teatouchlock_logic vectors"
@@ -41,6 +44,7 @@ class Logic:
         self.cmp_free = 0
         self.dlf_free = 0
         self.latched = dict.fromkeys(PINS, 0)
+        self.bank = ALL_UNITS
         self.sleep()
 
     def sleep(self):
@@ -69,6 +73,7 @@ class Logic:
             self.cmp_free = 0
             self.dlf_free = 0
             self.latched = dict.fromkeys(PINS, 0)
+            self.bank = ALL_UNITS
         if not self.awake():
             self.sleep()
         if not self.inputs["rst_n"]:
@@ -88,6 +93,8 @@ class Logic:
             if self.edges == EN_EDGE:
                 self.en = 1
                 self.latched = {name: self.inputs[name] for name in PINS}
+            if self.edges == BANK_EDGE:
+                self.bank = self.latched["coarse"]
             if self.edges == KICK_EDGE:
                 self.kick = 1
         elif self.edges >= START_EDGE - 1:
@@ -123,8 +130,9 @@ class Logic:
             "en": self.en,
             "bs": 0 if self.filter is None else int(self.filter.bs[0]),
             "ready": int(self.gear() == loop_model.TRACK),
+            "settle": int(self.en == 1 and BANK_EDGE <= self.edges < BANK_EDGE + SETTLE_EDGES),
             "freq": counts >> loop_model.WORD_SHIFT,
-            "coarse_q": self.latched["coarse"],
+            "coarse_q": self.bank,
             "tail_q": self.latched["tail"],
             "counts": counts,
         }

@@ -45,8 +45,9 @@ TRACK_KI = TRACK_KP + FRACTION_BITS - 6
 
 # Reference periods from pd falling to the first comparator sample, with pd
 # falling just after a clk_cmp edge (the slow case): two synchroniser edges,
-# en, three cycles to the kick, five more until clk_cmp runs.
-CYCLES_TO_FIRST_SAMPLE = 11
+# en, one cycle to the bank's new code, two of settle, one more to the kick,
+# five more until clk_cmp runs.
+CYCLES_TO_FIRST_SAMPLE = 12
 # The filter and delta-sigma update a quarter period after each sample.
 DLF_DELAY = 0.25
 RUN_US = 52.0

@@ -47,7 +47,7 @@ sed -n 's/.*VL_IN\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' obj/Vlng.h >> obj/i
 sed -n 's/.*VL_OUT\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' obj/Vlng.h >> obj/outputs.h
 # benches/lib/logic.spice lists the output nodes in exactly this order
 outputs=$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*,[0-9]*\),0)$/\1/p' obj/outputs.h | tr '\n' ' ')
-grep -q 'in_bus,24,0' obj/inputs.h && [ "$outputs" = "complements_n,14 lines,17 " ] || {
+grep -q 'in_bus,24,0' obj/inputs.h && [ "$outputs" = "complements_n,14 lines,18 " ] || {
     echo "build_cosim: unexpected ports in obj/Vlng.h" >&2; exit 1; }
 
 # compile and link

@@ -13,36 +13,59 @@ OUT = ROOT / "build" / "crossed"
 CONFIG = ROOT / "signoff" / "teatouchlock.toml"
 PARALLEL = 4
 
-# name, process, supply, temperature, resistors and MIM
-CORNERS = [
-    ("ss_hot", "ss", 1.08, 85, "wcs"),
-    ("ff_cold", "ff", 1.32, -20, "bcs"),
-    ("ff_low_hot", "ff", 1.08, 85, "bcs"),
-    ("sf_cold", "sf", 1.08, -20, "typ"),
-    ("sf_hot", "sf", 1.08, 85, "typ"),
-    ("fs_cold", "fs", 1.08, -20, "typ"),
-    ("fs_hot", "fs", 1.08, 85, "typ"),
-    ("ss_cold_bcs", "ss", 1.08, -20, "bcs"),
-    ("ff_hot_wcs", "ff", 1.32, 85, "wcs"),
-    ("tt_wcs", "tt", 1.2, 27, "wcs"),
-    ("tt_bcs", "tt", 1.2, 27, "bcs"),
+# name, process, vdda, temperature, resistors and MIM, vddd
+PROCESS_CORNERS = [
+    ("ss_hot", "ss", 1.08, 85, "wcs", 1.08),
+    ("ff_cold", "ff", 1.32, -20, "bcs", 1.32),
+    ("ff_low_hot", "ff", 1.08, 85, "bcs", 1.08),
+    ("sf_cold", "sf", 1.08, -20, "typ", 1.08),
+    ("sf_hot", "sf", 1.08, 85, "typ", 1.08),
+    ("fs_cold", "fs", 1.08, -20, "typ", 1.08),
+    ("fs_hot", "fs", 1.08, 85, "typ", 1.08),
+    ("ss_cold_bcs", "ss", 1.08, -20, "bcs", 1.08),
+    ("ff_hot_wcs", "ff", 1.32, 85, "wcs", 1.32),
+    ("tt_wcs", "tt", 1.2, 27, "wcs", 1.2),
+    ("tt_bcs", "tt", 1.2, 27, "bcs", 1.2),
 ]
+# Split supplies, and ss at the high supply and cold, where the swing is largest.
+SUPPLY_CORNERS = [
+    ("analog_high", "tt", 1.32, 27, "typ", 1.08),
+    ("digital_high", "tt", 1.08, 27, "typ", 1.32),
+    ("ss_high_cold", "ss", 1.32, -20, "wcs", 1.32),
+]
+CORNERS = PROCESS_CORNERS + SUPPLY_CORNERS
 
-# bench, figure, limit, sense
+# bench, figure, limit, sense, corners
 BENCHES = [
-    ("comparator", "regen_ns", 10.0, "max"),
-    ("startup", "margin", 2.0, "min"),
-    ("steps", "coarse_to_fine_max", 0.6, "max"),
-    ("finestep", "step_mismatch_pct", 2.0, "max"),
+    ("comparator", "regen_ns", 10.0, "max", CORNERS),
+    ("startup", "margin", 2.0, "min", PROCESS_CORNERS),
+    ("steps", "coarse_to_fine_max", 0.6, "max", PROCESS_CORNERS),
+    ("finestep", "step_mismatch_pct", 2.0, "max", PROCESS_CORNERS),
+    ("swing", "device_voltage_margin_v", 0.0, "min", SUPPLY_CORNERS),
+    ("sequence", "device_margin_v", 0.0, "min", SUPPLY_CORNERS),
+    ("sequence", "forward_v", 0.3, "max", SUPPLY_CORNERS),
+    ("sequence", "vdda_least_ua", 0.0, "min", SUPPLY_CORNERS),
+    ("sequence", "first_decision_error_khz", 5.0, "max", SUPPLY_CORNERS),
+    ("powerdown", "analog_ua", 1.0, "max", SUPPLY_CORNERS),
 ]
 
 
-def corner_block(name, process, vdd, temp, passives):
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return str(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def corner_block(name, process, vdd, temp, passives, vddd):
     lines = ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
              f"temp = {temp}"]
     if passives != "typ":
         lines += [f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
-    lines.append(f"params = {{vddd = {vdd}}}")
+    lines.append(f"params = {{vddd = {vddd}}}")
     return "\n".join(lines)
 
 
@@ -58,13 +81,13 @@ def write_config():
     for cell in project.get("cell", []):
         text.append("[[cell]]")
         for key, value in cell.items():
-            text.append(f'{key} = "{value}"')
+            text.append(f"{key} = {toml_value(value)}")
         text.append("")
     names = {bench for bench, *_ in BENCHES}
     for bench in project["bench"]:
         if bench["name"] in names:
             text.append("[[bench]]")
-            text += [f'{key} = "{value}"' for key, value in bench.items()]
+            text += [f"{key} = {toml_value(value)}" for key, value in bench.items()]
             text.append("")
     for corner in CORNERS:
         text += [corner_block(*corner), ""]
@@ -92,13 +115,13 @@ def figure(text, bench, name):
 
 def main():
     config = write_config()
-    jobs = [(bench, corner[0]) for bench, *_ in BENCHES for corner in CORNERS]
+    jobs = sorted({(bench, corner[0]) for bench, _, _, _, corners in BENCHES for corner in corners})
     with ThreadPoolExecutor(PARALLEL) as pool:
         outputs = dict(zip(jobs, pool.map(lambda job: run(config, *job), jobs)))
 
     rows, failed = [], 0
-    for bench, name, limit, sense in BENCHES:
-        for corner, *_ in CORNERS:
+    for bench, name, limit, sense, corners in BENCHES:
+        for corner, *_ in corners:
             code, text = outputs[(bench, corner)]
             value = figure(text, bench, name)
             if value is None:

@@ -1,6 +1,10 @@
 * 5-bit coarse capacitor bank, 0.75 pF differential per unit
 .subckt coarsedac tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4
-+ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b vssa
++ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b settle voff vdda vssa
+
+* off level, always on
+XRTOP vdda voff vssa rhigh w=0.5u l=3000u
+XRBOT voff vssa vssa rhigh w=0.5u l=3600u
 
 * series MIM pairs, 1.5 pF each, bottom plate on the tank pin
 * The bottom plate takes the substrate parasitic, where the tank

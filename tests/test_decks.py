@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-LEAVES = {"comparator", "pair", "taildac", "bias", "coarsedac", "finedac", "finepulse"}
+LEAVES = {"comparator", "pair", "taildac", "coarsedac", "finedac"}
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 SUPPLY = 1.2
@@ -144,8 +144,7 @@ def test_comparator_short_of_the_high_level_fails(tmp_path):
 
 # linear tank: startup, loading and steps
 
-BANKS = {"spice/taildac.spice": "decks_tail.spice", "spice/bias.spice": "decks_tail.spice",
-         "spice/finepulse.spice": "decks_tail.spice", "spice/coarsedac.spice": "decks_coarse.spice",
+BANKS = {"spice/taildac.spice": "decks_tail.spice", "spice/coarsedac.spice": "decks_coarse.spice",
          "spice/finedac.spice": "decks_fine.spice"}
 LINEAR_CELLS = {"spice/pair.spice": "decks_pair_linear.spice", **BANKS}
 LINEAR = {"pair_g": "1.5m", "pair_cm": 0.55, "pair_tail_r": "2k", "tail_unit": "2u", "coarse_r": "10k",
@@ -338,7 +337,7 @@ MACRO_CELLS = {"spice/comparator.spice": "decks_comparator.spice", "spice/pair.s
                "benches/lib/logic.spice": "decks_logic.spice"}
 DRIVEN = {**LINEAR, **COMPARATOR, "cmp_half": 0, "cmp_gm": 0, "pair_drive": "0.2m", "pair_f0": "24Meg", "pair_push": 0,
           "pair_tail_nominal": "216u", "pair_r": "20k", "pair_cm_r": "100Meg", "pair_leak_r": "2.4Meg",
-          "fine_c": "1e-18", "fine_r_on": "1T", "logic_ungated": 0}
+          "fine_c": "1e-18", "fine_r_on": "1T", "logic_ungated": 0, "logic_ready_at": "20u"}
 
 
 def tank_admittance(cases, frequency, code, fine_on):
@@ -353,6 +352,20 @@ def test_power_of_a_known_tail(tmp_path):
     assert run["analog_uw"] == pytest.approx(1.2 * (216 + 40 + 0.5), rel=1e-3)
     swing = 0.2e-3 / abs(tank_admittance(DRIVEN, 24e6, 22, 0))
     assert run["swing_v"] == pytest.approx(swing, rel=2e-3)
+
+
+def test_power_waits_for_ready(tmp_path):
+    run = run_deck(tmp_path, "power", MACRO_CELLS, dict(DRIVEN, logic_ready_at="12u"))
+    assert run["ready_at_us"] == pytest.approx(12, abs=0.01)
+    late = run_deck(tmp_path / "late", "power", MACRO_CELLS, dict(DRIVEN, logic_ready_at="40u"))
+    assert late.voided
+    assert "Error: ready never rose" in late.log
+
+
+def test_power_needs_whole_periods_of_tracking(tmp_path):
+    run = run_deck(tmp_path, "power", MACRO_CELLS, dict(DRIVEN, logic_ready_at="33u"))
+    assert run.voided
+    assert "reference periods of tracking" in run.log
 
 
 def test_power_of_a_quiet_tank_fails(tmp_path):
@@ -442,7 +455,6 @@ def test_comparator_noise_with_a_silent_pair_fails(tmp_path):
 # DCO noise
 
 DCO_NOISE_CELLS = {"spice/pair.spice": "decks_pair_driven.spice", "spice/taildac.spice": "decks_tail_noise.spice",
-                   "spice/bias.spice": "decks_tail_noise.spice", "spice/finepulse.spice": "decks_tail_noise.spice",
                    "spice/coarsedac.spice": "decks_coarse_rhigh.spice", "spice/finedac.spice": "decks_fine.spice"}
 DCO_NOISE = {**DRIVEN, "pair_push": -1.5e9, "tail_flicker": 1e-19, "bias_flicker": 1.6e-20, "tail_white": 1e-22,
              "tail_follow": 1, "rhigh_sheet": 2000, "rhigh_loud": 1}

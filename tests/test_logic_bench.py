@@ -52,8 +52,14 @@ def test_wake_sequence_known_answer():
     model.apply({"ref_clk": 0})
     model.apply({"pd": 0})
     assert edges_until(model, lambda: model.en) == 3
-    assert model.outputs()["coarse_q"] == 21 and model.outputs()["tail_q"] == 90
-    assert edges_until(model, lambda: model.kick) == 3
+    # the bank keeps every unit on from the reset until one cycle after en
+    assert model.outputs()["coarse_q"] == 31 and model.outputs()["tail_q"] == 90
+    assert model.outputs()["settle"] == 0
+    assert edges_until(model, lambda: model.outputs()["settle"]) == 1
+    assert model.outputs()["coarse_q"] == 21
+    assert edges_until(model, lambda: not model.outputs()["settle"]) == 2
+    assert model.kick == 0
+    assert edges_until(model, lambda: model.kick) == 1
     assert edges_until(model, lambda: model.outputs()["clk_cmp"]) == 5
     # the loop edge follows the first clk_cmp rise half a reference period later
     assert model.loop_edge_next()
@@ -73,7 +79,9 @@ def test_power_down_and_reset_clear():
     assert (out["en"], out["kick"], out["clk_cmp"], out["bs"], out["ready"]) == (0, 0, 0, 0, 0)
     assert out["freq"] == 64 and out["coarse_q"] == 7 and out["tail_q"] == 200
     vectors.change(rst_n=0)
-    assert vectors.logic.outputs()["coarse_q"] == 0 and vectors.logic.outputs()["tail_q"] == 0
+    # a reset turns every coarse unit on and clears the other pins
+    assert vectors.logic.outputs()["coarse_q"] == 31 and vectors.logic.outputs()["tail_q"] == 0
+    assert vectors.logic.latched["coarse"] == 0
 
 
 def test_reference_edge_with_pd_change_is_refused():

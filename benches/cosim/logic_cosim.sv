@@ -7,7 +7,7 @@
 // to logic_trace.txt, with the control word and the integrator as raw 22-bit counts.
 module logic_cosim (
     input  logic [24:0] in_bus,
-    output logic [17:0] lines,
+    output logic [18:0] lines,
     output logic [14:0] complements_n
 );
 
@@ -15,7 +15,7 @@ module logic_cosim (
     logic [4:0]  coarse;
     logic [7:0]  tail;
     logic [3:0]  kp, ki;
-    logic        clk_cmp, kick, en, bs, ready;
+    logic        clk_cmp, kick, settle, en, bs, ready;
     logic [6:0]  freq;
     logic [4:0]  coarse_q;
     logic [7:0]  tail_q;
@@ -25,9 +25,10 @@ module logic_cosim (
     // starts every output at 0 before the model first runs, so each vector is
     // coded such that 0 is the reset level of its lines: lines carries the
     // line values and is inverted in its bridge, complements_n carries the
-    // inverse of each complement line.
-    assign lines         = {clk_cmp, kick, en, bs, ready, coarse_q, tail_q};
-    assign complements_n = {en, bs, coarse_q, tail_q};
+    // inverse of each complement line. The coarse bank resets to all ones, so
+    // both of its vectors carry the inverse code and its bridges are swapped.
+    assign lines         = {clk_cmp, kick, en, bs, ready, settle, ~coarse_q, tail_q};
+    assign complements_n = {en, bs, ~coarse_q, tail_q};
 
     teatouchlock_logic dut (.*);
 

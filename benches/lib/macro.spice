@@ -1,10 +1,10 @@
 * the macro with its logic, reference clock and static pins
 * The deck sets the parameters coarse_code, tail_code, kp_code and ki_code.
-Xanalog tank_p tank_n ibias clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
+Xanalog tank_p tank_n ibias clk_cmp kick en en_b settle bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
 + t0 t1 t2 t3 t4 t5 t6 t7 dec vdda 0 teatouchlock_analog
 Xlogic ref_clk pd rst_n dec coarse0 coarse1 coarse2 coarse3 coarse4
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 kp0 kp1 kp2 kp3 ki0 ki1 ki2 ki3
-+ clk_cmp kick en en_b bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
++ clk_cmp kick en en_b settle bs bs_b ready c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
 + t0 t1 t2 t3 t4 t5 t6 t7 vddd 0 logic
 
 * reference clock, 6 MHz with 200 ps edges through 50 ohm

@@ -4,7 +4,8 @@
 
 * bit k adds coarse_unit * 2^k * coarse_scalek across the tank
 .subckt coarsedac tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4
-+ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b vssa
++ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b settle voff vdda vssa
+Rvoff voff vssa 1G
 Rfixed tank_p tank_n {coarse_r}
 Cfixed tank_p tank_n {coarse_c}
 Bswitch0 tank_p a0 I = v(tank_p,a0)*(1k*0.5*(1 + tanh(40*(v(coarse0,vssa) - 0.6))) + 1p)

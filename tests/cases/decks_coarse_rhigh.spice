@@ -12,7 +12,8 @@ NR1 1 2 standin_rhigh r={rhigh_sheet*l/w} loud={rhigh_loud}
 .ends
 
 .subckt coarsedac tank_p tank_n coarse0 coarse1 coarse2 coarse3 coarse4
-+ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b vssa
++ coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b settle voff vdda vssa
+Rvoff voff vssa 1G
 CP0 sw_p0 tank_p {2*1*coarse_unit}
 CN0 sw_n0 tank_n {2*1*coarse_unit}
 Bswitch0 sw_p0 sw_n0 I = v(sw_p0,sw_n0)*(1k*0.5*(1 + tanh(40*(v(coarse0,vssa) - 0.6))) + 1p)

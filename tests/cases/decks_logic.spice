@@ -7,7 +7,7 @@
 + coarse0 coarse1 coarse2 coarse3 coarse4
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + kp0 kp1 kp2 kp3 ki0 ki1 ki2 ki3
-+ clk_cmp kick en en_b bs bs_b
++ clk_cmp kick en en_b settle bs bs_b ready
 + c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4
 + t0 t1 t2 t3 t4 t5 t6 t7 vddd vssd
 Bawake awake vssd V = 0.5*(1 - tanh(40*(v(pd,vssd) - 0.5*v(vddd,vssd))))
@@ -15,6 +15,8 @@ Bclock clock vssd V = 0.5*(1 + tanh(40*(v(ref_clk,vssd) - 0.5*v(vddd,vssd))))
 Ben en vssd V = v(vddd,vssd)*v(awake)
 Ben_b en_b vssd V = v(vddd,vssd)*(1 - v(awake))
 Bkick kick vssd V = v(vddd,vssd)*v(awake)
+Bsettle settle vssd V = 0
+Bready ready vssd V = v(vddd,vssd)*v(awake)*0.5*(1 + tanh(1e8*(time - logic_ready_at)))
 Bclk_cmp clk_cmp vssd V = v(vddd,vssd)*v(clock)*max(v(awake), logic_ungated)
 Bbs bs vssd V = v(vddd,vssd)*v(clock)*max(v(awake), logic_ungated)
 Bbs_b bs_b vssd V = v(vddd,vssd)*(1 - v(clock)*max(v(awake), logic_ungated))

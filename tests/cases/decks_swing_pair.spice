@@ -6,6 +6,14 @@
 
 .global swing_code swing_bs
 
+* kit MOS stand-ins, an open circuit that only the device budget reads
+.subckt sg13_lv_nmos d g s b params: w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+Rstand d s 1T
+.ends
+.subckt sg13_lv_pmos d g s b params: w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+Rstand d s 1T
+.ends
+
 .subckt pair tank_p tank_n tail kick vdda vssa
 Bamplitude amplitude vssa V = (pair_amp + pair_amp_code*v(swing_code) + pair_amp_bs*v(swing_bs))
 Bp tank_p vssa V = pair_cm + pair_share*v(amplitude,vssa)*sin(2*pi*pair_f0*time)

@@ -1,4 +1,4 @@
-* bias, tail DAC and recharge pulse stand-ins, with named noise sources
+* tail DAC and mirror stand-in, with named noise sources
 * The tail DAC sinks tail_unit a code step at 40 uA of bench current, scaled
 * with the bench current, and nothing with en low. The bias input opens with en low.
 * Every switch is a B source of 1 mohm on and 1 Tohm off. The devices that
@@ -21,16 +21,14 @@ Nsg13_lv_nmos d s standin_bias_flicker
 .ends
 
 * 40 uA into 2.5 kohm gives 0.1 V on nbias, which the DAC takes as one unit
-.subckt bias ibias nbias en en_b vssa
+
+.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vssa
 Bswitch ibias diode I = v(ibias,diode)*(1k*0.5*(1 + tanh(40*(v(en,vssa) - 0.6))) + 1p)
 Rdiode diode vssa 2.5k noisy=0
 Bnbias nbias vssa V = v(diode,vssa)*0.5*(1 + tanh(40*(v(en,vssa) - 0.6)))
 XDIODE diode vssa noise_bias
 XSW diode vssa noise_bias
 XGND diode vssa noise_bias
-.ends
-
-.subckt taildac tail nbias code0 code1 code2 code3 code4 code5 code6 code7 en vssa
 Btail tail vssa I = tail_unit*(1 - tail_follow + tail_follow*v(nbias,vssa)/0.1)*0.5*(1 + tanh(40*(v(en,vssa) - 0.6)))
 + *0.5*(1*(1 + tanh(40*(v(code0,vssa) - 0.6))) + 2*(1 + tanh(40*(v(code1,vssa) - 0.6))) + 4*(1 + tanh(40*(v(code2,vssa) - 0.6))) + 8*(1 + tanh(40*(v(code3,vssa) - 0.6)))
 + + 16*(1 + tanh(40*(v(code4,vssa) - 0.6))) + 32*(1 + tanh(40*(v(code5,vssa) - 0.6))) + 64*(1 + tanh(40*(v(code6,vssa) - 0.6))) + 128*(1 + tanh(40*(v(code7,vssa) - 0.6))))
@@ -52,8 +50,4 @@ XS6 tail vssa noise_tail
 XS7 tail vssa noise_tail
 XFOOT tail vssa noise_tail
 Nwhite tail vssa standin_white
-.ends
-
-.subckt finepulse bs bs_b charge_b vdda vssa
-Rcharge charge_b vdda 10k
 .ends
