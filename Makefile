@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 CONFIG := signoff/teatouchlock.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout extract layout-png test loop crossed step flow logic plots signoff pending clean
+.PHONY: all setup cosim layout extract layout-png test loop crossed step scan flow logic plots signoff pending clean
 
 all: setup cosim layout extract
 
@@ -58,6 +58,11 @@ crossed: setup cosim layout
 step: setup
 	mkdir -p build/step
 	$(VPY) model/loop_model.py --step 0.4 48 | tee build/step/results.txt
+
+# the model's lock grid with densities in steps of 0.005, for the rate of wakes that fall back to the search
+scan: setup
+	mkdir -p build/scan
+	$(VPY) model/loop_model.py --densities 161 | tee build/scan/results.txt
 
 # the logic's benches and the OpenROAD flow of the logic, into build/
 logic: setup

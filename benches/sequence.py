@@ -20,6 +20,7 @@ INDUCTANCE = 550e-9
 WINDOW_NS = 100.0
 SETTLED_US = 20.0
 CYCLE_NS = 1e3 / 3.0
+RECHARGE_NS = 30.0
 ANALOG = ("Xanalog tank_p tank_n ibias clk_cmp kick en en_b settle bs bs_b c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 "
           "t0 t1 t2 t3 t4 t5 t6 t7 dec vdda 0 teatouchlock_analog")
 LEVELS_ABOVE = ["spice/dco.spice", "spice/analog_top.spice"]
@@ -31,24 +32,24 @@ COSIM = "build/cosim/logic_cosim.so"
 # frequency is compared runs at the loop bench's 0.2 ns.
 LONG = {
     "step_ns": 0.5,
-    "stop_us": 62.0,
-    "coarse": [(0.0, 22), (29.5, 0), (46.0, 31)],
+    "stop_us": 38.0,
+    "coarse": [(0.0, 22), (17.5, 0), (26.5, 31)],
     "events": [
-        # wake at code 22, then a power-down long enough for every node to settle
-        (1.0, "pd", 0), (9.0, "pd", 1),
+        # wake at code 22, then a power-down longer than any node needs to settle
+        (1.0, "pd", 0), (7.0, "pd", 1),
         # reset in power-down, codes changed, wake at code 0
-        (29.0, "rst_n", 0), (29.2, "rst_n", 1), (39.0, "pd", 0),
+        (17.0, "rst_n", 0), (17.2, "rst_n", 1), (20.0, "pd", 0),
         # wake at code 31, then rst_n asserted while the loop runs
-        (46.0, "pd", 1), (47.0, "pd", 0), (54.0, "rst_n", 0),
+        (26.0, "pd", 1), (27.0, "pd", 0), (33.0, "rst_n", 0),
     ],
 }
+# After the reset every coarse unit is on, so the wake at code 23 turns bit 3 off.
 TURN_OFF = {
     "step_ns": 0.2,
-    "stop_us": 33.5,
-    # code 31, then code 23 with bit 3 turning off
-    "coarse": [(0.0, 31), (8.5, 23)],
-    "events": [(1.0, "pd", 0), (8.0, "pd", 1), (9.0, "pd", 0)],
-    "turn_off_wake_us": 9.0,
+    "stop_us": 26.0,
+    "coarse": [(0.0, 23)],
+    "events": [(1.0, "pd", 0)],
+    "turn_off_wake_us": 1.0,
 }
 
 
@@ -142,9 +143,25 @@ def tank_frequency(time, differential, start, stop):
     return float(np.polyfit(crossings, np.arange(len(crossings)), 1)[0])
 
 
+def low_runs(time, high):
+    """(start, end) of every stretch where a logic signal is low, from a boolean waveform."""
+    edges = np.diff(high.astype(int))
+    starts = list(time[1:][edges < 0])
+    ends = list(time[1:][edges > 0])
+    if not high[0]:
+        starts.insert(0, time[0])
+    if not high[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
 def first_decision_error(waves, wake_us, level):
     """Tank frequency in the reference period before the first decision of a wake, less its
-    value in a period with bs low throughout, and in the period before, 20 us later."""
+    value in the first stretch with bs low that starts 20 us later.
+
+    bs only changes at the loop clock, so a low stretch lasts whole reference
+    periods. The recharge pulse after a falling bs is left out of the window.
+    """
     time = waves["time"]
     differential = waves["tank_p"] - waves["tank_n"]
     edges = measure.rising_crossings(time, waves["clk_cmp"] - level / 2)
@@ -153,13 +170,14 @@ def first_decision_error(waves, wake_us, level):
         raise BenchError("the comparator clock did not start after the wake")
     period = CYCLE_NS * 1e-9
     first = edges[0]
+    high = waves["bs"] > level / 2
+    if high[(time >= first - period) & (time <= first)].any():
+        raise BenchError("bs is not low before the first decision")
     early = tank_frequency(time, differential, first - period, first)
-    bs = waves["bs"] > level / 2
-    for edge in edges[edges >= first + SETTLED_US * 1e-6]:
-        quiet = (time >= edge - 2 * period) & (time <= edge)
-        if not bs[quiet].any():
-            late = tank_frequency(time, differential, edge - period, edge)
-            return early - late, first, edge
+    for start, end in low_runs(time, high):
+        if start >= first + SETTLED_US * 1e-6 and end - start >= 0.8 * period:
+            late = tank_frequency(time, differential, start + RECHARGE_NS * 1e-9, end)
+            return early - late, first, start
     raise BenchError(f"no reference period with bs low found {SETTLED_US} us after the first decision")
 
 

@@ -358,7 +358,8 @@ def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=17, kp=TRACK
         gap = np.abs(window - settled)
         truth = density * (1 << WORD_BITS)
         error = frequency_error_hz(trace["phase"][:, :window_end])
-        falls = np.sum((trace["gear"][:, 1:] == SEARCH) & (trace["gear"][:, :-1] == TRACK))
+        fell = (trace["gear"][:, 1:] == SEARCH) & (trace["gear"][:, :-1] == TRACK)
+        falls = np.sum(fell)
         worst = int(np.argmax(times))
         results[fine] = {
             "worst_us": float(times[worst]),
@@ -372,6 +373,7 @@ def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=17, kp=TRACK
             "settled_offset_lsb": float(np.abs(settled - truth).max()),
             "error_khz": float(np.max(np.abs(error))) / 1e3,
             "reacquisitions": int(falls),
+            "fell_back_cases": int(np.sum(fell.any(axis=1))),
         }
     return results
 
@@ -522,6 +524,7 @@ def main(argv=None):
         print(f"settled_offset_lsb_{tag} = {r['settled_offset_lsb']:.3f}")
         print(f"freq_error_khz_{tag} = {r['error_khz']:.3f}")
         print(f"reacquisitions_{tag} = {r['reacquisitions']}")
+        print(f"fell_back_cases_{tag} = {r['fell_back_cases']}")
         print(f"# {tag}: {r['cases']} cases, worst at start phase {r['worst_phase']:+.3f} cycle, "
               f"density {r['worst_density']:.3f}")
     worst = max(r["worst_us"] for r in results.values())

@@ -179,7 +179,7 @@ def synthetic_wake(early_hz, late_hz, first_s, bs_busy=True):
 
 
 def test_first_decision_error_of_a_known_shift():
-    waves = synthetic_wake(24.04e6, 24.0e6, 3e-6, bs_busy=False)
+    waves = synthetic_wake(24.04e6, 24.0e6, 3e-6)
     error, first, late = sequence.first_decision_error(waves, 1.0, 1.2)
     assert error == pytest.approx(40e3, abs=300)
     assert first == pytest.approx(3e-6, abs=1e-9)
@@ -187,14 +187,21 @@ def test_first_decision_error_of_a_known_shift():
 
 
 def test_first_decision_error_keeps_its_sign():
-    waves = synthetic_wake(23.99e6, 24.0e6, 3e-6, bs_busy=False)
+    waves = synthetic_wake(23.99e6, 24.0e6, 3e-6)
     assert sequence.first_decision_error(waves, 1.0, 1.2)[0] == pytest.approx(-10e3, abs=300)
 
 
 def test_first_decision_error_needs_a_quiet_period():
     waves = synthetic_wake(24.0e6, 24.0e6, 3e-6)
-    waves["bs"] = np.full_like(waves["time"], 1.2)
-    with pytest.raises(BenchError, match="bs low"):
+    waves["bs"] = np.where(waves["time"] > 3.1e-6, 1.2, 0.0)
+    with pytest.raises(BenchError, match="bs low found"):
+        sequence.first_decision_error(waves, 1.0, 1.2)
+
+
+def test_first_decision_error_needs_bs_low_before_the_first_decision():
+    waves = synthetic_wake(24.0e6, 24.0e6, 3e-6)
+    waves["bs"] = np.where(waves["time"] > 2.8e-6, 1.2, 0.0)
+    with pytest.raises(BenchError, match="before the first decision"):
         sequence.first_decision_error(waves, 1.0, 1.2)
 
 

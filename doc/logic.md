@@ -17,11 +17,15 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, under 
 | bs | output | bitstream, 1 adds the fine capacitor; 0 in power-down |
 | ready | output | the loop has reached the tracking gear |
 | freq[6:0] | output | control word, the integrator's top seven bits (1/128 of the fine step a LSB) |
-| coarse_q[4:0], tail_q[7:0] | output | latched codes for the DACs, cleared only by rst_n |
+| settle | output | high for two reference cycles after the coarse bank takes a new code at a wake, low otherwise |
+| coarse_q[4:0] | output | the coarse bank's code, all ones after rst_n, updated only one cycle after en rises |
+| tail_q[7:0] | output | latched tail code, cleared only by rst_n |
 
 ## Wake-up
 
-pd is synchronised by two flops on the comparator clock. The first edge after that raises en and latches the pins. The kick fires three reference cycles later, and clk_cmp reaches the comparator five cycles after the kick. The loop clock is let through a quarter period after the first comparator edge. In the smoke test below, en rose 0.85 us after pd fell, the kick 1.00 us after en and the first clk_cmp edge 1.67 us after the kick. Both clock gates change only while their clock is low.
+pd is synchronised by two flops on the comparator clock. The first edge after that raises en and latches the pins. One reference cycle later the coarse bank takes the latched coarse code, and settle is high for the two cycles after that, while the units that turn off bring their switch nodes to the off level. The kick fires one cycle after settle falls, four cycles after en, and clk_cmp reaches the comparator five cycles after the kick. The loop clock is let through a quarter period after the first comparator edge. Both clock gates change only while their clock is low.
+
+The coarse bank is a register of its own because of the tank. The tank has no DC path but the tail, so a unit that turns off while the tail is off lifts a floating tank pin through its MIMs, by up to 0.9 times the off level with the whole bank. The bank therefore takes a new code only while en is high, it keeps its code through power-down, and rst_n sets every unit on. Turning units on only pulls switch nodes down, and the PMOS pair holds the pins from below even with the tail off.
 
 en and kick are also gated by sleep_n (rst_n and not pd), so they are low at once in reset and power-down, even when pd was high before rst_n fell and the flops behind them have not seen a clear yet.
 
@@ -57,7 +61,7 @@ All words saturate and never wrap.
 
 model/loop_model.py is bit for bit with the filter and delta-sigma above. `filter_decisions` runs the filter alone on a given sequence of decisions, and `loop_model.py --decisions FILE` prints it in the trace format. The loop model adds an ideal oscillator whose phase gains density x fine step per reference period and loses one fine step for every cycle with bs set. The fine DAC switches a quarter period after the sample, so a new bs acts for the last three quarters of that period. The model can also add a Gaussian time noise at the sample (`--noise-ps`, seed 1).
 
-The lock grid has 32 start phases over a whole cycle at 17 densities from 0.1 to 0.9, plus densities 1/4, 1/2 and 3/4 at start phases of -0.03, -0.01, 0.01 and 0.03 cycle, where the sampled phases fall on a lattice of about 0.02 cycle (556 cases). Each case runs for 3000 cycles (1 ms). The settled value is the word's mean over the last 1000 cycles, and the lock time counts from pd falling (11 reference cycles to the first sample, the slow pd phase) to the first cycle after which every cycle's word stays within 2 LSB of it. The window gap is the distance between the word's mean over the last 64 cycles of a 52 us wake and the settled value. The loop bench proves its own lock tolerance with this grid at its corner's fine step.
+The lock grid has 32 start phases over a whole cycle at 17 densities from 0.1 to 0.9, plus densities 1/4, 1/2 and 3/4 at start phases of -0.03, -0.01, 0.01 and 0.03 cycle, where the sampled phases fall on a lattice of about 0.02 cycle (556 cases). Each case runs for 3000 cycles (1 ms). The settled value is the word's mean over the last 1000 cycles, and the lock time counts from pd falling (12 reference cycles to the first sample, the slow pd phase) to the first cycle after which every cycle's word stays within 2 LSB of it. The window gap is the distance between the word's mean over the last 64 cycles of a 52 us wake and the settled value. The loop bench proves its own lock tolerance with this grid at its corner's fine step.
 
 These are the results of `python3 model/loop_model.py` with the pins at kp = 9 and ki = 9 (model only, with and without `--noise-ps 5`).
 
