@@ -46,7 +46,7 @@ LONG = {
 # After the reset every coarse unit is on, so the wake at code 23 turns bit 3 off.
 TURN_OFF = {
     "step_ns": 0.2,
-    "stop_us": 26.0,
+    "stop_us": 27.5,
     "coarse": [(0.0, 23)],
     "events": [(1.0, "pd", 0)],
     "turn_off_wake_us": 1.0,
@@ -157,7 +157,7 @@ def low_runs(time, high):
 
 def first_decision_error(waves, wake_us, level):
     """Tank frequency in the reference period before the first decision of a wake, less its
-    value in the first stretch with bs low that starts 20 us later.
+    value in the first stretch of bs low that lasts most of a period from 20 us later on.
 
     bs only changes at the loop clock, so a low stretch lasts whole reference
     periods. The recharge pulse after a falling bs is left out of the window.
@@ -175,8 +175,9 @@ def first_decision_error(waves, wake_us, level):
         raise BenchError("bs is not low before the first decision")
     early = tank_frequency(time, differential, first - period, first)
     for start, end in low_runs(time, high):
-        if start >= first + SETTLED_US * 1e-6 and end - start >= 0.8 * period:
-            late = tank_frequency(time, differential, start + RECHARGE_NS * 1e-9, end)
+        start = max(start + RECHARGE_NS * 1e-9, first + SETTLED_US * 1e-6)
+        if end - start >= 0.8 * period:
+            late = tank_frequency(time, differential, start, end)
             return early - late, first, start
     raise BenchError(f"no reference period with bs low found {SETTLED_US} us after the first decision")
 

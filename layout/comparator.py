@@ -68,8 +68,8 @@ nmos_right = [
 pmos_left = [
     ("XM7a", 1.0, 0.2, "resetb", "setb", "vdda"),
     ("XM6a", 1.0, 0.2, "setb", "resetb", "vdda"),
-    ("XM10", 1.0, 0.13, "xset", "clk", "vdda"),
-    ("XM8", 1.0, 0.13, "setb", "clk", "vdda"),
+    ("XM10", 0.3, 0.13, "xset", "clk", "vdda"),
+    ("XM8", 0.3, 0.13, "setb", "clk", "vdda"),
     ("XM12", 1.12, 0.13, "set", "setb", "vdda"),
     ("XM20", 2.24, 0.13, "pqb", "set", "vdda"),
     ("XM21", 2.24, 0.13, "qb", "q", "pqb"),
@@ -77,8 +77,8 @@ pmos_left = [
 pmos_right = [
     ("XM7b", 1.0, 0.2, "resetb", "setb", "vdda"),
     ("XM6b", 1.0, 0.2, "setb", "resetb", "vdda"),
-    ("XM11", 1.0, 0.13, "xreset", "clk", "vdda"),
-    ("XM9", 1.0, 0.13, "resetb", "clk", "vdda"),
+    ("XM11", 0.3, 0.13, "xreset", "clk", "vdda"),
+    ("XM9", 0.3, 0.13, "resetb", "clk", "vdda"),
     ("XM14", 1.12, 0.13, "reset", "resetb", "vdda"),
     ("XM16", 2.24, 0.13, "pq", "reset", "vdda"),
     ("XM17", 2.24, 0.13, "q", "qb", "pq"),
@@ -145,7 +145,8 @@ def place(unit, x, y, pmos, mirror):
             box(METAL1, column - 0.08, y + width / 2, column + 0.08, rail_y)
         else:
             contact_y = y + width / 2
-            square(METAL1, column, contact_y, 0.145)
+            # taller than wide, so a landing on a 0.3 um device keeps the Metal1 minimum area
+            box(METAL1, column - 0.145, contact_y - 0.16, column + 0.145, contact_y + 0.16)
             terminals.append((net, column, contact_y, pmos))
 
 

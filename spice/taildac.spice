@@ -12,13 +12,24 @@ XSW ibias en nbias vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.6
 * carry 1.2 times its current density at tt, so 40 uA gives 2 uA a unit.
 XDIODE nbias nbias vssa vssa sg13_lv_nmos w=302.4u l=1.4u ng=24 as=61.24p ad=57.46p ps=347u pd=320.6u
 
-* nbias to ground in power-down
-XGND nbias en_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* nbias to ground in power-down, slowly
+* A tail cut at once leaves the tank ringing on the PMOS pair alone, and its
+* peaks above vdda push charge back into the supply. The weak pull-down lets
+* the tail current, and with it the swing, fall over a few microseconds.
+XGND nbias en_b vssa vssa sg13_lv_nmos w=0.3u l=8u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * footer, 13 mV at full code (510 uA) at ss_cold
 * Four 7 um fingers, not one, because a single 7 um device drops 55 mV at
 * full code. Leakage in power-down is set by the off DAC stack below it.
-XFOOT tail en dac vssa sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XFOOT tail hold dac vssa sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+
+* footer gate, up within a few ns of en and down over about 2 us
+* The diode lifts the gate to a threshold below en at once, which already
+* holds the footer's drop to tens of mV, and the resistor does the rest. When
+* en falls the diode is off and the gate follows through the 2 Mohm alone.
+XHOLD en en hold vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRHOLD hold en vssa rhigh w=0.5u l=735u
+XCHOLD hold vssa cap_cmim w=26u l=26u
 
 * binary units, 12.6u/1.4u fingers, one fifth of the bias diode
 * Weak inversion keeps the saturation voltage near 100 mV. The length is set by
