@@ -39,6 +39,9 @@ let mid_level = 0.5*supply
 let high_level = 0.9*supply
 let low_level = 0.1*supply
 let offsets = vector(2)
+let estimates = vector(2)
+let bisection_trials = vector(2)
+let search_restarts = vector(2)
 let regen_rise = vector(2)
 let regen_fall = vector(2)
 let index = 0
@@ -46,24 +49,28 @@ let index = 0
 foreach cm 0.5 1.05
   alter vcm dc = $cm
 
-  * offset bisection, q preset low
+  * offset search, q preset low
   * A trial stops 8 ns after its edge. A decision not made by then reads as 0, which can only
   * happen far inside the 0.1 mV resolution of the search.
   alter @vpresetp[pulse] = [ -0.025 0 5.5n 0.5n 0.5n 1 2 ]
   alter @vpresetn[pulse] = [ 0.025 0 5.5n 0.5n 0.5n 1 2 ]
+
+  * coarse estimate
+  * Eight trials at a 500 ps maximum step cost about as much as one at 10 ps. Their offset can
+  * be some tenths of a millivolt off the 10 ps one, so it only chooses which trials are run.
   let low = -0.025
   let high = 0.025
-  repeat 9
+  repeat 8
     let trial = (low + high)/2
     let half = trial/2
     let minus_half = -trial/2
     alter vtrialp dc = $&half
     alter vtrialn dc = $&minus_half
-    tran 10p 18n 0 10p
+    tran 10p 18n 0 500p
     let q_late = -1
     meas tran q_late find v(q) at=17.9n
     if q_late < -0.5
-      echo "Error: bisection trial at $&trial V gave no value of q"
+      echo "Error: coarse trial at $&trial V gave no value of q"
       quit 1
     end
     set q_value = "$&q_late"
@@ -75,8 +82,93 @@ foreach cm 0.5 1.05
       let low = trial
     end
   end
+  let estimate = (low + high)/2
+  let estimates[index] = estimate
+
+  * bisection, 9 steps over 25 mV either side
+  * The steps are those of a plain bisection at a 10 ps step. A step more than the margin from
+  * the estimate takes its side from the estimate, and an end of the final interval set that
+  * way is then tried as well. If that trial disagrees, the search starts again and tries every
+  * step. Either way the offset is the one a plain bisection finds. The estimate came within
+  * 1.3 mV of it in every sample tried, and most often within 0.5 mV.
+  let margin = 1m
+  let low = -0.025
+  let high = 0.025
+  let low_tried = 1
+  let high_tried = 1
+  let step = 0
+  let trials = 0
+  let restarts = 0
+  while step < 9 | low_tried = 0 | high_tried = 0
+    let end_check = 0
+    if step < 9
+      let step = step + 1
+      let trial = (low + high)/2
+    else
+      if low_tried = 0
+        let end_check = 1
+        let trial = low
+      else
+        let end_check = 2
+        let trial = high
+      end
+    end
+    let taken = 0
+    if end_check = 0
+      if trial > estimate + margin
+        let high = trial
+        let high_tried = 0
+        let taken = 1
+      end
+      if trial < estimate - margin
+        let low = trial
+        let low_tried = 0
+        let taken = 1
+      end
+    end
+    if taken = 0
+      let half = trial/2
+      let minus_half = -trial/2
+      alter vtrialp dc = $&half
+      alter vtrialn dc = $&minus_half
+      tran 10p 18n 0 10p
+      let q_late = -1
+      meas tran q_late find v(q) at=17.9n
+      if q_late < -0.5
+        echo "Error: bisection trial at $&trial V gave no value of q"
+        quit 1
+      end
+      set q_value = "$&q_late"
+      destroy all
+      setplot const
+      let trials = trials + 1
+      let decided_high = 0
+      if $q_value > mid_level
+        let decided_high = 1
+      end
+      if (end_check = 1 & decided_high = 1) | (end_check = 2 & decided_high = 0)
+        let margin = 1
+        let low = -0.025
+        let high = 0.025
+        let low_tried = 1
+        let high_tried = 1
+        let step = 0
+        let restarts = restarts + 1
+      else
+        if decided_high = 1
+          let high = trial
+          let high_tried = 1
+        else
+          let low = trial
+          let low_tried = 1
+        end
+      end
+    end
+  end
   let offset = (low + high)/2
   let offsets[index] = offset
+  let bisection_trials[index] = trials
+  let search_restarts[index] = restarts
   if abs(offset) > 0.024
     echo "Error: the offset search ran into the end of its 25 mV range"
     quit 1
@@ -152,6 +244,12 @@ end
 * worst of the two polarities at each common mode
 let offset_mv_cm050 = offsets[0]*1e3
 let offset_mv_cm105 = offsets[1]*1e3
+let coarse_mv_cm050 = estimates[0]*1e3
+let coarse_mv_cm105 = estimates[1]*1e3
+let trials_cm050 = bisection_trials[0]
+let trials_cm105 = bisection_trials[1]
+let restarts_cm050 = search_restarts[0]
+let restarts_cm105 = search_restarts[1]
 let pair = vector(2)
 let pair[0] = regen_rise[0]
 let pair[1] = regen_fall[0]
@@ -163,6 +261,7 @@ let pair[0] = regen_ns_cm050
 let pair[1] = regen_ns_cm105
 let regen_ns = vecmax(pair)
 print regen_rise regen_fall
+print coarse_mv_cm050 coarse_mv_cm105 trials_cm050 trials_cm105 restarts_cm050 restarts_cm105
 print offset_mv_cm050 offset_mv_cm105 regen_ns_cm050 regen_ns_cm105 regen_ns
 .endc
 

@@ -49,15 +49,20 @@ class Run:
         return self.values[name]
 
 
-def deck_text(bench, swaps, params):
+def deck_text(bench, swaps, params, edits=()):
     """The bench's own deck with its cells and bench models swapped for stand-ins.
 
     Every project leaf the deck includes must have a stand-in, so a deck that
     picks up a new cell fails here. The supply follows the deck, as signoff
-    appends it, and the stand-ins' parameters come before the deck.
+    appends it, and the stand-ins' parameters come before the deck. Each edit
+    replaces text that must occur exactly once in the deck.
     """
     path = ROOT / "benches" / f"{bench}.sp"
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, f"{bench}.sp holds {text.count(old)} copies of {old!r}"
+        text = text.replace(old, new)
+    lines = text.splitlines()
     head = [lines[0], ".temp 27", ".option seed=1", f".include {CASES / 'decks_stdcells.spice'}"]
     head += [f".param {name}={value}" for name, value in params.items()]
     included = set()
@@ -86,13 +91,13 @@ def deck_text(bench, swaps, params):
     return "\n".join(head + body + tail) + "\n"
 
 
-def run_deck(folder, bench, swaps, params, osdi=None):
+def run_deck(folder, bench, swaps, params, osdi=None, edits=()):
     folder.mkdir(parents=True, exist_ok=True)
     setup = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     if osdi:
         setup.append(f"osdi {osdi}")
     (folder / ".spiceinit").write_text("\n".join(setup) + "\n")
-    (folder / "run.sp").write_text(deck_text(bench, swaps, params))
+    (folder / "run.sp").write_text(deck_text(bench, swaps, params, edits))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -108,6 +113,66 @@ COMPARATOR = {"cmp_offset_low": "3m", "cmp_offset_high": "-7m", "cmp_rise_low": 
               "cmp_cap": "50f", "cmp_noise_r": "2k"}
 
 
+def offset_search(offset, shift=0.0):
+    """The deck's offset search on a comparator that decides high above offset, in V.
+
+    Returns the coarse estimate, the offset, the 10 ps trials and the restarts.
+    shift moves the coarse estimate, as the planted edit below does.
+    """
+    low, high = -0.025, 0.025
+    for _ in range(8):
+        trial = (low + high) / 2
+        low, high = (low, trial) if trial > offset else (trial, high)
+    estimate = (low + high) / 2 + shift
+    margin, trials, restarts = 1e-3, 0, 0
+    low, high, low_tried, high_tried, step = -0.025, 0.025, True, True, 0
+    while step < 9 or not (low_tried and high_tried):
+        end_check = None
+        if step < 9:
+            step += 1
+            trial = (low + high) / 2
+            if trial > estimate + margin:
+                high, high_tried = trial, False
+                continue
+            if trial < estimate - margin:
+                low, low_tried = trial, False
+                continue
+        else:
+            end_check = "low" if not low_tried else "high"
+            trial = low if end_check == "low" else high
+        trials += 1
+        decided_high = trial > offset
+        if (end_check == "low" and decided_high) or (end_check == "high" and not decided_high):
+            margin, restarts = 1.0, restarts + 1
+            low, high, low_tried, high_tried, step = -0.025, 0.025, True, True, 0
+        elif decided_high:
+            high, high_tried = trial, True
+        else:
+            low, low_tried = trial, True
+    return estimate, (low + high) / 2, trials, restarts
+
+
+def plain_bisection(offset):
+    low, high = -0.025, 0.025
+    for _ in range(9):
+        trial = (low + high) / 2
+        low, high = (low, trial) if trial > offset else (trial, high)
+    return (low + high) / 2
+
+
+def test_offset_search_reference():
+    # 3 mV lies in the grid cell of 50 mV / 512 centred on 2.9785 mV
+    assert plain_bisection(3e-3) == pytest.approx(2.978515625e-3, abs=1e-12)
+    estimate, offset, trials, restarts = offset_search(3e-3)
+    assert estimate == pytest.approx(3.02734375e-3, abs=1e-12)
+    assert offset == plain_bisection(3e-3)
+    # 0, 12.5, 6.25 and 1.5625 mV lie beyond 1 mV of the estimate, and the other five steps are tried
+    assert trials == 5 and restarts == 0
+    for shift in (2e-3, -2e-3):
+        _, offset, trials, restarts = offset_search(3e-3, shift)
+        assert offset == plain_bisection(3e-3) and restarts == 1 and trials > 9
+
+
 def test_comparator_offsets_and_regeneration(tmp_path):
     run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR)
     assert run["offset_mv_cm050"] == pytest.approx(3.0, abs=0.06)
@@ -115,6 +180,12 @@ def test_comparator_offsets_and_regeneration(tmp_path):
     assert run["regen_ns_cm050"] == pytest.approx(2.0, abs=0.02)
     assert run["regen_ns_cm105"] == pytest.approx(3.0, abs=0.02)
     assert run["regen_ns"] == pytest.approx(3.0, abs=0.02)
+    for label, offset in (("cm050", 3e-3), ("cm105", -7e-3)):
+        estimate, found, trials, restarts = offset_search(offset)
+        assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
+        assert run[f"offset_mv_{label}"] == pytest.approx(plain_bisection(offset) * 1e3, abs=1e-6)
+        assert run[f"trials_{label}"] == trials
+        assert run[f"restarts_{label}"] == restarts == 0
 
 
 def test_comparator_worst_in_the_other_order(tmp_path):
@@ -127,6 +198,35 @@ def test_comparator_worst_in_the_other_order(tmp_path):
     assert run["regen_ns_cm050"] == pytest.approx(3.5, abs=0.02)
     assert run["regen_ns_cm105"] == pytest.approx(2.5, abs=0.02)
     assert run["regen_ns"] == pytest.approx(3.5, abs=0.02)
+    for label, offset in (("cm050", -4e-3), ("cm105", 6e-3)):
+        estimate, _, trials, _ = offset_search(offset)
+        assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
+        assert run[f"offset_mv_{label}"] == pytest.approx(plain_bisection(offset) * 1e3, abs=1e-6)
+        assert run[f"trials_{label}"] == trials
+
+
+def test_comparator_with_a_wrong_estimate_restarts(tmp_path):
+    # Deliberate test fault in a copy of the deck: the coarse estimate 2 mV high at 0.5 V and 2 mV
+    # low at 1.05 V. The end check must catch both, and the full bisection must then find the offsets.
+    # ngspice 45 crashed on "4m*index" in a let, so the shifts are written out.
+    edit = ("  let estimate = (low + high)/2\n", "  let estimate = (low + high)/2 + 0.002 - 0.004*index\n")
+    run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[edit])
+    for label, offset, shift in (("cm050", 3e-3, 2e-3), ("cm105", -7e-3, -2e-3)):
+        estimate, found, trials, restarts = offset_search(offset, shift)
+        assert found == plain_bisection(offset)
+        assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
+        assert run[f"offset_mv_{label}"] == pytest.approx(found * 1e3, abs=1e-6)
+        assert run[f"trials_{label}"] == trials
+        assert run[f"restarts_{label}"] == restarts == 1
+    assert run["regen_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_comparator_without_a_coarse_reading_fails(tmp_path):
+    # Deliberate test fault in a copy of the deck: the coarse trials end before q is read.
+    edit = ("    tran 10p 18n 0 500p\n", "    tran 10p 15n 0 500p\n")
+    run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[edit])
+    assert run.voided
+    assert "Error: coarse trial at" in run.log
 
 
 def test_comparator_that_never_switches_fails(tmp_path):

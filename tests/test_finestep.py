@@ -11,6 +11,8 @@ import finestep  # noqa: E402
 F_OFF = 24.4e6
 STEP = 240e3
 STOP_S = finestep.START_S + finestep.WINDOW_S + 0.2e-6
+# finestep.py reads the window alone, so the waveforms begin 0.2 us ahead of it
+FIRST_S = finestep.START_S - 0.2e-6
 
 
 def tank(ones, step=STEP, linger=0.0, time_step=0.2e-9):
@@ -19,7 +21,7 @@ def tank(ones, step=STEP, linger=0.0, time_step=0.2e-9):
     linger keeps the capacitor in for that share of a reference period after
     every falling bs, as a slow recharge would.
     """
-    times = np.arange(0, STOP_S, time_step / 4)
+    times = np.arange(FIRST_S, STOP_S, time_step / 4)
     slot = np.floor(times / finestep.REF_S).astype(int) % 4
     inside = (times % finestep.REF_S) / finestep.REF_S
     bs = (slot < ones).astype(float)

@@ -188,11 +188,16 @@ def test_missing_rtl_prints_no_figure(tmp_path):
 # planted fault on a copy of rtl/
 
 def test_carry_bit_fault_is_caught(images, tmp_path):
+    # A cold wake and the top saturation case, about a sixth of the bench's vectors, are enough to see the carry.
     work, image = images
-    text, count = logic_vectors.generate()
+    cases = logic_vectors.Vectors()
+    for case in (logic_vectors.cold_wake, logic_vectors.saturation_top):
+        case(cases)
+    text, count = cases.text()
     vectors = work / "vectors.txt"
     vectors.write_text(text)
     clean, _ = logic.run_logic(image, vectors, count)
+    assert clean == 0
 
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     subprocess.run(["git", "apply", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
