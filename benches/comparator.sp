@@ -56,17 +56,18 @@ foreach cm 0.5 1.05
   alter @vpresetn[pulse] = [ 0.025 0 5.5n 0.5n 0.5n 1 2 ]
 
   * coarse estimate
-  * Eight trials at a 500 ps maximum step cost about as much as one at 10 ps. Their offset can
-  * be some tenths of a millivolt off the 10 ps one, so it only chooses which trials are run.
+  * Seven trials at a 100 ps maximum step cost about as much as 1.3 at 10 ps. Their offset can
+  * be up to 1.7 mV off the 10 ps one at 1.05 V, so it only chooses which trials are run. At
+  * 500 ps one ff_hot sample stopped on a time step too small.
   let low = -0.025
   let high = 0.025
-  repeat 8
+  repeat 7
     let trial = (low + high)/2
     let half = trial/2
     let minus_half = -trial/2
     alter vtrialp dc = $&half
     alter vtrialn dc = $&minus_half
-    tran 10p 18n 0 500p
+    tran 10p 18n 0 100p
     let q_late = -1
     meas tran q_late find v(q) at=17.9n
     if q_late < -0.5
@@ -89,9 +90,8 @@ foreach cm 0.5 1.05
   * The steps are those of a plain bisection at a 10 ps step. A step more than the margin from
   * the estimate takes its side from the estimate, and an end of the final interval set that
   * way is then tried as well. If that trial disagrees, the search starts again and tries every
-  * step. Either way the offset is the one a plain bisection finds. The estimate came within
-  * 1.3 mV of it in every sample tried, and most often within 0.5 mV.
-  let margin = 1m
+  * step. Either way the offset is the one a plain bisection finds.
+  let margin = 2m
   let low = -0.025
   let high = 0.025
   let low_tried = 1

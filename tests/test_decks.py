@@ -120,11 +120,11 @@ def offset_search(offset, shift=0.0):
     shift moves the coarse estimate, as the planted edit below does.
     """
     low, high = -0.025, 0.025
-    for _ in range(8):
+    for _ in range(7):
         trial = (low + high) / 2
         low, high = (low, trial) if trial > offset else (trial, high)
     estimate = (low + high) / 2 + shift
-    margin, trials, restarts = 1e-3, 0, 0
+    margin, trials, restarts = 2e-3, 0, 0
     low, high, low_tried, high_tried, step = -0.025, 0.025, True, True, 0
     while step < 9 or not (low_tried and high_tried):
         end_check = None
@@ -164,11 +164,11 @@ def test_offset_search_reference():
     # 3 mV lies in the grid cell of 50 mV / 512 centred on 2.9785 mV
     assert plain_bisection(3e-3) == pytest.approx(2.978515625e-3, abs=1e-12)
     estimate, offset, trials, restarts = offset_search(3e-3)
-    assert estimate == pytest.approx(3.02734375e-3, abs=1e-12)
+    assert estimate == pytest.approx(2.9296875e-3, abs=1e-12)
     assert offset == plain_bisection(3e-3)
-    # 0, 12.5, 6.25 and 1.5625 mV lie beyond 1 mV of the estimate, and the other five steps are tried
-    assert trials == 5 and restarts == 0
-    for shift in (2e-3, -2e-3):
+    # 0, 12.5 and 6.25 mV lie beyond 2 mV of the estimate, and the other six steps are tried
+    assert trials == 6 and restarts == 0
+    for shift in (4e-3, -4e-3):
         _, offset, trials, restarts = offset_search(3e-3, shift)
         assert offset == plain_bisection(3e-3) and restarts == 1 and trials > 9
 
@@ -206,12 +206,12 @@ def test_comparator_worst_in_the_other_order(tmp_path):
 
 
 def test_comparator_with_a_wrong_estimate_restarts(tmp_path):
-    # Deliberate test fault in a copy of the deck: the coarse estimate 2 mV high at 0.5 V and 2 mV
+    # Deliberate test fault in a copy of the deck: the coarse estimate 4 mV high at 0.5 V and 4 mV
     # low at 1.05 V. The end check must catch both, and the full bisection must then find the offsets.
     # ngspice 45 crashed on "4m*index" in a let, so the shifts are written out.
-    edit = ("  let estimate = (low + high)/2\n", "  let estimate = (low + high)/2 + 0.002 - 0.004*index\n")
+    edit = ("  let estimate = (low + high)/2\n", "  let estimate = (low + high)/2 + 0.004 - 0.008*index\n")
     run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[edit])
-    for label, offset, shift in (("cm050", 3e-3, 2e-3), ("cm105", -7e-3, -2e-3)):
+    for label, offset, shift in (("cm050", 3e-3, 4e-3), ("cm105", -7e-3, -4e-3)):
         estimate, found, trials, restarts = offset_search(offset, shift)
         assert found == plain_bisection(offset)
         assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
@@ -223,7 +223,7 @@ def test_comparator_with_a_wrong_estimate_restarts(tmp_path):
 
 def test_comparator_without_a_coarse_reading_fails(tmp_path):
     # Deliberate test fault in a copy of the deck: the coarse trials end before q is read.
-    edit = ("    tran 10p 18n 0 500p\n", "    tran 10p 15n 0 500p\n")
+    edit = ("    tran 10p 18n 0 100p\n", "    tran 10p 15n 0 100p\n")
     run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[edit])
     assert run.voided
     assert "Error: coarse trial at" in run.log
