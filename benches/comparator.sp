@@ -56,9 +56,9 @@ foreach cm 0.5 1.05
   alter @vpresetn[pulse] = [ 0.025 0 5.5n 0.5n 0.5n 1 2 ]
 
   * coarse estimate
-  * Seven trials at a 100 ps maximum step cost about as much as 1.3 at 10 ps. Their offset can
-  * be up to 1.7 mV off the 10 ps one at 1.05 V, so it only chooses which trials are run. At
-  * 500 ps one ff_hot sample stopped on a time step too small.
+  * Seven trials at a 100 ps maximum step cost about as much as 1.3 at 10 ps. Their estimate
+  * came up to 1.8 mV off the 10 ps offset at 1.05 V, so it only chooses which trials are run.
+  * At 500 ps one ff_hot sample stopped on a time step too small.
   let low = -0.025
   let high = 0.025
   repeat 7
