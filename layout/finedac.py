@@ -1,4 +1,4 @@
-"""Fine DAC of the DCO, two MIMs and their switch mirrored about the switch's axis."""
+"""Fine DAC of the DCO, two MIMs and their switch mirrored about the switch's axis, recharge pulse below."""
 
 import os
 import sys
@@ -83,7 +83,7 @@ label(M1, "bs", -0.15, 4.0, 0.15, 4.5)
 
 
 # one half, drawn at x > 0 for sw_n and mirrored for sw_p
-def half(side, pin):
+def half(side, pin, node):
     def at(x):
         return side * x
 
@@ -107,6 +107,7 @@ def half(side, pin):
     square(V2, stack_x, stack_y, VIA)
     square(M2, stack_x, stack_y, 0.39)
     vline(M2, stack_x, 3.35, stack_y)
+    label(M2, node, stack_x - 0.15, 5.0, stack_x + 0.15, 5.5)
 
     # switch end and clamp drain onto the node, clamp sources down to the tap
     hline(M2, at(2.7), stack_x, 7.8)
@@ -117,21 +118,21 @@ def half(side, pin):
     for x in (4.37, 5.39):
         box(M1, at(x), 0.5, at(x + 0.16), 7.3)
 
-    # recharge PMOS in its own well, drain to the node
-    place("pmos", {"w": "8u", "l": "0.13u", "ng": "2"}, flip(at(7.0), 6.5))
-    place("ntap1", {"w": "1u", "l": "4u"}, flip(at(9.5), 6.5))
-    box(NWELL, at(6.5), 6.0, at(11.2), 11.0)
+    # recharge follower, source strip to the node
+    place("nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, flip(at(7.0), 6.5))
     hline(M2, stack_x, at(7.66), 9.5)
     via1(at(7.66), 9.5)
 
-    # sources and well tap to vdda
-    for x in (7.15, 8.17, 10.0):
+    # drain strips to vdda
+    for x in (7.15, 8.17):
         via1(at(x), 7.0)
     hline(M2, at(7.0), at(10.15), 7.0)
     vline(M2, at(10.0), 7.0, 11.5)
     via2(at(10.0), 11.5)
+    vline(M3, at(10.0), TRACK["vdda"], 11.5)
+    via2(at(10.0), TRACK["vdda"])
 
-    # gate to charge_b
+    # gate to the follower gate line
     box(POLY, at(7.34), 10.6, at(7.98), 11.05)
     square(CONT, at(7.66), 10.85, 0.16)
     via1(at(7.66), 10.85)
@@ -147,16 +148,139 @@ def half(side, pin):
     via1(at(8.22), 2.67)
 
 
-half(-1, "tank_p")
-half(1, "tank_n")
+# pulse and bias-line devices, one row under the substrate tap
+# Source and drain strips rise on Metal1 to Metal2 tracks above the row, and
+# gates drop through a poly contact to tracks below it.
+ROW_Y = -6.6
+TRACK = {"vdda": -1.8, "charge_b": -2.4, "mid": -3.0, "gate": -3.6, "line": -4.2, "voff": -4.8}
+GATE_TRACK = {"bs_b": -8.0, "late": -8.6, "charge_b": -9.2, "gate": -9.8, "bs": -10.4, "vssa": -11.0}
+TAP_Y = 0.5
+
+# name, type, w, l, x, left strip, gate, right strip
+DEVICES = [
+    ("XNA", "nmos", 1.0, 0.13, -2.5, "mid", "bs_b", "charge_b"),
+    ("XNB", "nmos", 1.0, 0.13, -4.0, "vssa", "late", "mid"),
+    ("XDL", "nmos", 1.0, 0.13, -5.5, "vssa", "gate", "gate"),
+    ("XGL", "nmos", 1.0, 0.13, -7.0, "vssa", "charge_b", "gate"),
+    ("XBN", "nmos", 0.5, 0.13, -8.5, "vssa", "bs", "line"),
+    ("XPA", "pmos", 1.0, 0.13, 2.5, "vdda", "bs_b", "charge_b"),
+    ("XPB", "pmos", 1.0, 0.13, 4.0, "vdda", "late", "charge_b"),
+    ("XPL", "pmos", 0.5, 0.5, 5.5, "vdda", "charge_b", "gate"),
+    ("XBP", "pmos", 0.5, 0.13, 7.5, "voff", "bs", "line"),
+]
+upper = {}
+lower = {}
+
+
+def strip(x, y1, net):
+    """A source or drain strip up to its track, or up to the tap for vssa."""
+    if net == "vssa":
+        box(M1, x - 0.08, y1, x + 0.08, TAP_Y)
+        return
+    box(M1, x - 0.08, y1, x + 0.08, TRACK[net])
+    via1(x, TRACK[net])
+    upper.setdefault(net, []).append(x)
+
+
+for name, kind, w, l, x, left, gate, right in DEVICES:
+    place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, db.DTrans(db.DVector(x, ROW_Y)))
+    strip(x + 0.15, ROW_Y + w, left)
+    strip(x + l + 0.53, ROW_Y + w, right)
+    gate_x = x + 0.34 + l / 2
+    box(POLY, gate_x - 0.15, ROW_Y - 0.7, gate_x + 0.15, ROW_Y - 0.17)
+    square(CONT, gate_x, ROW_Y - 0.55, 0.16)
+    box(M1, gate_x - 0.13, GATE_TRACK[gate], gate_x + 0.13, ROW_Y - 0.42)
+    via1(gate_x, GATE_TRACK[gate])
+    lower.setdefault(gate, []).append(gate_x)
+
+# n-well over the PMOS devices, tapped to vdda
+place("ntap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(8.6, ROW_Y)))
+box(M1, 8.95, ROW_Y + 0.5, 9.25, TRACK["vdda"])
+via1(9.1, TRACK["vdda"])
+box(NWELL, 1.9, ROW_Y - 0.6, 10.0, ROW_Y + 1.6)
+
+# jumpers between the two track bands, and from the lower vssa track to the tap
+for x, net, y1, y2 in ((-9.8, "charge_b", GATE_TRACK["charge_b"], TRACK["charge_b"]),
+                       (-10.6, "gate", GATE_TRACK["gate"], TRACK["gate"])):
+    vline(M1, x, y1, y2)
+    via1(x, y1)
+    via1(x, y2)
+    upper[net].append(x)
+    lower[net].append(x)
+vline(M1, -11.4, GATE_TRACK["vssa"], TAP_Y)
+via1(-11.4, GATE_TRACK["vssa"])
+lower.setdefault("vssa", []).append(-11.4)
+
+# lines from the core: bs to its gate track, the follower gate and the bias line
+via1(0.0, 4.25)
+via2(0.0, 4.25)
+square(M2, 0.0, 4.25, 0.39)
+vline(M3, 0.0, GATE_TRACK["bs"], 4.25)
+via2(0.0, GATE_TRACK["bs"])
+lower["bs"].append(0.0)
+vline(M3, 1.2, TRACK["gate"], 10.85)
+via2(1.2, TRACK["gate"])
+upper["gate"].append(1.2)
+via2(-1.2, 2.67)
+vline(M3, -1.2, TRACK["line"], 2.67)
+via2(-1.2, TRACK["line"])
+upper["line"].append(-1.2)
+upper["vdda"] += [-10.0, 10.0]
+upper["voff"].append(6.6)
+
+# delay resistor in two mirrored halves, outer ends to bs and late, inner ends joined
+# Each half is two 24.41 um legs and a 1.18 um bend, the schematic's 50 um.
+DELAY_LEG = 24.41
+DELAY_Y = -12.9
+ends = {}
+for side, net in ((-1, "bs"), (1, "late")):
+    mirror = db.DTrans(db.DTrans.M90 if side > 0 else db.DTrans.R0)
+    trans = mirror * db.DTrans(db.DTrans.R90, db.DVector(-0.6, DELAY_Y))
+    place("rhigh", {"w": "0.5u", "l": f"{DELAY_LEG}u", "b": "1"}, trans)
+    inner = trans * db.DPoint(0.25, -0.28)
+    outer = trans * db.DPoint(0.93, -0.28)
+    ends[side] = inner
+    box(M1, outer.x - 0.13, outer.y, outer.x + 0.13, GATE_TRACK[net])
+    via1(outer.x, GATE_TRACK[net])
+    lower.setdefault(net, []).append(outer.x)
+box(M1, ends[-1].x - 0.13, ends[-1].y - 0.13, ends[1].x + 0.13, ends[1].y + 0.13)
+
+# delay capacitor on the axis, top plate up to late, bottom plate up to vssa
+CAP_Y = -32.5
+place("cmim", {"w": "16u", "l": "16u"}, db.DTrans(db.DVector(-8.0, CAP_Y)))
+box(TM1, 1.5, CAP_Y + 15.5, 3.5, CAP_Y + 19.74)
+square(TV1, 2.5, CAP_Y + 18.24, 0.42)
+square(M5, 2.5, CAP_Y + 18.24, 0.62)
+box(M5, -3.5, CAP_Y + 16.0, -1.5, CAP_Y + 18.74)
+for x in (2.5, -2.5):
+    y = CAP_Y + 18.24
+    square(V4, x, y, VIA)
+    square(M4, x, y, 0.39)
+    square(V3, x, y, VIA)
+    square(M3, x, y, 0.39)
+vline(M3, 2.5, CAP_Y + 18.24, GATE_TRACK["late"])
+via2(2.5, GATE_TRACK["late"])
+lower["late"].append(2.5)
+vline(M3, -2.5, CAP_Y + 18.24, GATE_TRACK["vssa"])
+via2(-2.5, GATE_TRACK["vssa"])
+lower["vssa"].append(-2.5)
+
+
+half(-1, "tank_p", "sw_p")
+half(1, "tank_n", "sw_n")
+
+# tracks, each from its first to its last connection
+for band, tracks in ((upper, TRACK), (lower, GATE_TRACK)):
+    for net, xs in band.items():
+        hline(M2, min(xs), max(xs), tracks[net])
 
 # lines across the centre
 hline(M3, -7.66, 7.66, 10.85)
-label(M3, "charge_b", -0.5, 10.7, 0.5, 11.0)
 hline(M3, -10.0, 10.0, 11.5)
 label(M3, "vdda", -0.5, 11.35, 0.5, 11.65)
 hline(M2, -8.22, 8.22, 2.67)
-label(M2, "bs_b", -0.5, 2.52, 0.5, 2.82)
+label(M2, "bs_b", -1.9, GATE_TRACK["bs_b"] - 0.15, -1.4, GATE_TRACK["bs_b"] + 0.15)
+label(M2, "voff", 6.6, TRACK["voff"] - 0.15, 6.9, TRACK["voff"] + 0.15)
 
 # substrate tap along the bottom
 place("ptap1", {"w": "24u", "l": "1u"}, db.DTrans(db.DVector(-12.0, 0.0)))
