@@ -153,7 +153,7 @@ def half(side, pin, node):
 # gates drop through a poly contact to tracks below it.
 ROW_Y = -6.6
 TRACK = {"vdda": -1.8, "charge_b": -2.4, "mid": -3.0, "gate": -3.6, "line": -4.2, "voff": -4.8}
-GATE_TRACK = {"bs_b": -8.0, "late": -8.6, "charge_b": -9.2, "gate": -9.8, "bs": -10.4, "vssa": -11.0}
+GATE_TRACK = {"bs_b": -8.0, "late": -8.6, "charge_b": -9.2, "gate": -9.8, "bs": -10.4}
 TAP_Y = 0.5
 
 # name, type, w, l, x, left strip, gate, right strip
@@ -199,7 +199,7 @@ box(M1, 8.95, ROW_Y + 0.5, 9.25, TRACK["vdda"])
 via1(9.1, TRACK["vdda"])
 box(NWELL, 1.9, ROW_Y - 0.6, 10.0, ROW_Y + 1.6)
 
-# jumpers between the two track bands, and from the lower vssa track to the tap
+# jumpers between the two track bands
 for x, net, y1, y2 in ((-9.8, "charge_b", GATE_TRACK["charge_b"], TRACK["charge_b"]),
                        (-10.6, "gate", GATE_TRACK["gate"], TRACK["gate"])):
     vline(M1, x, y1, y2)
@@ -207,9 +207,6 @@ for x, net, y1, y2 in ((-9.8, "charge_b", GATE_TRACK["charge_b"], TRACK["charge_
     via1(x, y2)
     upper[net].append(x)
     lower[net].append(x)
-vline(M1, -11.4, GATE_TRACK["vssa"], TAP_Y)
-via1(-11.4, GATE_TRACK["vssa"])
-lower.setdefault("vssa", []).append(-11.4)
 
 # lines from the core: bs to its gate track, the follower gate and the bias line
 via1(0.0, 4.25)
@@ -245,25 +242,35 @@ for side, net in ((-1, "bs"), (1, "late")):
     lower.setdefault(net, []).append(outer.x)
 box(M1, ends[-1].x - 0.13, ends[-1].y - 0.13, ends[1].x + 0.13, ends[1].y + 0.13)
 
-# delay capacitor on the axis, top plate up to late, bottom plate up to vssa
-CAP_Y = -32.5
-place("cmim", {"w": "16u", "l": "16u"}, db.DTrans(db.DVector(-8.0, CAP_Y)))
-box(TM1, 1.5, CAP_Y + 15.5, 3.5, CAP_Y + 19.74)
-square(TV1, 2.5, CAP_Y + 18.24, 0.42)
-square(M5, 2.5, CAP_Y + 18.24, 0.62)
-box(M5, -3.5, CAP_Y + 16.0, -1.5, CAP_Y + 18.74)
-for x in (2.5, -2.5):
-    y = CAP_Y + 18.24
+# delay capacitor in two mirrored halves beside the device row
+# Each top plate reaches the late track through a stack at its inner side, and
+# each bottom plate drops to the substrate tap at its top corner.
+CAP = 11.31
+CAP_Y = -10.9
+LATE_STACK = 10.26
+for side in (-1, 1):
+    origin = db.DPoint(12.5, CAP_Y) if side > 0 else db.DPoint(-12.5 - CAP, CAP_Y)
+    place("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, db.DTrans(origin - db.DPoint(0, 0)))
+    x = side * LATE_STACK
+    y = GATE_TRACK["late"]
+    box(TM1, x - side * 1.0, y - 1.0, side * 13.0, y + 1.0)
+    square(TV1, x, y, 0.42)
+    square(M5, x, y, 0.62)
     square(V4, x, y, VIA)
     square(M4, x, y, 0.39)
     square(V3, x, y, VIA)
     square(M3, x, y, 0.39)
-vline(M3, 2.5, CAP_Y + 18.24, GATE_TRACK["late"])
-via2(2.5, GATE_TRACK["late"])
-lower["late"].append(2.5)
-vline(M3, -2.5, CAP_Y + 18.24, GATE_TRACK["vssa"])
-via2(-2.5, GATE_TRACK["vssa"])
-lower["vssa"].append(-2.5)
+    via2(x, y)
+    lower["late"].append(x)
+    x = side * 11.4
+    box(M5, x - side * 0.31, 0.0, side * 12.2, 1.0)
+    square(V4, x, TAP_Y, VIA)
+    square(M4, x, TAP_Y, 0.39)
+    square(V3, x, TAP_Y, VIA)
+    square(M3, x, TAP_Y, 0.39)
+    via2(x, TAP_Y)
+    via1(x, TAP_Y)
+    square(M2, x, TAP_Y, 0.39)
 
 
 half(-1, "tank_p", "sw_p")
@@ -281,6 +288,11 @@ label(M3, "vdda", -0.5, 11.35, 0.5, 11.65)
 hline(M2, -8.22, 8.22, 2.67)
 label(M2, "bs_b", -1.9, GATE_TRACK["bs_b"] - 0.15, -1.4, GATE_TRACK["bs_b"] + 0.15)
 label(M2, "voff", 6.6, TRACK["voff"] - 0.15, 6.9, TRACK["voff"] + 0.15)
+
+# inner nets that the benches probe
+for net, x in (("charge_b", -9.4), ("gate", -10.2), ("line", -7.0)):
+    label(M2, net, x - 0.15, TRACK[net] - 0.15, x + 0.15, TRACK[net] + 0.15)
+label(M2, "late", -1.9, GATE_TRACK["late"] - 0.15, -1.6, GATE_TRACK["late"] + 0.15)
 
 # substrate tap along the bottom
 place("ptap1", {"w": "24u", "l": "1u"}, db.DTrans(db.DVector(-12.0, 0.0)))

@@ -23,10 +23,11 @@ XBP line bs voff vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XBN line bs vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bs delayed by an RC, tau about 75 ns at tt
-* The resistor is drawn as two mirrored halves.
+* Resistor and capacitor are drawn as two mirrored halves each.
 XRDA bs delay vssa rhigh w=0.5u l=50u
 XRDB delay late vssa rhigh w=0.5u l=50u
-XCD late vssa cap_cmim w=16u l=16u
+XCDA late vssa cap_cmim w=11.31u l=11.31u
+XCDB late vssa cap_cmim w=11.31u l=11.31u
 
 * charge_b low while bs_b is high and the delayed bs still is
 XNA charge_b bs_b mid vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
