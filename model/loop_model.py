@@ -45,8 +45,9 @@ TRACK_KI = TRACK_KP + FRACTION_BITS - 6
 
 # Reference periods from pd falling to the first comparator sample, with pd
 # falling just after a clk_cmp edge (the slow case): two synchroniser edges,
-# en, three cycles to the kick, five more until clk_cmp runs.
-CYCLES_TO_FIRST_SAMPLE = 11
+# en, one cycle to the bank's new code, two of settle, one more to the kick,
+# five more until clk_cmp runs.
+CYCLES_TO_FIRST_SAMPLE = 12
 # The filter and delta-sigma update a quarter period after each sample.
 DLF_DELAY = 0.25
 RUN_US = 52.0
@@ -357,7 +358,8 @@ def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=17, kp=TRACK
         gap = np.abs(window - settled)
         truth = density * (1 << WORD_BITS)
         error = frequency_error_hz(trace["phase"][:, :window_end])
-        falls = np.sum((trace["gear"][:, 1:] == SEARCH) & (trace["gear"][:, :-1] == TRACK))
+        fell = (trace["gear"][:, 1:] == SEARCH) & (trace["gear"][:, :-1] == TRACK)
+        falls = np.sum(fell)
         worst = int(np.argmax(times))
         results[fine] = {
             "worst_us": float(times[worst]),
@@ -371,6 +373,7 @@ def sweep(fine_steps_hz=(200e3, 240e3, 330e3), phases=32, densities=17, kp=TRACK
             "settled_offset_lsb": float(np.abs(settled - truth).max()),
             "error_khz": float(np.max(np.abs(error))) / 1e3,
             "reacquisitions": int(falls),
+            "fell_back_cases": int(np.sum(fell.any(axis=1))),
         }
     return results
 
@@ -521,6 +524,7 @@ def main(argv=None):
         print(f"settled_offset_lsb_{tag} = {r['settled_offset_lsb']:.3f}")
         print(f"freq_error_khz_{tag} = {r['error_khz']:.3f}")
         print(f"reacquisitions_{tag} = {r['reacquisitions']}")
+        print(f"fell_back_cases_{tag} = {r['fell_back_cases']}")
         print(f"# {tag}: {r['cases']} cases, worst at start phase {r['worst_phase']:+.3f} cycle, "
               f"density {r['worst_density']:.3f}")
     worst = max(r["worst_us"] for r in results.values())
