@@ -15,8 +15,9 @@ XDP sw_p bs vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u 
 XDN sw_n bs vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * switch-node bias, 250 kohm to a line at voff (bs low) or 0 V (bs high)
-* The line draws no current from voff in either state, only the charge
-* that its own capacitance and the nodes' last few mV need.
+* No DC current flows in either state. The line and the last part of each
+* recharge take their charge from voff, so a toggling bs pulls voff down a
+* little.
 XRP sw_p line vssa rhigh w=0.5u l=84.6u
 XRN sw_n line vssa rhigh w=0.5u l=84.6u
 XBP line bs voff vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -43,9 +44,10 @@ XGL gate charge_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * recharge followers from vdda, one-sided clamps at about 0.2 V
 * A node that is let go at a random tank phase keeps a charge offset of up
 * to the pin swing, and a short clamp to voff would leave it at voff plus
-* twice the swing (1.67 V at ff_hot). Holding the node's lowest point at
-* 0.2 V for at least a tank period (57 ns at ff_hot, 147 ns at ss_cold)
-* leaves it at the clamp level plus the swing, near voff at every phase.
+* twice the swing (about 1.67 V at ff_hot by hand). Holding the node's
+* lowest point at 0.2 V for at least a tank period (57 ns at ff_hot to
+* 144 ns at ss_cold) leaves it at the clamp level plus the swing, near voff,
+* whatever the phase.
 XFP vdda gate sw_p vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XFN vdda gate sw_n vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends
