@@ -15,6 +15,7 @@ MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 GATE_LIMIT = 1.5
 DS_LIMIT = 1.4
 FORWARD_LIMIT = 0.3
+AVERAGE_S = 20e-12
 
 
 class DeviceError(RuntimeError):
@@ -176,6 +177,22 @@ def read_raw(path):
     return waves
 
 
+def averaged(time, wave, window=AVERAGE_S):
+    """Each point's mean over the window that ends at it, from the piecewise-linear waveform.
+
+    ngspice stores the event iterations of the co-simulated logic as points a
+    fraction of a picosecond apart, and a logic line can jump there by a few
+    hundred millivolts that no device ever sees. A mean over 20 ps leaves
+    those out and keeps every real edge and overshoot, which last 50 ps or more.
+    """
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
+    start = np.maximum(time - window, time[0])
+    span = time - start
+    before = np.interp(start, time, integral)
+    mean = np.divide(integral - before, span, out=np.array(wave, dtype=float), where=span > 0)
+    return mean
+
+
 def stress(device, waves):
     """Largest gate, drain-source and forward junction voltages of one device over the waveforms."""
     def wave(node):
@@ -195,6 +212,11 @@ def stress(device, waves):
 
 def margins(devices, waves):
     """Each device's least voltage margin and its forward junction voltage, worst first."""
+    if "time" not in waves:
+        raise DeviceError("the waveforms have no time")
+    time = waves["time"]
+    needed = {node for device in devices for node in (device.drain, device.gate, device.source, device.bulk)}
+    waves = {node: averaged(time, waves[node]) for node in needed if node in waves}
     rows = []
     for device in devices:
         gate_v, ds_v, forward_v = stress(device, waves)

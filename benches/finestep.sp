@@ -108,19 +108,11 @@ tran 0.2n 7u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones4_shift0.txt vd
 
-* the second recharge pulse on charge_b, taken at half the bs swing
 alterparam ones = 1
-save v(bs) v(xdco.xfine.charge_b)
 reset
 tran 0.2n 7u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift0.txt vd
-meas tran bs_top max v(bs) > /dev/null
-let half = bs_top/2
-meas tran pulse_start when v(xdco.xfine.charge_b)=half fall=2 > /dev/null
-meas tran pulse_end when v(xdco.xfine.charge_b)=half rise=2 > /dev/null
-let pulse_ns = (pulse_end - pulse_start)*1e9
-echo "pulse_ns = $&pulse_ns"
 
 alterparam shift = 1
 reset
@@ -128,11 +120,21 @@ tran 0.2n 7u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift1.txt vd
 
+* the second recharge pulse on charge_b, taken at half the bs swing
+* Density 0.75 leaves one reference period of bs low, so a pulse that runs
+* too long is still cut off and measured there.
 alterparam ones = 3
+save v(bs) v(xdco.xfine.charge_b)
 reset
 tran 0.2n 7u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones3_shift1.txt vd
+meas tran bs_top max v(bs) > /dev/null
+let half = bs_top/2
+meas tran pulse_start when v(xdco.xfine.charge_b)=half fall=2 > /dev/null
+meas tran pulse_end when v(xdco.xfine.charge_b)=half rise=2 > /dev/null
+let pulse_ns = (pulse_end - pulse_start)*1e9
+echo "pulse_ns = $&pulse_ns"
 
 alterparam shift = 0
 reset

@@ -22,7 +22,7 @@ Rpd pd_src pd 1k
 
 .control
 save v(tank_p) v(tank_n) v(ready) v(clk_cmp) v(vdda) i(vdda)
-tran 0.2n 34u 0 0.2n
+tran 0.2n 36u 0 0.2n
 
 * whole reference periods of tracking, from the first clk_cmp edge after ready
 * to the last one

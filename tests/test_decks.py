@@ -463,7 +463,7 @@ def test_power_waits_for_ready(tmp_path):
 
 
 def test_power_needs_whole_periods_of_tracking(tmp_path):
-    run = run_deck(tmp_path, "power", MACRO_CELLS, dict(DRIVEN, logic_ready_at="33u"))
+    run = run_deck(tmp_path, "power", MACRO_CELLS, dict(DRIVEN, logic_ready_at="35u"))
     assert run.voided
     assert "reference periods of tracking" in run.log
 

@@ -210,3 +210,24 @@ def test_first_decision_error_needs_a_clock():
     waves["clk_cmp"] = np.zeros_like(waves["time"])
     with pytest.raises(BenchError, match="did not start"):
         sequence.first_decision_error(waves, 1.0, 1.2)
+
+
+def test_a_sub_picosecond_jump_does_not_count_but_a_real_overshoot_does():
+    # a logic line at 1.2 V that jumps to 1.7 V for 1 ps, as the co-simulation's event
+    # iterations store it, and a second line with a 200 ps overshoot to 1.7 V
+    time = np.sort(np.r_[np.linspace(0, 10e-9, 2001), 5e-9 + np.linspace(0, 1e-12, 50)])
+    spike = np.where((time > 5e-9) & (time < 5e-9 + 1e-12), 1.7, 1.2)
+    real = np.where((time > 7e-9) & (time < 7.2e-9), 1.7, 1.2)
+    zero = np.zeros_like(time)
+    rows = devices.margins([nmos("xspike", drain="z", gate="spike", source="z", bulk="z"),
+                            nmos("xreal", drain="z", gate="real", source="z", bulk="z")],
+                           {"time": time, "spike": spike, "real": real, "z": zero})
+    named = {row["device"]: row for row in rows}
+    assert named["xspike"]["gate_v"] == pytest.approx(1.2, abs=0.05)
+    assert named["xreal"]["gate_v"] == pytest.approx(1.7, abs=0.01)
+    assert rows[0]["device"] == "xreal"
+
+
+def test_margins_need_time():
+    with pytest.raises(devices.DeviceError, match="no time"):
+        devices.margins([nmos()], {"d": np.ones(3), "g": np.ones(3), "s": np.ones(3), "b": np.ones(3)})

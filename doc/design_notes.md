@@ -339,3 +339,39 @@ time error from the delta-sigma dither (see above).
 
 **The fine DAC's bent rhigh read 1.18 um long.** With one bend and l = 42.3 um, LVS read 85.78 um
 against 84.6 um. The legs are 41.71 um now.
+
+## Device limits and sequences
+
+**The old bank broke the device budget in every sequence.** The sequence bench ran once on the design
+of aa092fa, before the off level, with the extracted comparator, pair and fine DAC (signoff sim, one
+run a corner). At ff_hot the bit 0 clamp saw 1.99 V from drain to source, a junction opened by
+0.29 V, 24.9 uA flowed back into vdda over 100 ns, and the tank reached 1.76 V when rst_n fell with
+the loop running at code 31. The wake at code 23 after code 31 put its first decision 30.6 kHz away
+from the tank's frequency 20 us later. At tt the same runs gave -0.40 V of margin (1.80 V on the
+pair when the reset lifted the tank), 0.60 V of forward junction voltage, -15.8 uA and 26.0 kHz.
+The swing bench at tt on the same coarse bank read 1.99 V on the bit 4 clamp with bs toggling.
+
+**A reset in power-down turned units off with nothing holding the tank.** The logic cleared the
+latched coarse code on rst_n, so units turned off with the tail off and their nodes rose through the
+MIMs onto floating pins. The bank is now a register of its own that takes a new code only one cycle
+after en rises, keeps it through power-down, and turns every unit on at a reset. Units that turn on
+only pull their nodes down, and the PMOS pair holds the pins from below with the tail off. A wake
+after a reset therefore always turns units off, under settle, with the tail running.
+
+**Cutting the tail at once pushed charge back into vdda.** With the off level in place the sequence
+bench still read -0.77 uA over 100 ns at ff_hot, 0.2 us after pd rose. The tank went on ringing on
+the PMOS pair alone, and its peaks above vdda returned charge to the supply. The footer's gate now
+falls through 2 Mohm and 1 pF, and nbias through a 0.3/8 um pull-down, so the tail current and the
+swing die away over a few microseconds. The same bench then read +0.47 uA at ff_hot. A diode from en
+still lifts the footer's gate within nanoseconds at a wake.
+
+**The comparator's precharged nodes rose 0.3 V above vdda.** At ff_hot setb and resetb reached
+1.62 V, which puts 1.62 V from gate to bulk on the NMOS devices they drive and opens the precharge
+devices' drain junctions by 0.30 V. Two kicks caused it. At the rising clock edge the channel charge
+of the 1 um precharge devices goes into the nodes, and at the falling edge the side that was low is
+recharged in about 150 ps and couples through XM5 and XM7 into the side that was held high. In a
+standalone transient of the schematic at ff_hot with the tank's own swing on the inputs (not a
+project bench), wider precharge devices made it worse (1.48 V on setb at 4 um), longer ones
+overcharged xset (1.73 V), and 13.5 fF of MIM on setb and resetb took off only 30 mV. Minimum-width
+precharge devices (0.3 um) gave 1.51 V, and they are in the design, schematic and layout. The
+regeneration at ss_cold is unchanged (4.20 to 4.24 ns over three samples, extracted).
