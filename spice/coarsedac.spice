@@ -82,31 +82,31 @@ XGPP gate_p settle vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * the nodes to voff, and PMOS followers at the same density hold them there,
 * so a unit that stays off is not pushed up by the NMOS subthreshold current.
 XL0 limit0 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE0 feed0 coarse0 limit0 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XE0 feed0 coarse0 limit0 vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFP0 feed0 gate_n sw_p0 vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN0 feed0 gate_n sw_n0 vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP0 vssa gate_p sw_p0 vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN0 vssa gate_p sw_n0 vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL1 limit1 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE1 feed1 coarse1 limit1 vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XE1 feed1 coarse1 limit1 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFP1 feed1 gate_n sw_p1 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN1 feed1 gate_n sw_n1 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP1 vssa gate_p sw_p1 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN1 vssa gate_p sw_n1 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL2 limit2 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE2 feed2 coarse2 limit2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XE2 feed2 coarse2 limit2 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFP2 feed2 gate_n sw_p2 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN2 feed2 gate_n sw_n2 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP2 vssa gate_p sw_p2 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN2 vssa gate_p sw_n2 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL3 limit3 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE3 feed3 coarse3 limit3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XE3 feed3 coarse3 limit3 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFP3 feed3 gate_n sw_p3 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN3 feed3 gate_n sw_n3 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP3 vssa gate_p sw_p3 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 vssa gate_p sw_n3 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL4 limit4 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE4 feed4 coarse4 limit4 vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XE4 feed4 coarse4 limit4 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFP4 feed4 gate_n sw_p4 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN4 feed4 gate_n sw_n4 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP4 vssa gate_p sw_p4 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
