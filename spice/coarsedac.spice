@@ -78,35 +78,49 @@ XGPP gate_p settle vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * common mode lifted by 0.1 V at most.
 * The limiter's gate sits at ground and the bit switches below it, because
 * a limiter switched at its gate pulls its channel charge out of the feed
-* node and forward-biases the follower drains. NMOS followers from vdda lift
+* node and forward-biases the follower drains. The feed node is grounded
+* while the bit is on, because a unit that turns on would otherwise leave it
+* floating at vdda, and the bit switch's channel charge lifts it past the
+* junction. A 30 fF MIM a unit holds the limit node when the bit switch turns
+* off, for the same reason. NMOS followers from vdda lift
 * the nodes to voff, and PMOS followers at the same density hold them there,
 * so a unit that stays off is not pushed up by the NMOS subthreshold current.
 XL0 limit0 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE0 feed0 coarse0 limit0 vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCE0 limit0 vdda cap_cmim w=4.5u l=4.5u
+XE0 feed0 coarse0 limit0 vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG0 feed0 coarse0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFP0 feed0 gate_n sw_p0 vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN0 feed0 gate_n sw_n0 vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP0 vssa gate_p sw_p0 vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN0 vssa gate_p sw_n0 vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL1 limit1 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE1 feed1 coarse1 limit1 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCE1 limit1 vdda cap_cmim w=4.5u l=4.5u m=2
+XE1 feed1 coarse1 limit1 vdda sg13_lv_pmos w=1u l=0.3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG1 feed1 coarse1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFP1 feed1 gate_n sw_p1 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN1 feed1 gate_n sw_n1 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP1 vssa gate_p sw_p1 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN1 vssa gate_p sw_n1 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL2 limit2 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE2 feed2 coarse2 limit2 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCE2 limit2 vdda cap_cmim w=4.5u l=4.5u m=4
+XE2 feed2 coarse2 limit2 vdda sg13_lv_pmos w=1u l=0.3u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG2 feed2 coarse2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFP2 feed2 gate_n sw_p2 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN2 feed2 gate_n sw_n2 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP2 vssa gate_p sw_p2 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN2 vssa gate_p sw_n2 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL3 limit3 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE3 feed3 coarse3 limit3 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCE3 limit3 vdda cap_cmim w=4.5u l=4.5u m=8
+XE3 feed3 coarse3 limit3 vdda sg13_lv_pmos w=1u l=0.3u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG3 feed3 coarse3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFP3 feed3 gate_n sw_p3 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN3 feed3 gate_n sw_n3 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP3 vssa gate_p sw_p3 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XKN3 vssa gate_p sw_n3 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XL4 limit4 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XE4 feed4 coarse4 limit4 vdda sg13_lv_pmos w=2u l=0.3u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCE4 limit4 vdda cap_cmim w=4.5u l=4.5u m=16
+XE4 feed4 coarse4 limit4 vdda sg13_lv_pmos w=1u l=0.3u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG4 feed4 coarse4 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFP4 feed4 gate_n sw_p4 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFN4 feed4 gate_n sw_n4 vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKP4 vssa gate_p sw_p4 vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
