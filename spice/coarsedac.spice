@@ -44,7 +44,7 @@ XDN4 sw_n4 coarse4 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 * off level, always on, held through power-down
 * voff sits between an NMOS and a PMOS diode, four follower units each, so
 * rep_n and rep_p are voff plus and minus one gate voltage at the followers'
-* own current density. About 0.1 uA at ff_hot.
+* own current density. The string takes about 0.13 uA at ff_hot.
 XRT vdda rep_n vssa rhigh w=0.5u l=1860u
 XMRN rep_n rep_n voff vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRP rep_p rep_p voff vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -72,19 +72,17 @@ XGNN gate_n settle_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 XGPN gate_p settle rep_p vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XGPP gate_p settle vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* fast path for units that turn off, per unit and per node
-* A 0.5/2.6 um PMOS limits the charge to about 5 uA a unit (4.6 at ss_cold,
-* 6.2 at ff_hot), which the running tail takes out of the pins with their
-* common mode lifted by 0.1 V at most.
-* The limiter's gate sits at ground and the bit switches below it, because
-* a limiter switched at its gate pulls its channel charge out of the feed
-* node and forward-biases the follower drains. The feed node is grounded
-* while the bit is on, because a unit that turns on would otherwise leave it
-* floating at vdda, and the bit switch's channel charge lifts it past the
-* junction. A 30 fF MIM a unit holds the limit node when the bit switch turns
-* off, for the same reason. NMOS followers from vdda lift
-* the nodes to voff, and PMOS followers at the same density hold them there,
-* so a unit that stays off is not pushed up by the NMOS subthreshold current.
+* fast path under settle, per unit
+* The limiter, 0.5/2.6 um with its gate at ground, sets about 5 uA a unit
+* (4.6 at ss_cold, 6.2 at ff_hot), which the running tail takes out of the
+* pins. A limiter switched at its gate would pull its channel charge out of
+* the feed node and forward-bias the follower drains, so the bit switches
+* below it.
+* The feed node is grounded while the bit is on, and the MIM holds the limit
+* node, because the bit switch's channel charge otherwise lifts both past
+* vdda when a unit turns on.
+* The PMOS followers hold the nodes of a unit that stays off, which the NMOS
+* followers' subthreshold current would push up.
 XL0 limit0 vssa vdda vdda sg13_lv_pmos w=0.5u l=2.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCE0 limit0 vdda cap_cmim w=4.5u l=4.5u
 XE0 feed0 coarse0 limit0 vdda sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
