@@ -34,7 +34,7 @@ RT7 t7_in tail7 1k
 
 * mirror and DAC under test, tail held by VTAIL
 VTAIL tail 0 0.4
-Xtaildac tail ibias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 en en_b 0 taildac
+Xtaildac tail ibias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 en en_b vdda 0 taildac
 
 * reference oscillator core at code 108, balanced, for the hold voltage
 * The pair sits across the coil's series loss, as in the start-up bench, and
@@ -49,7 +49,7 @@ RHI_BAL hi_bal hi_line 1k
 RLO_BAL 0 lo_line 1k
 Xpair_bal bal_p bal_n tail_bal kick_bal vdda 0 pair
 Xtaildac_bal tail_bal ibias_bal lo_line lo_line hi_line hi_line lo_line hi_line hi_line lo_line
-+ hi_line lo_line 0 taildac
++ hi_line lo_line vdda 0 taildac
 
 .control
 set num_threads=1

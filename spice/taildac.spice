@@ -1,5 +1,5 @@
 * tail current DAC, 2 uA per LSB, with its mirror input and power-down footer
-.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vssa
+.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vdda vssa
 
 * mirror input, 40 uA in, opened with en low
 XSW ibias en nbias vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -24,10 +24,11 @@ XGND nbias en_b vssa vssa sg13_lv_nmos w=0.3u l=8u ng=1 as=0.1p ad=0.1p ps=1.28u
 XFOOT tail hold dac vssa sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 
 * footer gate, up within a few ns of en and down over about 2 us
-* The diode lifts the gate to a threshold below en at once, which already
-* holds the footer's drop to tens of mV, and the resistor does the rest. When
-* en falls the diode is off and the gate follows through the 2 Mohm alone.
-XHOLD en en hold vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A diode from en left the gate a threshold short for the first microseconds
+* of a wake, and the swing was still growing at the first decision. The PMOS
+* pulls it to vdda while en_b is low, and when en falls the gate follows
+* through the 2 Mohm alone.
+XHOLD hold en_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRHOLD hold en vssa rhigh w=0.5u l=735u
 XCHOLD hold vssa cap_cmim w=26u l=26u
 

@@ -5,7 +5,7 @@
 
 * 40 uA into 2.5 kohm gives 0.1 V on nbias, which the DAC takes as one unit
 
-.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vssa
+.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vdda vssa
 Bswitch ibias diode I = v(ibias,diode)*(1k*0.5*(1 + tanh(40*(v(en,vssa) - 0.6))) + 1p)
 Rdiode diode vssa 2.5k
 Bnbias nbias vssa V = v(diode,vssa)*0.5*(1 + tanh(40*(v(en,vssa) - 0.6)))

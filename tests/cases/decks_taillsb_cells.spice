@@ -5,7 +5,7 @@
 * tail_glitch LSB at code tail_glitch_code alone. tail_line_r loads each code
 * line to ground.
 
-.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vssa
+.subckt taildac tail ibias code0 code1 code2 code3 code4 code5 code6 code7 en en_b vdda vssa
 Rdiode ibias vssa 2.5k
 Bnbias nbias vssa V = v(ibias,vssa)
 Bcode c vssa V = 0.5*((1 + tanh(40*(v(code0,vssa) - 0.6))) + 2*(1 + tanh(40*(v(code1,vssa) - 0.6)))
