@@ -8,7 +8,9 @@ W1 to W4 were found later by simulation, in the model bench, the logic benches a
 response. The changes made for them were reviewed in the same way, by a reviewer who had no part in
 them and got the specification, the plan and the changes, and that review gave X1 to X6. Y1 to Y8
 were found afterwards by new benches (swing, tail_lsb, fineloss), the loop bench, the known-answer tests of the
-decks and by reading the model bench; they were not given to an outside reviewer.
+decks and by reading the model bench; they were not given to an outside reviewer. Z1 to Z10 came from
+a review of the built macro and of the plan to make it placeable, by reviewers who had no part in
+either.
 Every finding is kept below with the test or run that covers it. "Exists" says whether that test is
 built and run in CI today.
 
@@ -334,3 +336,84 @@ built and run in CI today.
      - None yet. No other fine step from 195 to 334 kHz in 1 kHz steps shows it.
      - the loop bench's window proof at its corner (model_lock_time_us), listed in signoff/pending
      - yes
+   * - Z1
+     - A reset in power-down cleared the latched coarse code while the tank floated. The units that
+       turned off pumped the tank to 1.74 V at ff_hot with 1.4 uA flowing back into vdda, and the
+       power-down bench, which holds pd from t = 0 at the reset codes, never saw it.
+     - high
+     - The bank is a register of its own that turns every unit on at a reset and takes a new code
+       only while en is high. The off level is held by an always-on source.
+     - sequence bench, reset in power-down then a wake at code 0, rows sequence_device_margin,
+       sequence_forward_junction and sequence_vdda_current at every corner
+     - yes
+   * - Z2
+     - A coarse unit that turns off at a wake recharged through 1.25 Mohm and stayed half on for
+       microseconds: 39 kHz of error at the first decision at tt, and every trim step that scans down
+       from code 31 wakes this way.
+     - high
+     - A settle path brings every off unit to voff within the two cycles of settle, before the kick.
+     - sequence bench, wake at code 23 after a reset (bit 3 turning off), row first_decision_error
+       at every corner
+     - yes
+   * - Z3
+     - The power row was read at kp 12 and ki 0 during the search, not with the tracking pins after
+       ready.
+     - medium
+     - The power bench runs kp = ki = 9 and averages vdda from the first clk_cmp edge after ready to
+       the last one, over whole reference periods.
+     - analog_power at tt, tests/test_decks.py (ready time, a late ready, too few periods)
+     - yes
+   * - Z4
+     - The tail step spreads from 1.55 to 2.45 uA over the corners, because the uncascoded units
+       follow the tail node.
+     - medium
+     - None in the circuit, which the specification asks to be a plain tail with a simple mirror;
+       an open item with its figures.
+     - tail_lsb bench at every corner (signoff sim), tail-lsb-spread in signoff/pending
+     - yes
+   * - Z5
+     - The plan asked the pair to leave triode at its peak, which a complementary pair at this
+       amplitude cannot.
+     - low
+     - The requirement is withdrawn; the pair's devices are held to the device budget.
+     - device_voltage_margin (swing bench) and the sequence bench
+     - yes
+   * - Z6
+     - An off level that moves while the tank floats, or rst_n falling with the loop running at
+       code 31, lifts the floating pins by about 0.9 times the level.
+     - high
+     - The level is held through power-down and reset, codes reach the bank only while the tail
+       runs, and a reset only turns units on.
+     - sequence bench, wake at code 0 after a long power-down and rst_n asserted while running at
+       code 31
+     - yes
+   * - Z7
+     - A static fast path to the off level would load the tank by 1/(2R) and take tank_loading from
+       2.5 to about 11 %.
+     - medium
+     - The fast path acts only while settle is high; the static bias stays at 1.25 Mohm a node.
+     - tank_loading at mid code, first_decision_error
+     - yes
+   * - Z8
+     - CI's CPU time was not budgeted and exceeded 200 minutes.
+     - high
+     - Cheaper benches (comparator offset search, steps, finestep); the measured figure stands in the
+       README and, while over 200 minutes, in signoff/pending.
+     - the README's CPU and wall figures of a clean-clone CI run
+     - yes
+   * - Z9
+     - The merges and the drawing orphaned the planted faults on finepulse, the coarse DAC's
+       schematic and the fine DAC's old layout.
+     - high
+     - The fine-pulse fault is planted again in layout/finedac.py (with the schematic resistor it
+       must match), the MIM-plate fault in the redrawn script; the coarse-LSB fault stays on the
+       coarse DAC's schematic until that block is drawn.
+     - signoff's faults check in both configurations
+     - yes
+   * - Z10
+     - A 1 % density tolerance for two channels is finer than the 1/64 step of a 64-sample density.
+     - medium
+     - Judge pulling on the settled word and frequency error over start phases and both kick
+       polarities.
+     - the two-channel bench, not built
+     - no

@@ -8,53 +8,49 @@ The oscillator is a complementary cross-coupled pair on an off-chip tank. The PM
 |---|---|---|
 | pair | NMOS 80u/1u (20 fingers), PMOS 300u/1u (80 fingers) | gm/Id near 20 at 90 uA, which is an inversion coefficient of 1 to 2 at ss_cold. L = 1 um adds pair capacitance that the frequency plan counts. |
 | pair, kick | NMOS 0.3u/6u from tank_n to vssa | a current step of a few uA when kick rises |
-| taildac | footer 28u/0.13u, units 6.3u/0.7u, bit switches 1u to 64u at 0.13u | footer drop 13 mV at full code at ss_cold, units in weak inversion, about 2 mV across each bit switch by hand estimate |
-| bias | diode 31.5u/0.7u (5 units), 22 um2 of gate | 1:5 into the DAC units |
-| coarsedac | 2 x 1.5 pF MIM per unit, switch 22u/0.13u per unit, 1.25 Mohm rhigh per switch node | about 33 ohm per unit at ss_cold |
-| finedac | 2 x 3.2 pF MIM, switch 24u/0.13u, 250 kohm rhigh, two 4u clamps, two 8u PMOS recharge devices | loss under 1 % of Rp in both states, a step that does not depend on the bs pattern |
-| finepulse | 40 kohm rhigh and 100 fF MIM, NAND of 1u devices | a recharge pulse of 2.7 to 8.0 ns after every falling bs |
+| taildac | footer 28u/0.13u, units 12.6u/1.4u, bit switches 1u to 64u at 0.13u, mirror diode of 24 units (302.4u/1.4u, 423 um2 of gate) | footer drop 13 mV at full code at ss_cold, units in weak inversion, the diode's flicker noise amplified 4.5 times into the tail at code 108 |
+| taildac, power-down | input switch 8u/0.13u, nbias pull-down 0.3u/8u, footer gate held by a 2u PMOS and let down through 2 Mohm and 1 pF | the tail current and the swing fade over a few microseconds after en falls |
+| coarsedac | 2 x 1.5 pF MIM per unit, switch 22u/0.13u per unit, 1.25 Mohm rhigh per switch node to a bias line per bit | about 33 ohm per unit at ss_cold, off nodes at voff |
+| coarsedac, off level | 2 x 5.5 Mohm rhigh with an NMOS and a PMOS diode around voff, 2 pF MIM | about 0.13 uA at ff_hot, voff at 0.585 V (ss_cold) to 0.79 V (ss, 1.32 V, -20 C) |
+| coarsedac, settle path | per unit a 0.5u/2.6u PMOS limiter, a bit switch, NMOS and PMOS followers per node | about 5 uA a unit from vdda, only while settle is high |
+| finedac | 2 x 3.2 pF MIM, switch 24u/0.13u, two 4u clamps, 250 kohm rhigh to a bias line at voff or 0 V, two 8u NMOS recharge followers, an RC delay of 100 kohm and 2 x 190 fF with a NAND | loss about 1.5 % of Rp while toggling, a step that does not depend on the bs pattern |
 
 We keep PMOS fingers under 4 um. A single wide finger of the kit model shows a threshold about 0.2 V higher at ss_cold (Vsg 0.79 V against 0.56 V at 90 uA), and the ss_cold stack cannot afford it.
 
-The tail DAC units share nbias on their gates, and each bit has a series switch in its drain, sized by hand for about 2 mV at the bit's full current (not simulated on its own; the compliance at ss_cold moved from 218 to 219 mV with the change). An earlier cut steered the unit gates between nbias and ground, which needed a complement line and two devices for every bit. With the static code lines driven by kit cells in the whole-loop run, those 24 extra transistors cost about a fifth of the run time, and the drain switch costs only a few mV of the 218 mV compliance at ss_cold. Each bit is one instance with its weight in fingers, so bits mismatch independently of each other.
+The tail DAC units share nbias on their gates, and each bit has a series switch in its drain, sized by hand for about 2 mV at the bit's full current (not simulated on its own). Each bit is one instance with its weight in fingers, so bits mismatch independently of each other. The mirror's diode sits in the same leaf, because its matching to the units needs it inside the unit array once the DAC is drawn. The footer's gate is pulled to vdda by a PMOS while en_b is low and falls through 2 Mohm and a 1 pF MIM when en falls, and a weak device grounds nbias. A tail cut at once left the tank ringing on the PMOS pair, whose peaks above vdda returned charge to the supply (design notes).
 
-The coarse switch nodes are biased through rhigh to the complement bit. An on unit has its nodes at 0 V and its gate at vdd. An off unit has its nodes at vdd and its gate at 0 V, so the coupled tank swing (about 0.4 V peak on each pin) neither turns it on nor forward-biases a junction. Note that the drain of an off switch then peaks at about vdd plus the pin swing (1.7 V at ff_hot) against a gate at 0 V, which is above the nominal rating of sg13_lv. The swing bench reads 1.70 V drain to gate on the switch and drain to source on its clamp at ff_hot, against the kit's 1.6 V and 1.5 V, so this is not met (signoff/pending).
+### Off level
+
+An off switch node of either bank sits at voff, about 0.55 x vdda, and rides the pin swing of up to 0.47 V a pin on top of it. The swing then stays inside the device budget, never opens a junction, and never turns the switch on. voff comes from an always-on string inside the coarse DAC, two 5.5 Mohm rhigh resistors with an NMOS and a PMOS diode between them, and a 2 pF MIM. It draws about 0.13 uA at ff_hot and is held through power-down and reset. Nothing draws DC current from it: each bit's 1.25 Mohm bias resistors return to a line that a small inverter supplied from voff holds at voff while the bit is off and at 0 V while it is on.
+
+A unit that turns on is pulled to 0 V by two small clamps gated by its bit, within about 30 ns. A unit that turns off only does so at a wake, one cycle after en, while the tail runs (see the loop logic's wake-up). For the two cycles of settle that follow, each off unit gets about 5 uA from vdda through a long PMOS limiter and a bit switch, and an NMOS follower per node lifts the node to voff. Its gate sits one replica gate voltage above voff, taken from the string's NMOS diode, so the node stops at the level. A PMOS follower per node at the same density holds the units that stay off, and the bias lines float for those 667 ns. In a wake from all units on to code 0 every node ended within 6.3 mV of voff at the end of settle at tt, ss_cold, ff_hot and at ss, 1.32 V, -20 C, with the pins' common mode lifted by 39 to 90 mV at the CI corners (scratch deck on the schematic, not a project bench).
+
+The fine DAC moves its nodes between 0 V and voff after every bs edge. With bs high the switch and two 4 um clamps hold both nodes at 0 V. After a falling bs an RC of 100 kohm and 380 fF and a NAND make a pulse of 57 ns (ff_hot) to 144 ns (ss_cold), during which two 8 um NMOS followers from vdda hold the nodes' lowest point at about 0.2 V. A node released at a random tank phase then lands near the clamp level plus the swing, close to voff, and its 250 kohm bias to a line at voff does the rest. A short clamp to voff itself would leave a node at voff plus twice the swing when released at a peak (about 1.67 V at ff_hot). The recharge's last part and the line come from voff, so a toggling bs pulls voff down to about 0.52 V at tt (signoff/pending).
 
 The low coarse bits carry 0.1 to 1.4 % more MIM area. Every bit has the same two bias resistors, whose parasitic capacitance costs a small bit a larger share of its step. Without the correction the carry from code 15 to 16 was 0.776 pF against 0.733 pF for the LSB, and the worst step ratio at tt was 0.4998.
-
-The coarse bank also has two small NMOS clamps per bit, gated by the bit, that pull the switch nodes of a unit that turns on to 0 V within about 30 ns. Through the 1.25 Mohm resistors alone the 16-unit bit takes about 30 us, and a unit whose nodes are still high is half on and lossy. That showed up in the first whole-loop runs as an amplitude that fell from 0.57 V to 0.29 V over 8 us after the codes were latched at pd release.
-
-The fine bank is one unit of the same kind, 1.6 pF differential, with 250 kohm on each switch node (0.5 % of Rp when off). With bs high the switch and two 4 um clamps hold both nodes at 0 V. The clamps cost nothing there, because the switch nodes are a differential ground. With bs low the nodes sit at vdda through the resistors to bs_b, so the coupled pin swing neither turns the switch on nor opens a junction to the substrate.
-
-The resistors alone would take about 0.8 us to lift the nodes after bs falls, longer than a reference period, and a half-off switch loads the tank hard in the meantime. Two 8 um PMOS devices therefore pull the nodes to vdda during a short pulse on charge_b after every falling bs. The pulse is made inside the dco by `finepulse` from bs and bs_b alone. An RC of 40 kohm and 100 fF delays bs, and a NAND of bs_b and the delayed bs holds charge_b low until the delayed bs has fallen. The pulse lasts 2.7 ns at ff_hot, 4.7 ns at tt and 8.0 ns at ss_cold. In a short transient of the fine DAC alone with its pins held at 0.78 V, which is not a project bench, the nodes passed 0.6 V within 0.8 to 2.6 ns of the falling bs.
-
-The pulse must stay short because the MIMs, tied to vdda through the PMOS devices, stay in the tank while it lasts. An earlier cut held them there for 83 ns after every falling bs, so the tank followed d + 0.25 min(d, 1 - d) instead of the density d (finding V3 of the design review). The clamps matter for the same reason on the other edge. The switch conducts only once its nodes have fallen below vdd less a threshold, so with 1 um clamps the capacitor entered the tank late after every rising bs, and at ss_cold the step at density 0.25 came out 1.8 % smaller than at 0.75. With 4 um clamps the nodes fell below 0.6 V within 1 to 1.9 ns in the same transient.
-
-Note that the off-state nodes ride at vdda plus the pin swing, so the recharge devices' drain junctions open slightly on the swing peaks (about 1.6 V at tt). This small loss is not in the small-signal loss figures below.
 
 ## Ports
 
 | cell | ports |
 |---|---|
-| dco | tank_p tank_n ibias kick en en_b bs bs_b coarse0..4 coarse0_b..4_b tail0..7 vdda vssa |
+| dco | tank_p tank_n ibias kick en en_b settle bs bs_b coarse0..4 coarse0_b..4_b tail0..7 vdda vssa |
 | pair | tank_p tank_n tail kick vdda vssa |
-| taildac | tail nbias code0..7 en vssa |
-| bias | ibias nbias en en_b vssa |
-| coarsedac | tank_p tank_n coarse0..4 coarse0_b..4_b vssa |
-| finedac | tank_p tank_n bs bs_b charge_b vdda vssa |
-| finepulse | bs bs_b charge_b vdda vssa |
+| taildac | tail ibias code0..7 en en_b vdda vssa |
+| coarsedac | tank_p tank_n coarse0..4 coarse0_b..4_b settle voff vdda vssa |
+| finedac | tank_p tank_n bs bs_b voff vdda vssa |
 
 Every control input is a full-swing logic level from a kit standard cell, and every complement must come from its own cell.
 
 | signal | polarity |
 |---|---|
-| en, en_b | en high runs the DAC footer and the mirror. en low opens the ibias path and grounds nbias. |
+| en, en_b | en high runs the DAC footer and the mirror. en low opens the ibias path, and the footer and nbias fall over a few microseconds. |
 | kick | low in power-down, rises once on a clk_cmp rising edge and stays high until power-down. A rising kick starts v(tank_p) - v(tank_n) like a sine from its rising zero crossing. |
+| settle | high for the two reference cycles after the bank takes a new code at a wake, brings the units that turned off to voff |
 | bs | high switches the fine capacitor in and lowers the frequency |
-| charge_b | made inside the dco by finepulse, low for a few ns after every falling bs, recharges the fine-bank switch nodes |
-| coarse k | high switches 2^k units in and lowers the frequency |
+| coarse k | high switches 2^k units in and lowers the frequency; changes only while en is high, or to 1 at a reset |
 | tail k | high adds 2^k units of 2 uA (nominal) |
 | ibias | 40 uA sourced into the pin |
+| voff | internal to the dco, from the coarse DAC to the fine DAC |
 
 ## Benches
 
@@ -68,7 +64,7 @@ The finestep bench runs the dco free at coarse code 19 and tail code 108, with b
 
 ## Results
 
-Schematic, `signoff sim signoff/teatouchlock.toml BENCH --corner C`, nominal unless a sample count is given. These runs were made with the first cut of the tail DAC (gate steering) and without the coarse clamps and the fine recharge devices. The startup bench at ss_cold with the drain-switched tail DAC gave a margin of 3.45 and 219 mV of compliance, and the steps bench at tt gave 0.4816; the CI run of `signoff run` gives the current figures.
+Schematic, `signoff sim signoff/teatouchlock.toml BENCH --corner C`, nominal unless a sample count is given. These runs were made with the first cut of the tail DAC (gate steering), without the coarse clamps and the fine recharge devices, and before the off level; they are kept as a record of the first cut. The startup bench at ss_cold with the drain-switched tail DAC gave a margin of 3.45 and 219 mV of compliance, and the steps bench at tt gave 0.4816; the CI run of `signoff run` gives the current figures.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -87,26 +83,17 @@ A transient of the dco at tt with the tank, code 19 and tail code 90 (kick at 20
 
 ### Fine DAC
 
-The fine DAC with its local recharge pulse, from `signoff sim CONFIG BENCH --corner C` on working copies of the two configurations. The schematic runs use `signoff/teatouchlock.toml` with the finestep bench added (post script `python3 benches/finestep.py`) and finepulse listed as a cell. The extracted runs use a kind-analog configuration that holds the drawn fine DAC alone (capacitance only, finepulse and the other leaves as schematics). Every finestep and loading figure is one nominal run.
+The fine DAC's figures with the recharge pulse inside and the off level, schematic and extracted, from `signoff sim signoff/teatouchlock.toml BENCH --corner C` on a working copy during its redesign (nominal unless noted). The datasheet gives the figures of the final CI run.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| finestep.step_static_khz, schematic | 243.8 | 263.0 | 226.3 | |
-| finestep.step_025_khz, schematic | 242.5 | 261.9 | 224.3 | |
-| finestep.step_075_khz, schematic | 243.6 | 263.1 | 225.2 | |
-| finestep.step_mismatch_pct, schematic | 0.45 | 0.47 | 0.41 | at most 2 |
-| finestep.step_static_khz, extracted | 242.6 | 261.9 | 225.1 | |
-| finestep.step_mismatch_pct, extracted | 0.69 | 0.49 | 0.53 | at most 2 |
-| finestep.pulse_ns, schematic | 4.65 | 8.00 | 2.73 | |
-| loading.fine_loss_pct, worse state, schematic | 0.48 | 0.52 | 0.78 | |
-| loading.rp_loss_pct, schematic | 2.50 | 2.93 | 2.77 | at most 5 (stretch) |
-| steps.coarse_to_fine_max, 30 samples, schematic | 0.4799 to 0.4824 | not run | not run | at most 0.6 |
-| steps.coarse_to_fine_max, 30 samples, extracted | 0.4820 to 0.4842 | 0.4834 to 0.4841 | 0.4813 to 0.4848 | at most 0.6 |
-| startup.margin, 30 samples, schematic | not run | 3.38 to 3.56 | not run | at least 2 |
+| finestep.step_mismatch_pct, schematic | 0.37 | 0.16 (own deck) | 0.43 (own deck) | at most 2 |
+| finestep.step_mismatch_pct, extracted | 0.47 | not run | not run | at most 2 |
+| finestep.pulse_ns, extracted | 86.0 | not run | not run | |
+| fineloss, schematic | 1.54 % | not run | 1.43 % | 1 % planned |
+| steps.coarse_to_fine_max, 30 samples, schematic | 0.4804 to 0.4822 | not run | not run | at most 0.6 |
 
-The loss while charge_b is low comes from a separate small-signal run of the fine DAC alone with its pins held at 0.78 V, which is not a project bench: 7.2 % of Rp at tt, 10.9 % at ss_cold and 4.5 % at ff_hot. One pulse in every reference period therefore adds at most 0.1 % (tt), 0.26 % (ss_cold) and 0.04 % (ff_hot) to the off-state figures above, so the fine DAC stays below 1 % of Rp averaged over a reference period in either state. The coil Rp of the loading bench is taken at f0, which lies between 24.3 and 25.0 MHz at code 16.
-
-A bias of 125 kohm with no pulse was tried in one transient at tt (density 0.25, 1 um clamps, not a project bench). The oscillator kept its amplitude, but the switch nodes still swung below 0 V about 200 ns after each falling bs and stood at only 0.58 V on average after 300 ns. The static loss of 125 kohm would also be about twice the figure above, which is 0.78 % at ff_hot with 250 kohm, so that option was not pursued.
+The toggling loss is over the 1 % that the plan gave the fine DAC. Holding each node's lowest point at 0.2 V leaves about half C times the swing squared on each MIM at every falling bs, 0.49 pJ more than the old recharge to vdda (signoff/pending).
 
 ## Pair layout
 
@@ -118,16 +105,16 @@ The cell is 65.0 by 41.4 um (2693 um2), with no DRC error and an LVS match of fi
 
 ## Fine DAC layout
 
-The fine DAC is drawn by `layout/finedac.py` with the kit's PCells (`make layout` builds build/gds/finedac.gds). The two MIMs sit side by side and everything else lies in a strip below them, mirrored about the vertical axis of the switch. Only the switch itself is not mirrored, because its four fingers give three source and drain strips to sw_p and two to sw_n. Each top plate goes down a via stack beside the inner corner of its MIM to Metal2. The bottom plates carry the tank pins on Metal5, so their substrate parasitic (about 21 fF each) lands on the tank, where the capacitance is large anyway. The bias resistors are rhigh with one bend, two legs of 41.71 um and a bend of 1.18 um, which the LVS deck counts as the schematic's 84.6 um. bs reaches the switch and both clamps through one poly ring, bs_b crosses the centre on Metal2, charge_b and vdda on Metal3, and a ptap strip along the bottom carries vssa.
+The fine DAC is drawn by `layout/finedac.py` with the kit's PCells (`make layout` builds build/gds/finedac.gds). The two MIMs sit side by side with the switch, clamps, recharge followers and bias resistors below them, mirrored about the switch's axis. The delay resistor and capacitor are drawn as two mirrored halves, and the pulse logic shared by both sides sits in one row below the substrate tap. Each top plate goes down a via stack to Metal2, and the bottom plates carry the tank pins on Metal5, so their substrate parasitic lands on the tank, where the capacitance is large anyway. sw_p, sw_n, charge_b, gate, late, line and every port are labelled, so benches can probe them on the extracted view.
 
 ![fine DAC layout](layout_finedac.png)
 
-The drawn cell is 6410 um2. It has no DRC errors in the kit's deck and matches its schematic in LVS (`signoff run` with `--only drc,lvs,pex` on the working configuration). The extracted netlist adds about 8 fF from each switch node to vssa and 2.7 fF between the two switch nodes.
+The drawn cell is 7789 um2. It has no DRC errors in the kit's deck and matches its schematic in LVS (22 devices, 7 ports). The extracted netlist holds 146.6 fF of wiring, 8.8 fF from sw_p and 8.4 fF from sw_n to vssa and 2.7 fF between the two switch nodes.
 
 ## Open points
 
-- The tail current at code 108, with the tail held at its balanced voltage, is 169 uA at ss_cold, 217 uA at tt and 268 uA at ff_hot (tail_lsb bench, 1.55, 1.985 and 2.45 uA a step). The units sit at a drain voltage of 0.2 to 0.6 V against about 0.3 V on the diode, and in weak inversion the drain-induced barrier lowering moves the current by that much even at L = 1.4 um.
-- The free-running range is about 0.45 MHz above the plan at code 0 (27.05 against 26.6 MHz). About 2.2 pF of fixed on-chip capacitance is missing, so the fine step exceeds 330 kHz at code 0 at ss_cold and the coarse step exceeds 155 kHz near code 0 at tt and ss_cold. 24 MHz is inside the range at every corner.
-- The pair is in triode at the peak swing at every corner and coarse code, 320 to 554 mV below saturation (swing bench), against the plan (signoff/pending). Power-down leakage is covered by the powerdown bench.
+- The tail current at code 108, with the tail held at its balanced voltage, is 169 uA at ss_cold, 217 uA at tt and 268 uA at ff_hot (tail_lsb bench, 1.55, 1.985 and 2.45 uA a step). The units sit at a drain voltage of 0.2 to 0.6 V against about 0.3 V on the diode, and in weak inversion the drain-induced barrier lowering moves the current by that much even at L = 1.4 um. A plain, uncascoded tail and a simple mirror leave no cure, so the spread stands in signoff/pending and tail code 108 is chosen with it.
+- The free-running range is about 0.45 MHz above the plan at code 0 (27.05 against 26.6 MHz). About 2.2 pF of fixed on-chip capacitance is missing, so the fine step exceeds 330 kHz at code 0 and the coarse step exceeds 155 kHz near code 0 at tt and ss_cold. 24 MHz is inside the range at every corner.
+- The pair is in triode at the peak swing at every corner and coarse code, as a complementary pair at this amplitude must be. Its devices are held to the device budget instead (swing and sequence benches).
+- The fine DAC's toggling loss and the droop of voff under a toggling bs stand in signoff/pending.
 - The spread of the step ratio over 30 samples is about 1e-4. The samples load the kit's MIM mismatch library, but whether it varies cap_cmim has not been checked.
-- The measurements in the three benches have no known-answer tests yet.

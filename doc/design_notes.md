@@ -375,3 +375,37 @@ project bench), wider precharge devices made it worse (1.48 V on setb at 4 um), 
 overcharged xset (1.73 V), and 13.5 fF of MIM on setb and resetb took off only 30 mV. Minimum-width
 precharge devices (0.3 um) gave 1.51 V, and they are in the design, schematic and layout. The
 regeneration at ss_cold is unchanged (4.20 to 4.24 ns over three samples, extracted).
+
+**The coarse bank's off nodes sit at voff, made inside the coarse DAC.** An always-on string of two
+5.5 Mohm rhigh resistors with an NMOS and a PMOS diode around voff holds it at 0.585 to 0.79 V over
+the corners for about 0.13 uA at ff_hot. The diodes are replicas of the followers of the settle path,
+so they also give the followers' gate levels. Three faults of the first cut showed up in wake decks
+(scratch decks on the schematic, not project benches): switching the current limiter at its gate
+pulled its channel charge out of the feed node and put -0.32 V on a follower drain, so the limiter's
+gate is tied to ground and a bit switch sits below it; and a unit turning on lifted both nodes to
+1.53 V at ff_hot until the feed node was grounded while the bit is on and a 30 fF MIM held the limit
+node. The bank grew from 15 to 71 MOS devices.
+
+**A short clamp to voff cannot hold the fine DAC's nodes inside the budget.** A node released at a
+random tank phase carries a charge offset of up to the pin swing, so a short clamp to voff leaves it
+at voff plus twice the swing when released at a peak (about 1.67 V at ff_hot by hand). The fine DAC
+now holds each node's lowest point at about 0.2 V for at least one tank period with NMOS followers
+from vdda, so it lands near the clamp level plus the swing whatever the phase. The pulse is 57 ns
+(ff_hot) to 144 ns (ss_cold) long. The price is loss: about half C times the swing squared stays on
+each MIM at every falling bs, and the fineloss bench reads 1.54 % of Rp at tt and 1.43 % at ff_hot
+against 0.83 % for the old recharge to vdda (schematic). No circuit was found that meets the loss,
+the budget at every phase and no current from voff together, and the loss stands in signoff/pending.
+
+**The fine DAC's recharge pulls voff down.** The last part of each recharge and the fine DAC's bias
+line come from voff, which the string holds only through megaohms. With bs toggling voff fell from
+0.65 to 0.54 V at code 31 (scratch deck) and to 0.524 V in the sequence bench at tt, below the 0.55 V
+the plan gave as the low end. The nodes still stay inside the device budget there, and the frequency
+with bs low moved only 1.0 kHz between 8 and 26.5 us while voff settled (sequence bench, tt).
+
+**The planted long delay could not be drawn alone.** signoff's extraction refuses a layout whose
+resistor is ten times the schematic's, so tests/faults/finedac_long_delay.patch lengthens the
+schematic resistor with the drawn one, and the extracted view carries the long delay. Under it the
+finestep bench voided its runs, because its pulse measurement at density 0.25 found no pulse end
+before the next rising bs. The pulse is now measured at density 0.75, where the next rising bs cuts
+it off. In a copy with the fault, finestep.py on the written waveforms read 3.75 % at tt, 4.51 % at
+ff_hot and 1.42 % at ss_cold.

@@ -76,7 +76,7 @@ These are the results of `python3 model/loop_model.py` with the pins at kp = 9 a
 
 At 30 ps rms the figures are the same except a frequency error of 4.39 kHz at 330 kHz. The lock time counts only from the first cycle of the tracking gear, because the word of the earlier gears can equal its final value by chance.
 
-No case falls back to the search. The worst lock time is the same at every fine step because it is set by the slowest search and the estimate's fixed length. The settled value lies within one LSB of 128 x density in every case, so the integrator has really converged and is not held by the bits below the word. The integer word reads on average half an LSB below the integrator, which is most of that offset.
+No case of this grid falls back to the search. A finer scan does find some (`make scan`, the model on the same grid with densities from 0.1 to 0.9 in steps of 0.005, 5164 cases a fine step, no noise): 7 cases at 200 kHz (0.14 %), 16 at 240 kHz (0.31 %) and 2 at 330 kHz (0.04 %) reach the run limit in tracking, go back to the search and lock only at 76 to 95 us. These rare cases are in signoff/pending. The worst lock time of the grid is the same at every fine step because it is set by the slowest search and the estimate's fixed length. The settled value lies within one LSB of 128 x density in every case, so the integrator has really converged and is not held by the bits below the word. The integer word reads on average half an LSB below the integrator, which is most of that offset.
 
 ## Model of errors and noise
 
