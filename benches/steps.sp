@@ -98,9 +98,15 @@ Xdco dco_p dco_n ibias kick en en_b settle bs bs_b
 
 .control
 set num_threads=1
-* Most of these operating points fail the direct Newton start and end in gmin
-* stepping anyway, so we go there first: a third less time, the same figures.
-option noopiter
+* ngspice sets the circuit up afresh for every analysis, so no operating point
+* can start from the last one, and from zero half of them fail the direct Newton
+* start. We go straight to gmin stepping and let it step by up to 1000 at a
+* time: about 37 iterations a point at tt in place of 120 to 165, the same point.
+option noopiter gminfactor=1000
+
+* only what the figures read, because writing every node of 64 plots costs
+* more than the analyses
+save v(tank_p) v(tank_n) i(vsp) i(vsn) v(vdda)
 
 * free-running frequency per code and fine state
 * The dco capacitance is taken from its admittance at 24 MHz and turned
