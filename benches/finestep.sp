@@ -95,16 +95,20 @@ save v(tank_p) v(tank_n)
 * one transient per case, the tank voltage written for benches/finestep.py
 * Densities 0.25 and 0.75 run twice, with the pattern a quarter tank period
 * apart, and the script averages the two.
+* Every case starts from rest and runs the whole start-up, because a toggling
+* case's frequency depends on the tank phase at the bs edges (1 to 4 kHz between
+* the two shifts at tt) and the start-up sets that phase. Each transient ends
+* 67 ns, one and a half tank periods, after the window that the script reads.
 alterparam ones = 0
 alterparam shift = 0
 reset
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones0_shift0.txt vd
 
 alterparam ones = 4
 reset
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones4_shift0.txt vd
 
@@ -112,7 +116,7 @@ wrdata finestep_ones4_shift0.txt vd
 alterparam ones = 1
 save v(bs) v(xdco.xfine.charge_b)
 reset
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift0.txt vd
 meas tran bs_top max v(bs) > /dev/null
@@ -124,19 +128,19 @@ echo "pulse_ns = $&pulse_ns"
 
 alterparam shift = 1
 reset
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift1.txt vd
 
 alterparam ones = 3
 reset
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones3_shift1.txt vd
 
 alterparam shift = 0
 reset
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones3_shift0.txt vd
 .endc
