@@ -104,8 +104,8 @@ set num_threads=1
 * time: about 37 iterations a point at tt in place of 120 to 165, the same point.
 option noopiter gminfactor=1000
 
-* only what the figures read, because writing every node of 64 plots costs
-* more than the analyses
+* only what the figures read, because keeping every node in 64 plots took as
+* long as the analyses themselves
 save v(tank_p) v(tank_n) i(vsp) i(vsn) v(vdda)
 
 * free-running frequency per code and fine state

@@ -430,6 +430,13 @@ def test_steps_with_the_fine_polarity_swapped_goes_negative(tmp_path):
     assert run["coarse_to_fine_max"] < 0
 
 
+def test_steps_without_an_operating_point_fails(tmp_path):
+    # gmin stepping is the deck's only route to each point, so a failed one must void the run
+    run = run_deck(tmp_path, "steps", dict(LINEAR_CELLS, **{"spice/pair.spice": "decks_pair_no_op.spice"}), LINEAR)
+    assert run.voided
+    assert "ac simulation(s) aborted" in run.log
+
+
 # driven tank: power and powerdown
 
 MACRO_CELLS = {"spice/comparator.spice": "decks_comparator.spice", "spice/pair.spice": "decks_pair_driven.spice",
