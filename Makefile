@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 CONFIG := signoff/teatouchlock.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout extract layout-png test loop crossed step scan flow logic plots signoff pending clean
+.PHONY: all setup cosim layout extract layout-png test loop crossed crossed-supply step scan flow logic plots signoff pending clean
 
 all: setup cosim layout extract
 
@@ -51,8 +51,12 @@ loop: setup cosim extract
 	signoff sim $(CONFIG) loop --corner tt
 
 # each block's shortest bench at the crossed corners, outside CI; table in build/crossed/results.md
-crossed: setup cosim layout
+crossed: setup cosim layout extract
 	$(VPY) scripts/crossed.py
+
+# the supply corners alone: split supplies and ss at 1.32 V and -20 C
+crossed-supply: setup cosim layout extract
+	$(VPY) scripts/crossed.py --supply
 
 # a locked loop's response to a touch (inductance 0.4 % down, 48 kHz up) in the model
 step: setup

@@ -113,14 +113,16 @@ def figure(text, bench, name):
     return float(match.group(1)) if match else None
 
 
-def main():
+def main(argv):
+    # --supply runs only the supply corners' benches, the device budget and sequences
+    chosen = [entry for entry in BENCHES if "--supply" not in argv or entry[4] is SUPPLY_CORNERS]
     config = write_config()
-    jobs = sorted({(bench, corner[0]) for bench, _, _, _, corners in BENCHES for corner in corners})
+    jobs = sorted({(bench, corner[0]) for bench, _, _, _, corners in chosen for corner in corners})
     with ThreadPoolExecutor(PARALLEL) as pool:
         outputs = dict(zip(jobs, pool.map(lambda job: run(config, *job), jobs)))
 
     rows, failed = [], 0
-    for bench, name, limit, sense, corners in BENCHES:
+    for bench, name, limit, sense, corners in chosen:
         for corner, *_ in corners:
             code, text = outputs[(bench, corner)]
             value = figure(text, bench, name)
@@ -141,4 +143,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
