@@ -38,9 +38,11 @@ The bias current reaches the tail 4.5 times amplified at tail code 108. The dco_
 
 ## Wake-up
 
-The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. The oscillator is kicked three reference cycles later and the comparator clock starts five cycles after the kick, so the first decision comes about 3.7 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at every corner. The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it.
+The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at every corner. The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it.
 
-A touch during a wake moves the frequency by about 48 kHz, far beyond the tracking range. The loop then slips cycles until the macro is powered down, and ready stays high (model, `make step`), so the reading of that wake is wrong. The next wake acquires from reset and reads the touch correctly. A wake should therefore be no longer than one reading.
+When pd rises the tail current and the swing fade out over a few microseconds, so the tank's stored energy does not flow back into vdda. The coarse bank keeps its code through power-down, and rst_n switches every coarse unit on; neither lifts the floating tank. Every device stays inside 1.5 V from gate to any other terminal, 1.4 V from drain to source and 0.3 V of forward junction voltage through wakes, power-down, resets and code changes (sequence bench), except where signoff/pending says otherwise.
+
+A touch during a wake moves the frequency by about 48 kHz, which is 19 to 31 LSB of the control word at fine steps of 330 to 200 kHz. The loop does not re-acquire it within the wake. It stays in tracking with ready high, and 2 ms after the step its word is still 14 to 29 LSB from the new target (model, `make step`, density 0.4, 8 start phases), so the reading of that wake is wrong. The next wake acquires from reset and reads the touch correctly. A wake should therefore be no longer than one reading.
 
 ## Trim
 
@@ -111,7 +113,7 @@ The wake above is the loop bench's wake with the inductance 0.4 % below the trim
 
 ## Layout
 
-The comparator, the cross-coupled pair and the fine DAC are drawn with klayout.db scripts in layout/ and pass DRC and LVS in signoff/core.toml. The pictures are doc/layout_comparator.png, doc/layout_pair.png and doc/layout_finedac.png. The tail DAC, bias, coarse DAC, the fine DAC's pulse leaf and the logic are not drawn.
+The comparator, the cross-coupled pair and the fine DAC with its recharge pulse are drawn with klayout.db scripts in layout/ and pass DRC and LVS in signoff/core.toml. The pictures are doc/layout_comparator.png, doc/layout_pair.png and doc/layout_finedac.png. The tail DAC with its mirror, the coarse DAC and the logic are not drawn yet, and their rows in signoff/core.toml stand in signoff/pending.
 
 ## Limits not met
 
