@@ -72,8 +72,11 @@ make loop      # the whole loop at tt: trim, both cold wakes, lock time and dens
 ```
 
 `make layout extract` builds the drawn blocks' GDS and their extracted netlists, `make test` runs
-the unit tests alone, `make signoff` runs `signoff run signoff/teatouchlock.toml`, and `make
-crossed` runs each block's shortest bench at the crossed corners (build/crossed/results.md).
+the unit tests alone, `make signoff` runs `signoff run signoff/teatouchlock.toml`, `make
+crossed` runs each block's shortest bench at the crossed corners (build/crossed/results.md), and
+`make crossed-supply` runs only the supply corners (vdda 1.32 V with vddd 1.08 V, the reverse, and ss
+at 1.32 V and -20 C) for the comparator, swing, sequence and power-down benches. `make scan` runs the
+model's lock grid in density steps of 0.005 for the rate of wakes that fall back to the search.
 `make step` runs the model's response to a touch, `make logic` the logic bench and reset test,
 `make flow` the OpenROAD flow of the logic, and `make plots` makes the datasheet's plots from
 signoff runs of the steps, loop and model benches (it installs matplotlib into build/venv).
@@ -88,26 +91,29 @@ that group whose density is nearest 0.4. tests/test_loop_model.py runs the rule 
 27 MHz inside the coarse range, where it ends at 24 MHz.
 
 The codes (coarse, tail, kp, ki) are latched at pd release. Every wake starts the filter from its reset
-state, so a trim or a change of codes takes effect at the next wake. The tracking pins are kp = 9 and
+state, so a trim or a change of codes takes effect at the next wake. The coarse bank takes the new code
+one reference cycle after the bias is enabled and keeps it through power-down, and rst_n switches every
+coarse unit on, so the floating tank is never lifted by units turning off. The tracking pins are kp = 9 and
 ki = 9 (one word LSB and 1/64 of it); the model's lock figures hold for those.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool that this project needs and does not contain.
 It judges the two configurations in `signoff/`, each including a locked copy of its limits:
-teatouchlock.toml holds the specification's table, with the drawn blocks simulated from their
-extracted netlists, and core.toml holds the drawn comparator, pair and fine DAC to DRC, LVS and one
-row each. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+teatouchlock.toml holds the specification's table and the project's own rows, with the drawn blocks
+simulated from their extracted netlists, and core.toml holds the five analog leaves to DRC, LVS and
+one row each. The comparator, pair and fine DAC are drawn; the coarse DAC and the tail DAC are not yet,
+and their core rows stand in signoff/pending. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block: comparator, pair, taildac, bias, coarsedac, finedac, finepulse; dco and analog_top only connect them |
+| spice/ | one hand-written subcircuit a block: comparator, pair, taildac (with its mirror), coarsedac (with the off level), finedac (with its recharge pulse); dco and analog_top only connect them |
 | layout/ | one klayout.db script a drawn block (comparator, pair, finedac), building the GDS into build/gds |
 | rtl/ | the loop logic in SystemVerilog: divider, sequencer, loopfilter, dsm and the top |
-| benches/ | ngspice decks (comparator, comparator_noise, dco_noise, startup, steps, finestep, loading, power, powerdown, swing, tail_lsb, fineloss), the loop and model benches and their measurements, the logic bench and reset test, the flow bench, the bench coil, reference and logic wrapper |
+| benches/ | ngspice decks (comparator, comparator_noise, dco_noise, startup, steps, finestep, loading, power, powerdown, swing, tail_lsb, fineloss), the loop, sequence and model benches and their measurements, the device budget of every MOS device from the simulated netlist (devices.py), the logic bench and reset test, the flow bench, the bench coil, reference and logic wrapper |
 | model/ | the behavioural loop model, bit for bit with the RTL, its noise model and the logic bench's vectors |
 | flow/ | the OpenROAD flow's configuration and constraints for the logic |
 | scripts/ | the d_cosim build, the finger merge of the extracted netlists, the crossed-corner runs, the flow, the layout pictures and the datasheet's plots |
