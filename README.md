@@ -25,41 +25,52 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 
 ## Results
 
-doc/datasheet.md has the full results table, the plots and the limits that are not met, each figure
-with its run and its view. Run A is `.ci/run` on a clean clone of commit 8a5f56d (44.7 minutes), which
-runs `signoff run` on both configurations over the three corners and the 30 fixed-seed mismatch
-samples where a row asks for them, on the design before the bias diode went to 24 units at 40 uA.
-Run B is `signoff sim` of single benches, one corner at a time, on the present design. Every bench
-simulates the extracted comparator, pair and fine DAC.
+doc/datasheet.md has the results table with each figure's run and view, the plots and the limits
+that are not met. Run A is `.ci/run` on a clean clone of commit df6e779 with an empty HOME, in a
+cpuacct cgroup. It had not finished when this README was written: the figures below from run A are
+the benches that had ended after 60 minutes, and its loop bench ran with its simulations reniced by
+hand for the last 33 minutes, because the time-outs of that commit (loop 60 minutes) were too short
+for the loaded machine. The time-outs were raised after it (loop 100, sequence 60, model 45, swing
+40 minutes), and the rest of the table comes from run B, `signoff sim` of single benches on a working
+copy with the same circuits, one corner at a time. Every bench simulates the extracted comparator,
+pair and fine DAC and the schematics of the tail and coarse DACs.
 
 | row | limit | figure (worst over corners and samples) | run | view |
 |---|---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt (24.0 us ss_cold and ff_hot) | B | whole loop |
-| startup_margin | at least 2 | 3.60 at ss_cold, 30 samples | B | extracted pair |
-| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 | A | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 | B | extracted core |
-| analog_power | at most 360 uW | 344.1 uW at tt | B | extracted core |
-| powerdown_current | at most 1 uA | 0.109 uA at ff_hot | B | extracted core |
-| resolution | at most 41 Hz rms | 35.9 Hz at ss_cold (34.9 tt, 32.6 ff_hot), worst of five densities | B | model |
-| function_typical | 0.12 to 0.30 | 0.203 at tt | B | whole loop |
-| function_locked | at most 5 kHz | 1.20 kHz at ss_cold | B | whole loop |
-| model_agreement | at most 5 % of the fine span | 1.56 % at ff_hot | B | model against the whole loop |
-| dither_criterion | at least 1 | 2.00 at every corner | B | model |
-| logic_bench, logic_reset | 0 | 0 failures in 28,661 vectors, 0 unknown bits | A | RTL in Icarus |
-| flow_routing and the four slack rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | A | routed logic |
-| fine_step_agreement (the project's own) | at most 2 % | 0.63 % at ss_cold | B | extracted fine DAC |
+| lock_time | at most 30 us | 35.00 us at ss_cold, not met (28.67 us tt, 19.33 us ff_hot) | A | whole loop |
+| startup_margin | at least 2 | 3.59 at ss_cold, 30 samples | A | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner | A | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.484 at ff_hot, 30 samples a corner | A | extracted fine DAC |
+| analog_power | at most 360 uW | 343.9 uW at tt, tracking after ready | B | extracted core |
+| powerdown_current | at most 1 uA | 0.280 uA at ff_hot | A | extracted core |
+| function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop |
+| function_locked | at most 5 kHz | 2.59 kHz at ss_cold (1.38 tt, 1.47 ff_hot) | A | whole loop |
+| model_agreement | at most 5 % of the fine span | 0.68 % at ff_hot (0.59 tt, 0.10 ss_cold) | A | model against the whole loop |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | A | RTL in Icarus |
+| tank_loading (stretch) | at most 5 % | 2.92 % at ss_cold | A | schematic banks |
+| device_voltage_margin (own) | at least 0 V | 0.0078 V at ff_hot (0.125 tt, 0.211 ss_cold) | B | extracted fine DAC |
+| sequence rows (own) | see signoff/pending | device margin -0.022 V at ff_hot; forward at most 0.20 V; vdda current -0.16 uA at ss_cold; first decision 51 kHz at ss_cold | B | whole macro |
+| fine_step_agreement (own) | at most 2 % | 0.47 % at tt | B | extracted fine DAC |
 
-CI runs all four planted faults: the fine DAC's MIM plates reversed (core LVS), the coarse DAC's LSB
-at twice its area (coarse_step_ratio), the fine DAC's recharge-pulse resistor ten times too long
-(fine_step_agreement) and the delta-sigma carry from the wrong bit (logic_bench).
+resolution, dither_criterion, the flow rows and the four planted faults had not finished in run A;
+their last figures from a finished CI are those of the previous design in doc/datasheet.md. The
+planted faults are the fine DAC's MIM plates reversed (core LVS), the coarse DAC's LSB at twice its
+area (coarse_step_ratio), the fine DAC's recharge-pulse resistor ten times too long, drawn and in the
+schematic (fine_step_agreement), and the delta-sigma carry from the wrong bit (logic_bench).
 
 A locked loop's response to a touch comes from `make step` (the model, a loop at density 0.4 and a
-48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it slips cycles in runs
-of about 30 decisions, which never reach the run limit of 100, and 2 ms after the step the word is
-still 14 to 29 LSB from its target at fine steps of 200, 240 and 330 kHz (build/step/results.txt).
-The next wake acquires from reset. A slip rule tried for this was withdrawn (doc/design_notes.md).
+48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it stays in tracking with
+ready high, and 2 ms after the step the word is still 14 to 29 LSB from its target at fine steps of
+330 to 200 kHz (build/step/results.txt). The next wake acquires from reset.
 
 What is not met or not built stands in `signoff/pending`, which CI prints at the end of every run.
+
+## CI run time
+
+Run A used 421 CPU-minutes in its first 60 minutes of wall time on 8 cores (cpuacct cgroup), with the
+loop bench, the sequence bench, the model and flow benches and the planted faults still to finish, so
+the whole run exceeds the 200 CPU-minutes that a 2-core machine allows. The loop bench took 3220 to
+3447 s a corner in it (trim 1087 to 1489 s). This stands in signoff/pending.
 
 ## Using it
 
@@ -123,7 +134,9 @@ everything that failed stands in `signoff/pending` with its reason.
 
 ## Bench wall times
 
-Single thread, one sample, while other runs shared the machine (finding R13 of the design review).
+Single thread, one sample, while other runs shared the machine (finding R13 of the design review). The
+table is from the design before the off level; in the CI run of df6e779 the loop bench took 3220 to
+3447 s a corner and the sequence bench about 20 to 25 minutes a corner under signoff sim.
 
 | bench | wall time |
 |---|---|

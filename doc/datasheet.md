@@ -56,34 +56,42 @@ The plot shows the free-running frequency with the fine capacitor off at every c
 
 Every figure names its run and its view. The runs are:
 
-- A: `.ci/run` on a clean clone of commit 8a5f56d. It runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml, every row at its corners and its 30 fixed-seed mismatch samples, and took 44.7 minutes. That design had the bias diode five units wide at 10 uA and tail code 90.
-- B: `signoff sim` of single benches on the present design, which also made the plots (bias diode 24 units wide at 40 uA, tail code 108), one corner at a time, with the extracted comparator, pair and fine DAC and the other blocks' schematics, nominal sample unless samples are named. Rows that B did not rerun keep their run A figure; they are the comparator, the logic and the flow, which do not depend on the bias, and the loading stretch row.
+- A: `.ci/run` on a clean clone of commit df6e779 (the off level, the merged leaves and the redrawn fine DAC), which runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml. It had not finished when this page was written; the figures from A are those of the benches that had ended, with every row at its corners and 30 fixed-seed mismatch samples where it asks for them.
+- B: `signoff sim` of single benches on a working copy with the same circuits, one corner at a time, nominal sample.
+- C: the previous CI run on the design before the off level (commit 8a5f56d, 44.7 minutes), for rows that A had not reached. The plots are from that design too.
 
 | row | limit | figure (worst over corners and samples) | run | view |
 |---|---|---|---|---|
-| lock_time | at most 30 us | 28.3 us at tt (24.0 us ss_cold, 24.0 us ff_hot) | B | whole loop, extracted core |
-| startup_margin | at least 2 | 3.60, ss_cold, 30 samples from 3.60 to 3.64 | B | extracted pair |
-| comparator_regeneration | at most 10 ns | 4.33 ns, ss_cold sample 22 (90 values from 2.47 ns) | A | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484, ff_hot sample 27 (30 values from 0.480) | B | extracted pair and fine DAC |
-| analog_power | at most 360 uW | 344.1 uW at tt | B | extracted core |
-| powerdown_current | at most 1 uA | 0.109 uA at ff_hot | B | extracted core |
-| resolution | at most 41 Hz rms | 35.9 Hz at ss_cold (34.9 Hz tt, 32.6 Hz ff_hot), worst of five densities | B | model from block simulations |
-| function_typical | 0.12 to 0.30 | 0.203 at tt | B | whole loop, extracted core |
-| function_locked | at most 5 kHz | 1.20 kHz at ss_cold (1.14 kHz tt, 0.14 kHz ff_hot) | B | whole loop, extracted core |
-| model_agreement | at most 5 % of the fine span | 1.56 % at ff_hot (0.98 % tt, 0.39 % ss_cold) | B | model against the whole loop |
-| dither_criterion | at least 1 | 2.00 at every corner | B | model |
-| logic_bench | 0 failures | 0 in 28,661 vectors | A | RTL in Icarus |
+| lock_time | at most 30 us | 35.00 us at ss_cold, not met (28.67 us tt, 19.33 us ff_hot) | A | whole loop, extracted core |
+| startup_margin | at least 2 | 3.59, ss_cold, 30 samples | A | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner (2.81 ns tt, 2.58 ns ff_hot) | A | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.484 at ff_hot, 30 samples a corner (0.482 tt, 0.483 ss_cold) | A | extracted pair and fine DAC |
+| analog_power | at most 360 uW | 343.9 uW at tt, kp = ki = 9, 13 reference periods after ready | B | extracted core |
+| powerdown_current | at most 1 uA | 0.280 uA at ff_hot | A | extracted core |
+| resolution | at most 41 Hz rms | 35.9 Hz at ss_cold | C | model from block simulations |
+| function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop, extracted core |
+| function_locked | at most 5 kHz | 2.59 kHz at ss_cold (1.38 kHz tt, 1.47 kHz ff_hot) | A | whole loop, extracted core |
+| model_agreement | at most 5 % of the fine span | 0.68 % at ff_hot (0.59 % tt, 0.10 % ss_cold) | A | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 at every corner | C | model |
+| logic_bench | 0 failures | 0 | A | RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | A | RTL in Icarus |
-| flow_routing | 0 violations | 0 | A | routed logic, stock OpenROAD flow |
-| flow setup and hold slack, slow | at least 0 ns | 16.69 ns and 0.287 ns | A | routed logic with its parasitics |
-| flow setup and hold slack, fast | at least 0 ns | 18.60 ns and 0.122 ns | A | routed logic with its parasitics |
-| fine_step_agreement (the project's own) | at most 2 % | 0.63 % at ss_cold (0.18 % tt, 0.03 % ff_hot) | B | extracted fine DAC, finestep deck as the model bench runs it |
-| tank_loading (stretch) | at most 5 % | 2.93 % at ss_cold | A | extracted fine DAC |
-| resolution_stretch | at most 20.5 Hz rms | 35.9 Hz, not met | B | model |
+| flow rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | C | routed logic |
+| fine_step_agreement (own) | at most 2 % | 0.47 % at tt | B | extracted fine DAC |
+| device_voltage_margin (own) | at least 0 V | 0.0078 V at ff_hot (0.125 V tt, 0.211 V ss_cold) | B | extracted fine DAC, DCO |
+| sequence_device_margin (own) | at least 0 V | -0.022 V at ff_hot, not met (0.073 V tt, 0.170 V ss_cold) | B | whole macro |
+| sequence_forward_junction (own) | at most 0.3 V | 0.202 V at ff_hot (0.191 V tt, 0.174 V ss_cold) | B | whole macro |
+| sequence_vdda_current (own) | at least 0 uA | -0.16 uA at ss_cold, not met (0.054 uA tt, 0.277 uA ff_hot) | B | whole macro |
+| first_decision_error (own) | at most 5 kHz | 50.9 kHz at ss_cold, not met (13.1 kHz tt, 0.62 kHz ff_hot) | B | whole macro |
+| tank_loading (stretch) | at most 5 % | 2.92 % at ss_cold | A | schematic banks |
+| resolution_stretch | at most 20.5 Hz rms | 35.9 Hz, not met | C | model |
 
-The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passes DRC and LVS for all three blocks and its rows over 30 samples: regeneration 3.02 ns, start-up margin 3.57 and step ratio 0.483. Four planted faults are in CI: the fine DAC's MIM plates reversed (caught by LVS in run A), the coarse DAC's LSB at twice its area (coarse_step_ratio, run A), the delta-sigma carry from the wrong bit (logic_bench, run A), and the fine DAC's recharge-pulse resistor drawn ten times too long, which stretches the pulse to 40.6 ns and makes the fine step at density 0.25 5.8 % larger than at 0.75 (finestep bench at tt, signoff sim on the design just before the bias went to 40 uA, which the pulse does not depend on), against the 2 % of fine_step_agreement.
+Before the off level (commit aa092fa), the sequence bench at ff_hot read -0.587 V of device margin, 0.294 V of forward junction voltage, -24.9 uA back into vdda over 100 ns and 30.6 kHz at the first decision, and at tt -0.400 V, 0.600 V, -15.8 uA and 26.0 kHz (run B on that design).
 
-Three benches are not rows and run under `signoff sim` only. The tail_lsb bench holds the tail at its balanced voltage and reads 1.985 uA a step at tt, 1.55 uA at ss_cold and 2.45 uA at ff_hot, with the INL within 1.01 LSB and the DNL within 0.03 LSB. The fineloss bench reads the tank loss of bs toggling at 1010 as 0.83 % of Rp at tt, 0.82 % at ss_cold and 0.93 % at ff_hot, averaged over time. The swing bench reads the device voltages and the pair's saturation at the steady swing; its figures are under Limits not met.
+The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passed DRC, LVS and extraction for the comparator, pair and redrawn fine DAC; its rows had not finished when this page was written. The coarse DAC and the tail DAC are not drawn, and their core rows stand in signoff/pending. Four planted faults are in CI: the fine DAC's MIM plates reversed (LVS), the coarse DAC's LSB at twice its area (coarse_step_ratio), the delta-sigma carry from the wrong bit (logic_bench), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic, which put fine_step_agreement at 3.75 % at tt and 4.51 % at ff_hot in a copy with the fault (finestep.py on the written waveforms, before the pulse measurement moved to density 0.75).
+
+Three benches run under `signoff sim` only. The tail_lsb bench holds the tail at its balanced voltage and reads 1.985 uA a step at tt, 1.55 uA at ss_cold and 2.45 uA at ff_hot. The fineloss bench reads the tank loss of bs toggling at 1010 as 1.54 % of Rp at tt and 1.43 % at ff_hot (schematic, run B). The swing bench holds every MOS device of the DCO to the device budget over five 5 us transients (codes 0 and 31, bs low, high and toggling) and is the device_voltage_margin row.
+
+The model figures and the plots below are from run C, on the design before the off level; the model bench had not finished in run A.
 
 The model bench (benches/model.py) runs its own block simulations at each corner: the fine step from toggling transients at densities 0.25 and 0.75, the comparator's input-referred noise from .noise turned into time error at the tank slope, and the DCO's noise from .noise at a frozen operating point with the tail current's flicker through the measured pushing. Both noise figures are estimates from .noise. The model then runs the loop, bit for bit with the RTL, for one second at each of densities 0.25, 1/3, 0.4, 0.4922 and 0.5 and decimates bs with a sinc2 of decimation 333, whose noise bandwidth is 3 kHz.
 
@@ -119,11 +127,14 @@ The comparator, the cross-coupled pair and the fine DAC with its recharge pulse 
 
 | row or item | figure | reason |
 |---|---|---|
-| resolution_stretch | 35.9 Hz rms in 3 kHz at ss_cold (stretch limit 20.5) | the tail current's flicker through the pushing and the loop's tracking error near simple fractions of the fine step |
-| device voltages | 1.70 V drain to gate on an off coarse switch and drain to source on its clamp at ff_hot, 1.56 V drain to source on a fine-DAC clamp, against 1.6 V and 1.5 V | the off units' nodes sit at vdda and ride the tank swing (swing bench, run B) |
-| pair out of triode at the peak swing | -320 to -554 mV of margin at every corner and coarse code | a complementary pair leaves triode only below about 0.15 V of swing (swing bench, run B) |
-| loop bench wall time | 27 to 28 minutes a corner in run A, 15.6 to 18.7 alone | the kit's transistor models at a 0.2 ns step, with every CI simulation sharing eight cores |
+| lock_time at ss_cold | 35.00 us (run A) | the trim's fine step of 257 kHz leaves the lock test 0.391 LSB of tolerance after the model's window proof |
+| sequence rows | see the table above | the comparator's precharged nodes 0.2 V above vdda at ff_hot, the fine DAC's off nodes not settled at the first decision, a small back-flow into vdda at ss_cold |
+| fine DAC toggling loss | 1.54 % of Rp at tt (fineloss bench, run B) | the recharge holds each node's lowest point at 0.2 V, which leaves energy on the MIMs |
+| voff under a toggling bs | 0.524 V at tt | the fine DAC's recharge and bias line take their last charge from voff |
+| tail step | 1.55 to 2.45 uA over the corners | an uncascoded tail, as the specification asks |
+| resolution_stretch | 35.9 Hz rms in 3 kHz (stretch limit 20.5) | the tail current's flicker through the pushing and the loop's tracking error near simple fractions of the fine step |
+| CI run time | over 421 CPU-minutes | see the README |
 | touch within a wake | not re-acquired until the next wake | runs of slipped cycles never reach the run limit (doc/logic.md) |
-| lock in the model's grid | one case of 556 locks at 95.4 us at a fine step of 213.0 kHz with 5 ps of noise (loop bench's window proof at ff_hot, run B) | it reaches the run limit at density 0.1 and goes back to the search |
+| lock in the model's grid | 0.04 to 0.31 % of wakes fall back to the search (make scan) | the run limit is reached in tracking at a few densities |
 
-signoff/pending lists every open item with its reason, including a check that was not made (a 1 ms transistor run).
+signoff/pending lists every open item with its reason, including checks that were not made (the crossed supply corners, a 1 ms transistor run).
