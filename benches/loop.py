@@ -160,7 +160,8 @@ def trim(env, pool):
 
     def measure_code(code):
         runs = [pool.submit(lambda fine=fine: free_running_hz(
-            ngspice(env["folder"] / f"trim_{code:02d}_{fine}", trim_deck(env, code, fine)))) for fine in (0, 1)]
+            ngspice(env["folder"] / f"trim_{code:02d}_{fine}", trim_deck(env, code, fine), urgent=True)))
+                for fine in (0, 1)]
         f_off, f_on = (run.result() for run in runs)
         found[code] = (f_off, f_on, measure.trim_density(f_off, f_on))
         print(f"trim code {code}: {f_off / 1e6:.5f} MHz fine off, {f_on / 1e6:.5f} MHz fine on, "
@@ -211,7 +212,7 @@ def model_stepped_density(f_off, f_on, inductance):
 
 
 def wake_run(env, code, inductance, label):
-    return ngspice(env["folder"] / f"wake_{label}", wake_deck(env, code, inductance))
+    return ngspice(env["folder"] / f"wake_{label}", wake_deck(env, code, inductance), urgent=True)
 
 
 def wake_figures(env, folder, label, tolerance):
