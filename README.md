@@ -70,7 +70,11 @@ What is not met or not built stands in `signoff/pending`, which CI prints at the
 Run A used 421 CPU-minutes in its first 60 minutes of wall time on 8 cores (cpuacct cgroup), with the
 loop bench, the sequence bench, the model and flow benches and the planted faults still to finish, so
 the whole run exceeds the 200 CPU-minutes that a 2-core machine allows. The loop bench took 3220 to
-3447 s a corner in it (trim 1087 to 1489 s). This stands in signoff/pending.
+3447 s a corner in it (trim 1087 to 1489 s), and finestep and power ran past their 30-minute
+time-outs with about twenty simulations sharing the eight cores. The time-outs now come from that run
+(loop 100, model 75, sequence, finestep, power and the drawn core's benches 60, flow 45, swing 40
+minutes), and the whole-loop simulations ask for a higher scheduling priority, because they set the
+wall time. Neither change was run through a whole CI in this session. This stands in signoff/pending.
 
 ## Using it
 
