@@ -117,7 +117,10 @@ def main(argv):
     # --supply runs only the supply corners' benches, the device budget and sequences
     chosen = [entry for entry in BENCHES if "--supply" not in argv or entry[4] is SUPPLY_CORNERS]
     config = write_config()
-    jobs = sorted({(bench, corner[0]) for bench, _, _, _, corners in chosen for corner in corners})
+    # longest first, so the short benches fill the cores at the end
+    order = {"sequence": 0, "loop": 0, "swing": 1, "finestep": 1}
+    jobs = sorted({(bench, corner[0]) for bench, _, _, _, corners in chosen for corner in corners},
+                  key=lambda job: (order.get(job[0], 2), job))
     with ThreadPoolExecutor(PARALLEL) as pool:
         outputs = dict(zip(jobs, pool.map(lambda job: run(config, *job), jobs)))
 
