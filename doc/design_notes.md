@@ -409,3 +409,18 @@ finestep bench voided its runs, because its pulse measurement at density 0.25 fo
 before the next rising bs. The pulse is now measured at density 0.75, where the next rising bs cuts
 it off. In a copy with the fault, finestep.py on the written waveforms read 3.75 % at tt, 4.51 % at
 ff_hot and 1.42 % at ss_cold.
+
+## CI run time
+
+**The loaded CI run killed benches that had run in time before.** In the CI run of df6e779 about
+twenty simulations shared eight cores, the loop bench took 54 to 57 minutes a corner, and finestep,
+power and the model bench ran past their time-outs of 30 minutes. The coarse DAC's 71 devices and the
+fine DAC's 14 roughly doubled the cost of a whole-loop step. The time-outs now come from that run, and
+the whole-loop simulations ask for a higher scheduling priority, because they are the longest chain.
+The run had used 436 CPU-minutes after 62 minutes of wall time, against a budget of 200.
+
+**The lock at ss_cold moved past 30 us with the new trim code.** With the off level the ss_cold trim
+picks code 20, whose fine step of 257 kHz gives the model's window proof a gap of 1.609 LSB with 5 ps
+of random time error, so the wake had to hold within 0.391 LSB of its final mean. Its word stayed at
+104 from ready and moved to 105 at cycle 104, which put the lock at 35.0 us. The same grid with the kick
+one cycle earlier gives 1.594 LSB, so the extra wake cycle is not the cause.
