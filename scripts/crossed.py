@@ -37,7 +37,8 @@ CORNERS = PROCESS_CORNERS + SUPPLY_CORNERS
 
 # bench, figure, limit, sense, corners
 BENCHES = [
-    ("comparator", "regen_ns", 10.0, "max", CORNERS),
+    ("comparator", "regen_ns", 10.0, "max", PROCESS_CORNERS),
+    ("comparator", "regen_ns", 10.0, "max", SUPPLY_CORNERS),
     ("startup", "margin", 2.0, "min", PROCESS_CORNERS),
     ("steps", "coarse_to_fine_max", 0.6, "max", PROCESS_CORNERS),
     ("finestep", "step_mismatch_pct", 2.0, "max", PROCESS_CORNERS),

@@ -119,6 +119,20 @@ The left plot is the spectrum of bs times the fine step from the one-second run 
 
 The wake above is the loop bench's wake with the inductance 0.4 % below the trim point at tt (run B, extracted core). The tank's amplitude has settled 3 us after pd falls. The control word is loaded at the end of the estimate, 28 us after pd falls, and then tracks within one LSB. The bottom trace is the 64-cycle mean of bs.
 
+### Supply corners
+
+`make crossed-supply` on a working copy with the same circuits as commit 82eec03 (signoff sim, one nominal run a bench and corner, extracted comparator, pair and fine DAC). analog_high is tt and 27 C with vdda 1.32 V and vddd 1.08 V, digital_high the reverse, and ss_high_cold is ss at 1.32 V and -20 C with wcs passives, where the swing is largest.
+
+| figure | analog_high | digital_high | ss_high_cold | limit |
+|---|---|---|---|---|
+| comparator.regen_ns | 2.77 | 2.79 | 3.80 | at most 10 |
+| swing.device_voltage_margin_v | 0.027 | 0.160 | 0.005 | at least 0 |
+| sequence.device_margin_v | -0.053, missed | 0.051 | -0.077, missed | at least 0 |
+| sequence.forward_v | 0.210 | 0.174 | 0.216 | at most 0.3 |
+| sequence.vdda_least_ua | 0.352 | 0.044 | -0.154, missed | at least 0 |
+| sequence.first_decision_error_khz | 13.4, missed | 16.0, missed | 10.6, missed | at most 5 |
+| powerdown.analog_ua | 0.359 | 0.048 | 0.035 | at most 1 |
+
 ## Layout
 
 The comparator, the cross-coupled pair and the fine DAC with its recharge pulse are drawn with klayout.db scripts in layout/ and pass DRC and LVS in signoff/core.toml. The pictures are doc/layout_comparator.png, doc/layout_pair.png and doc/layout_finedac.png. The tail DAC with its mirror, the coarse DAC and the logic are not drawn yet, and their rows in signoff/core.toml stand in signoff/pending.
