@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 CONFIG := signoff/teatouchlock.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout extract layout-png test loop crossed crossed-supply step scan flow logic plots signoff pending clean
+.PHONY: all setup cosim layout extract layout-png test loop long-wake crossed crossed-supply step scan flow logic plots signoff pending clean
 
 all: setup cosim layout extract
 
@@ -49,6 +49,11 @@ test: setup
 # whole loop at tt: trim, both cold wakes, lock time and densities
 loop: setup cosim extract
 	signoff sim $(CONFIG) loop --corner tt
+
+# the 1 ms record at tt (about three hours of one core): the lock row's window
+# against the settled word of the same wake and the model's; results in build/long_wake
+long-wake: setup cosim extract
+	signoff sim benches/long_wake.toml long_wake --corner tt --out build/long_wake
 
 # each block's shortest bench at the crossed corners, outside CI; table in build/crossed/results.md
 crossed: setup cosim layout extract

@@ -108,10 +108,17 @@ wrdata trim.txt differential
 """
 
 
-def wake_deck(env, code, inductance):
+WAVEFORM = "save v(tank_p) v(tank_n) v(clk_cmp)"
+WRITE = """let differential = v(tank_p) - v(tank_n)
+set wr_singlescale
+wrdata wake.txt differential v(clk_cmp)"""
+
+
+def wake_deck(env, code, inductance, wake_us=WAKE_US, waveform=True):
+    """A cold wake; without the waveform only the logic's trace is kept (the long record)."""
     level = env["vddd"]
     pd_ns = PD_RELEASE_US * 1e3
-    stop_us = PD_RELEASE_US + WAKE_US
+    stop_us = PD_RELEASE_US + wake_us
     logic = (ROOT / "benches/lib/logic.spice").read_text().replace("$ROOT", str(ROOT))
     return f"""* teatouchlock cold wake, code {code}, inductance {inductance:.4e}
 {common(env, inductance)}
@@ -127,11 +134,9 @@ Rpd pd_src pd 1k
 
 .control
 set num_threads=1
-save v(tank_p) v(tank_n) v(clk_cmp)
+{WAVEFORM if waveform else "save v(clk_cmp)"}
 tran {STEP_NS}n {stop_us}u 0 {STEP_NS}n
-let differential = v(tank_p) - v(tank_n)
-set wr_singlescale
-wrdata wake.txt differential v(clk_cmp)
+{WRITE if waveform else ""}
 .endc
 .end
 """
