@@ -31,69 +31,66 @@ VBN tank_n bank_n 0
 VFP tank_p fine_p 0
 VFN tank_n fine_n 0
 
-* control bits, bench sources into kit cells
-* Each bit source drives a buffer and an inverter through 1 kohm, so the
-* blocks see real cell outputs and the complement comes from a real cell.
+* control bits, static through the bench: each line is a source behind the
+* 1.5 kohm output resistance of the kit cell that drives it, and a complement
+* follows its bit through a controlled source, as in the steps bench.
 VEN en_in 0 {vdd}
-REN en_in en_drv 1k
-XBEN en en_drv vddd 0 sg13g2_buf_1
-XIEN en_b en_drv vddd 0 sg13g2_inv_1
-XBSETTLE settle settle_drv vddd 0 sg13g2_buf_1
-VSETTLE settle_in 0 0
-RSETTLE settle_in settle_drv 1k
-VKICK kick_in 0 {vdd}
-RKICK kick_in kick_drv 1k
-XBKICK kick kick_drv vddd 0 sg13g2_buf_1
+EEN en_s 0 en_in 0 1
+REN en_s en 1.5k
+EENB en_b_s 0 vddd en_in 1
+RENB en_b_s en_b 1.5k
+VSETTLE settle_s 0 0
+RSETTLE settle_s settle 1.5k
+VKICK kick_s 0 {vdd}
+RKICK kick_s kick 1.5k
 VBS bs_in 0 {vdd*fine_on}
-RBS bs_in bs_drv 1k
-XBBS bs bs_drv vddd 0 sg13g2_buf_1
-XIBS bs_b bs_drv vddd 0 sg13g2_inv_1
+EBS bs_s 0 bs_in 0 1
+RBS bs_s bs 1.5k
+EBSB bs_b_s 0 vddd bs_in 1
+RBSB bs_b_s bs_b 1.5k
 
 VC0 c0_in 0 {vdd*(floor(coarse_code/1)-2*floor(coarse_code/2))}
 VC1 c1_in 0 {vdd*(floor(coarse_code/2)-2*floor(coarse_code/4))}
 VC2 c2_in 0 {vdd*(floor(coarse_code/4)-2*floor(coarse_code/8))}
 VC3 c3_in 0 {vdd*(floor(coarse_code/8)-2*floor(coarse_code/16))}
 VC4 c4_in 0 {vdd*(floor(coarse_code/16)-2*floor(coarse_code/32))}
-RC0 c0_in c0_drv 1k
-RC1 c1_in c1_drv 1k
-RC2 c2_in c2_drv 1k
-RC3 c3_in c3_drv 1k
-RC4 c4_in c4_drv 1k
-XBC0 coarse0 c0_drv vddd 0 sg13g2_buf_1
-XBC1 coarse1 c1_drv vddd 0 sg13g2_buf_1
-XBC2 coarse2 c2_drv vddd 0 sg13g2_buf_1
-XBC3 coarse3 c3_drv vddd 0 sg13g2_buf_1
-XBC4 coarse4 c4_drv vddd 0 sg13g2_buf_1
-XIC0 coarse0_b c0_drv vddd 0 sg13g2_inv_1
-XIC1 coarse1_b c1_drv vddd 0 sg13g2_inv_1
-XIC2 coarse2_b c2_drv vddd 0 sg13g2_inv_1
-XIC3 coarse3_b c3_drv vddd 0 sg13g2_inv_1
-XIC4 coarse4_b c4_drv vddd 0 sg13g2_inv_1
+EC0 c0_s 0 c0_in 0 1
+RC0 c0_s coarse0 1.5k
+ECB0 cb0_s 0 vddd c0_in 1
+RCB0 cb0_s coarse0_b 1.5k
+EC1 c1_s 0 c1_in 0 1
+RC1 c1_s coarse1 1.5k
+ECB1 cb1_s 0 vddd c1_in 1
+RCB1 cb1_s coarse1_b 1.5k
+EC2 c2_s 0 c2_in 0 1
+RC2 c2_s coarse2 1.5k
+ECB2 cb2_s 0 vddd c2_in 1
+RCB2 cb2_s coarse2_b 1.5k
+EC3 c3_s 0 c3_in 0 1
+RC3 c3_s coarse3 1.5k
+ECB3 cb3_s 0 vddd c3_in 1
+RCB3 cb3_s coarse3_b 1.5k
+EC4 c4_s 0 c4_in 0 1
+RC4 c4_s coarse4 1.5k
+ECB4 cb4_s 0 vddd c4_in 1
+RCB4 cb4_s coarse4_b 1.5k
 
-VT0 t0_in 0 {vdd*(floor(tail_code/1)-2*floor(tail_code/2))}
-VT1 t1_in 0 {vdd*(floor(tail_code/2)-2*floor(tail_code/4))}
-VT2 t2_in 0 {vdd*(floor(tail_code/4)-2*floor(tail_code/8))}
-VT3 t3_in 0 {vdd*(floor(tail_code/8)-2*floor(tail_code/16))}
-VT4 t4_in 0 {vdd*(floor(tail_code/16)-2*floor(tail_code/32))}
-VT5 t5_in 0 {vdd*(floor(tail_code/32)-2*floor(tail_code/64))}
-VT6 t6_in 0 {vdd*(floor(tail_code/64)-2*floor(tail_code/128))}
-VT7 t7_in 0 {vdd*(floor(tail_code/128)-2*floor(tail_code/256))}
-RT0 t0_in t0_drv 1k
-RT1 t1_in t1_drv 1k
-RT2 t2_in t2_drv 1k
-RT3 t3_in t3_drv 1k
-RT4 t4_in t4_drv 1k
-RT5 t5_in t5_drv 1k
-RT6 t6_in t6_drv 1k
-RT7 t7_in t7_drv 1k
-XBT0 tail0 t0_drv vddd 0 sg13g2_buf_1
-XBT1 tail1 t1_drv vddd 0 sg13g2_buf_1
-XBT2 tail2 t2_drv vddd 0 sg13g2_buf_1
-XBT3 tail3 t3_drv vddd 0 sg13g2_buf_1
-XBT4 tail4 t4_drv vddd 0 sg13g2_buf_1
-XBT5 tail5 t5_drv vddd 0 sg13g2_buf_1
-XBT6 tail6 t6_drv vddd 0 sg13g2_buf_1
-XBT7 tail7 t7_drv vddd 0 sg13g2_buf_1
+VT0 t0_s 0 {vdd*(floor(tail_code/1)-2*floor(tail_code/2))}
+RT0 t0_s tail0 1.5k
+VT1 t1_s 0 {vdd*(floor(tail_code/2)-2*floor(tail_code/4))}
+RT1 t1_s tail1 1.5k
+VT2 t2_s 0 {vdd*(floor(tail_code/4)-2*floor(tail_code/8))}
+RT2 t2_s tail2 1.5k
+VT3 t3_s 0 {vdd*(floor(tail_code/8)-2*floor(tail_code/16))}
+RT3 t3_s tail3 1.5k
+VT4 t4_s 0 {vdd*(floor(tail_code/16)-2*floor(tail_code/32))}
+RT4 t4_s tail4 1.5k
+VT5 t5_s 0 {vdd*(floor(tail_code/32)-2*floor(tail_code/64))}
+RT5 t5_s tail5 1.5k
+VT6 t6_s 0 {vdd*(floor(tail_code/64)-2*floor(tail_code/128))}
+RT6 t6_s tail6 1.5k
+VT7 t7_s 0 {vdd*(floor(tail_code/128)-2*floor(tail_code/256))}
+RT7 t7_s tail7 1.5k
 
 * the dco leaves, pair and banks split at the sense sources
 Xpair pair_p pair_n tail kick vdda 0 pair
