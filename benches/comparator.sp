@@ -33,15 +33,13 @@ Xnext q_next q vdd 0 sg13g2_inv_1
 * Every trial is a fresh tran on the same netlist with no reset, so the mismatch draw made when
 * the deck was read holds for all of them. Results are copied into the const plot before the
 * trial plots are destroyed.
-save v(clk) v(q)
 setplot const
 let mid_level = 0.5*supply
 let high_level = 0.9*supply
 let low_level = 0.1*supply
 let offsets = vector(2)
 let estimates = vector(2)
-let bisection_trials = vector(2)
-let search_restarts = vector(2)
+let offset_checks = vector(2)
 let regen_rise = vector(2)
 let regen_fall = vector(2)
 let index = 0
@@ -50,137 +48,140 @@ foreach cm 0.5 1.05
   alter vcm dc = $cm
 
   * offset search, q preset low
-  * A trial stops 8 ns after its edge. A decision not made by then reads as 0, which can only
-  * happen far inside the 0.1 mV resolution of the search.
+  * A trial ends 8 ns after its edge, or as soon as q has risen past the middle after that edge.
+  * presetp is within 2 mV of cm only once the preset step has ended, so the stop cannot fire in
+  * the preset cycle. A decision not made by 8 ns reads as 0, which can only happen far inside
+  * the 0.1 mV resolution of the search.
+  * Every stop ends 0.1 ns before its tran does. A stop met at the end of a tran stayed pending
+  * and cut the next tran off after its first point.
   alter @vpresetp[pulse] = [ -0.025 0 5.5n 0.5n 0.5n 1 2 ]
   alter @vpresetn[pulse] = [ 0.025 0 5.5n 0.5n 0.5n 1 2 ]
+  let preset_done = $cm - 2m
+  delete all
+  save v(clk) v(q) v(presetp)
+  stop when v(presetp) > $&preset_done when v(clk) > $&mid_level when v(q) > $&mid_level when time < 17.9n
 
-  * coarse estimate
-  * Seven trials at a 100 ps maximum step cost about as much as 1.3 at 10 ps. Their estimate
-  * came up to 1.8 mV off the 10 ps offset at 1.05 V, so it only chooses which trials are run.
-  * At 500 ps one ff_hot sample stopped on a time step too small.
+  * estimate, 9 bisection steps over 25 mV either side
+  * These trials take their steps from the error tolerances (reltol 1e-4, trtol 1, at most
+  * 100 ps) and cost under half of a 10 ps trial. Their threshold lay within 0.2 mV of the 10 ps
+  * one, and on ff_hot sample 4 at 1.05 V it was the 5 ps threshold, 0.2 mV from the 10 ps one.
+  *
+  * check at 10 ps
+  * The regeneration trials run at 10 ps and see the 10 ps threshold, so the ends of the
+  * estimate's cell are tried at 10 ps as well. The cell moves one step at a time towards an end
+  * that disagrees, until its low end decides low and its high end high. That is the cell a
+  * 10 ps bisection finds, for a decision that is monotonic in the input.
+  * The loop holds no comment lines. One inside its if blocks made ngspice 45 crash or corrupt its
+  * heap in most runs of the deck tests.
+  option reltol=1e-4 trtol=1
   let low = -0.025
   let high = 0.025
-  repeat 7
-    let trial = (low + high)/2
+  let step = 0
+  let checks = 0
+  let low_checked = 0
+  let high_checked = 0
+  while step < 9 | low_checked = 0 | high_checked = 0
+    if step < 9
+      let trial = (low + high)/2
+    else
+      if low_checked = 0
+        let trial = low
+      else
+        let trial = high
+      end
+    end
     let half = trial/2
     let minus_half = -trial/2
     alter vtrialp dc = $&half
     alter vtrialn dc = $&minus_half
-    tran 10p 18n 0 100p
     let q_late = -1
-    meas tran q_late find v(q) at=17.9n
+    let trial_end = -1
+    if step < 9
+      tran 10p 18n 0 100p
+    else
+      tran 10p 18n 0 10p
+    end
+    let points = length(time)
+    let q_late = v(q)[points - 1]
+    let trial_end = time[points - 1]
     if q_late < -0.5
-      echo "Error: coarse trial at $&trial V gave no value of q"
+      echo "Error: offset trial at $&trial V gave no value of q"
       quit 1
     end
     set q_value = "$&q_late"
+    set end_value = "$&trial_end"
     destroy all
     setplot const
+    let decided_high = 0
     if $q_value > mid_level
-      let high = trial
+      let decided_high = 1
     else
-      let low = trial
-    end
-  end
-  let estimate = (low + high)/2
-  let estimates[index] = estimate
-
-  * bisection, 9 steps over 25 mV either side
-  * The steps are those of a plain bisection at a 10 ps step. A step more than the margin from
-  * the estimate takes its side from the estimate, and an end of the final interval set that
-  * way is then tried as well. If that trial disagrees, the search starts again and tries every
-  * step. Either way the offset is the one a plain bisection finds.
-  let margin = 2m
-  let low = -0.025
-  let high = 0.025
-  let low_tried = 1
-  let high_tried = 1
-  let step = 0
-  let trials = 0
-  let restarts = 0
-  while step < 9 | low_tried = 0 | high_tried = 0
-    let end_check = 0
-    if step < 9
-      let step = step + 1
-      let trial = (low + high)/2
-    else
-      if low_tried = 0
-        let end_check = 1
-        let trial = low
-      else
-        let end_check = 2
-        let trial = high
-      end
-    end
-    let taken = 0
-    if end_check = 0
-      if trial > estimate + margin
-        let high = trial
-        let high_tried = 0
-        let taken = 1
-      end
-      if trial < estimate - margin
-        let low = trial
-        let low_tried = 0
-        let taken = 1
-      end
-    end
-    if taken = 0
-      let half = trial/2
-      let minus_half = -trial/2
-      alter vtrialp dc = $&half
-      alter vtrialn dc = $&minus_half
-      tran 10p 18n 0 10p
-      let q_late = -1
-      meas tran q_late find v(q) at=17.9n
-      if q_late < -0.5
-        echo "Error: bisection trial at $&trial V gave no value of q"
+      if $end_value < 17.9n
+        echo "Error: offset trial at $&trial V ended at $end_value s with q still low"
         quit 1
       end
-      set q_value = "$&q_late"
-      destroy all
-      setplot const
-      let trials = trials + 1
-      let decided_high = 0
-      if $q_value > mid_level
-        let decided_high = 1
+    end
+
+    if step < 9
+      let step = step + 1
+      if decided_high = 1
+        let high = trial
+      else
+        let low = trial
       end
-      if (end_check = 1 & decided_high = 1) | (end_check = 2 & decided_high = 0)
-        let margin = 1
-        let low = -0.025
-        let high = 0.025
-        let low_tried = 1
-        let high_tried = 1
-        let step = 0
-        let restarts = restarts + 1
+      if step = 9
+        let estimate = (low + high)/2
+        let estimates[index] = estimate
+        if abs(estimate) > 0.024
+          echo "Error: the offset search ran into the end of its 25 mV range"
+          quit 1
+        end
+        let cell = high - low
+        option reltol=1e-3 trtol=7
+      end
+    else
+      let checks = checks + 1
+      if low_checked = 0
+        if decided_high = 1
+          let high = low
+          let low = low - cell
+          let high_checked = 1
+        else
+          let low_checked = 1
+        end
       else
         if decided_high = 1
-          let high = trial
-          let high_tried = 1
+          let high_checked = 1
         else
-          let low = trial
-          let low_tried = 1
+          let low = high
+          let high = high + cell
         end
+      end
+      if checks > 7 & (low_checked = 0 | high_checked = 0)
+        echo "Error: the 10 ps check did not settle within 8 trials"
+        quit 1
       end
     end
   end
   let offset = (low + high)/2
   let offsets[index] = offset
-  let bisection_trials[index] = trials
-  let search_restarts[index] = restarts
+  let offset_checks[index] = checks
   if abs(offset) > 0.024
     echo "Error: the offset search ran into the end of its 25 mV range"
     quit 1
   end
 
   * 1 mV above the offset, q preset low, must rise
+  * The regeneration trials keep the 10 ps maximum step and stop once q has passed its level.
   alter @vpresetp[pulse] = [ -0.025 0 5.5n 0.5n 0.5n 1 2 ]
   alter @vpresetn[pulse] = [ 0.025 0 5.5n 0.5n 0.5n 1 2 ]
   let half = (offset + 1m)/2
   let minus_half = -half
   alter vtrialp dc = $&half
   alter vtrialn dc = $&minus_half
+  delete all
+  save v(clk) v(q) v(presetp)
+  stop when v(presetp) > $&preset_done when v(clk) > $&mid_level when v(q) > $&high_level when time < 24.9n
   tran 10p 25n 0 10p
   let q_start = -1
   let clock_edge = -1
@@ -213,6 +214,10 @@ foreach cm 0.5 1.05
   let minus_half = -half
   alter vtrialp dc = $&half
   alter vtrialn dc = $&minus_half
+  let preset_done = $cm + 2m
+  delete all
+  save v(clk) v(q) v(presetp)
+  stop when v(presetp) < $&preset_done when v(clk) > $&mid_level when v(q) < $&low_level when time < 24.9n
   tran 10p 25n 0 10p
   let q_start = -1
   let clock_edge = -1
@@ -244,12 +249,10 @@ end
 * worst of the two polarities at each common mode
 let offset_mv_cm050 = offsets[0]*1e3
 let offset_mv_cm105 = offsets[1]*1e3
-let coarse_mv_cm050 = estimates[0]*1e3
-let coarse_mv_cm105 = estimates[1]*1e3
-let trials_cm050 = bisection_trials[0]
-let trials_cm105 = bisection_trials[1]
-let restarts_cm050 = search_restarts[0]
-let restarts_cm105 = search_restarts[1]
+let estimate_mv_cm050 = estimates[0]*1e3
+let estimate_mv_cm105 = estimates[1]*1e3
+let checks_cm050 = offset_checks[0]
+let checks_cm105 = offset_checks[1]
 let pair = vector(2)
 let pair[0] = regen_rise[0]
 let pair[1] = regen_fall[0]
@@ -261,7 +264,7 @@ let pair[0] = regen_ns_cm050
 let pair[1] = regen_ns_cm105
 let regen_ns = vecmax(pair)
 print regen_rise regen_fall
-print coarse_mv_cm050 coarse_mv_cm105 trials_cm050 trials_cm105 restarts_cm050 restarts_cm105
+print estimate_mv_cm050 estimate_mv_cm105 checks_cm050 checks_cm105
 print offset_mv_cm050 offset_mv_cm105 regen_ns_cm050 regen_ns_cm105 regen_ns
 .endc
 

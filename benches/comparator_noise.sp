@@ -76,6 +76,12 @@ Vkick kick_src 0 pwl(0 0 50n 0 50.2n {vdd})
 Rkick kick_src kick_drv 1k
 Xkick kick kick_drv vdda 0 sg13g2_buf_1
 
+* comparators, left out of the oscillator's run
+* Neither comparator loads the tank, and in the 5 us run they took 43 % of the time. The deck
+* puts them in with alterparam and reset once the oscillator has been measured.
+.param with_comparators=0
+.if (with_comparators == 1)
+
 * comparator for the integration time
 * Same clock path and load as the regeneration bench, 1 mV apart so it decides.
 Vclock clock_source 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -103,6 +109,8 @@ Vholdp vdda xfrozen.setb 0
 Vholdn vdda xfrozen.resetb 0
 Hsensep sense_p 0 vholdp 1k
 Hsensen sense_n 0 vholdn 1k
+
+.endif
 
 * temperature for the noise floor check
 Bkelvin kelvin 0 v=temper+273.15
@@ -145,6 +153,10 @@ if $growth > 1.02
   echo "Error: the amplitude still grows by $growth over the last 1.5 us"
   quit 1
 end
+
+* comparators in
+alterparam with_comparators=1
+reset
 
 * integration time of the latch
 * Input noise counts while the pair integrates onto xset and xreset, and then onto setb and resetb

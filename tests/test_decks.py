@@ -113,43 +113,32 @@ COMPARATOR = {"cmp_offset_low": "3m", "cmp_offset_high": "-7m", "cmp_rise_low": 
               "cmp_cap": "50f", "cmp_noise_r": "2k"}
 
 
-def offset_search(offset, shift=0.0):
+def offset_search(offset, shift=0):
     """The deck's offset search on a comparator that decides high above offset, in V.
 
-    Returns the coarse estimate, the offset, the 10 ps trials and the restarts.
-    shift moves the coarse estimate, as the planted edit below does.
+    Returns the estimate, the offset and the number of 10 ps checks. shift moves
+    the estimate's cell by that many cells, as the planted edit below does.
     """
     low, high = -0.025, 0.025
-    for _ in range(7):
+    for _ in range(9):
         trial = (low + high) / 2
         low, high = (low, trial) if trial > offset else (trial, high)
-    estimate = (low + high) / 2 + shift
-    margin, trials, restarts = 2e-3, 0, 0
-    low, high, low_tried, high_tried, step = -0.025, 0.025, True, True, 0
-    while step < 9 or not (low_tried and high_tried):
-        end_check = None
-        if step < 9:
-            step += 1
-            trial = (low + high) / 2
-            if trial > estimate + margin:
-                high, high_tried = trial, False
-                continue
-            if trial < estimate - margin:
-                low, low_tried = trial, False
-                continue
+    cell = high - low
+    low, high = low + shift * cell, high + shift * cell
+    estimate = (low + high) / 2
+    checks, low_checked, high_checked = 0, False, False
+    while not (low_checked and high_checked):
+        checks += 1
+        if not low_checked:
+            if low > offset:
+                low, high, high_checked = low - cell, low, True
+            else:
+                low_checked = True
+        elif high > offset:
+            high_checked = True
         else:
-            end_check = "low" if not low_tried else "high"
-            trial = low if end_check == "low" else high
-        trials += 1
-        decided_high = trial > offset
-        if (end_check == "low" and decided_high) or (end_check == "high" and not decided_high):
-            margin, restarts = 1.0, restarts + 1
-            low, high, low_tried, high_tried, step = -0.025, 0.025, True, True, 0
-        elif decided_high:
-            high, high_tried = trial, True
-        else:
-            low, low_tried = trial, True
-    return estimate, (low + high) / 2, trials, restarts
+            low, high = high, high + cell
+    return estimate, (low + high) / 2, checks
 
 
 def plain_bisection(offset):
@@ -163,14 +152,16 @@ def plain_bisection(offset):
 def test_offset_search_reference():
     # 3 mV lies in the grid cell of 50 mV / 512 centred on 2.9785 mV
     assert plain_bisection(3e-3) == pytest.approx(2.978515625e-3, abs=1e-12)
-    estimate, offset, trials, restarts = offset_search(3e-3)
-    assert estimate == pytest.approx(2.9296875e-3, abs=1e-12)
-    assert offset == plain_bisection(3e-3)
-    # 0, 12.5 and 6.25 mV lie beyond 2 mV of the estimate, and the other six steps are tried
-    assert trials == 6 and restarts == 0
-    for shift in (4e-3, -4e-3):
-        _, offset, trials, restarts = offset_search(3e-3, shift)
-        assert offset == plain_bisection(3e-3) and restarts == 1 and trials > 9
+    assert plain_bisection(-3e-3) == pytest.approx(-2.978515625e-3, abs=1e-12)
+    estimate, offset, checks = offset_search(3e-3)
+    assert estimate == offset == plain_bisection(3e-3) and checks == 2
+    # three cells high walks down three times, two cells low walks up twice
+    estimate, offset, checks = offset_search(3e-3, 3)
+    assert estimate == pytest.approx(3.271484375e-3, abs=1e-12)
+    assert offset == pytest.approx(plain_bisection(3e-3), abs=1e-12) and checks == 4
+    estimate, offset, checks = offset_search(3e-3, -2)
+    assert estimate == pytest.approx(2.783203125e-3, abs=1e-12)
+    assert offset == pytest.approx(plain_bisection(3e-3), abs=1e-12) and checks == 4
 
 
 def test_comparator_offsets_and_regeneration(tmp_path):
@@ -181,11 +172,9 @@ def test_comparator_offsets_and_regeneration(tmp_path):
     assert run["regen_ns_cm105"] == pytest.approx(3.0, abs=0.02)
     assert run["regen_ns"] == pytest.approx(3.0, abs=0.02)
     for label, offset in (("cm050", 3e-3), ("cm105", -7e-3)):
-        estimate, found, trials, restarts = offset_search(offset)
-        assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
+        assert run[f"estimate_mv_{label}"] == pytest.approx(plain_bisection(offset) * 1e3, abs=1e-6)
         assert run[f"offset_mv_{label}"] == pytest.approx(plain_bisection(offset) * 1e3, abs=1e-6)
-        assert run[f"trials_{label}"] == trials
-        assert run[f"restarts_{label}"] == restarts == 0
+        assert run[f"checks_{label}"] == 2
 
 
 def test_comparator_worst_in_the_other_order(tmp_path):
@@ -199,34 +188,46 @@ def test_comparator_worst_in_the_other_order(tmp_path):
     assert run["regen_ns_cm105"] == pytest.approx(2.5, abs=0.02)
     assert run["regen_ns"] == pytest.approx(3.5, abs=0.02)
     for label, offset in (("cm050", -4e-3), ("cm105", 6e-3)):
-        estimate, _, trials, _ = offset_search(offset)
-        assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
         assert run[f"offset_mv_{label}"] == pytest.approx(plain_bisection(offset) * 1e3, abs=1e-6)
-        assert run[f"trials_{label}"] == trials
+        assert run[f"checks_{label}"] == 2
 
 
-def test_comparator_with_a_wrong_estimate_restarts(tmp_path):
-    # Deliberate test fault in a copy of the deck: the coarse estimate 4 mV high at 0.5 V and 4 mV
-    # low at 1.05 V. The end check must catch both, and the full bisection must then find the offsets.
-    # ngspice 45 crashed on "4m*index" in a let, so the shifts are written out.
-    edit = ("  let estimate = (low + high)/2\n", "  let estimate = (low + high)/2 + 0.004 - 0.008*index\n")
-    run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[edit])
-    for label, offset, shift in (("cm050", 3e-3, 4e-3), ("cm105", -7e-3, -4e-3)):
-        estimate, found, trials, restarts = offset_search(offset, shift)
-        assert found == plain_bisection(offset)
-        assert run[f"coarse_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
+# Deliberate test fault in a copy of the deck: the estimate's cell moved by three cells up at
+# 0.5 V and two cells down at 1.05 V, as a threshold that differs at the estimate's tolerances.
+SHIFTED_ESTIMATE = ("        let cell = high - low\n",
+                    "        let cell = high - low\n"
+                    "        let low = low + 3*cell - 5*cell*index\n"
+                    "        let high = high + 3*cell - 5*cell*index\n"
+                    "        let estimates[index] = (low + high)/2\n")
+
+
+def test_comparator_with_a_shifted_estimate_walks_back(tmp_path):
+    # The 10 ps checks must walk back to the offset that a plain bisection finds.
+    run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[SHIFTED_ESTIMATE])
+    for label, offset, shift in (("cm050", 3e-3, 3), ("cm105", -7e-3, -2)):
+        estimate, found, checks = offset_search(offset, shift)
+        assert found == pytest.approx(plain_bisection(offset), abs=1e-12)
+        assert run[f"estimate_mv_{label}"] == pytest.approx(estimate * 1e3, abs=1e-6)
         assert run[f"offset_mv_{label}"] == pytest.approx(found * 1e3, abs=1e-6)
-        assert run[f"trials_{label}"] == trials
-        assert run[f"restarts_{label}"] == restarts == 1
+        assert run[f"checks_{label}"] == checks == 4
     assert run["regen_ns"] == pytest.approx(3.0, abs=0.02)
 
 
-def test_comparator_without_a_coarse_reading_fails(tmp_path):
-    # Deliberate test fault in a copy of the deck: the coarse trials end before q is read.
-    edit = ("    tran 10p 18n 0 100p\n", "    tran 10p 15n 0 100p\n")
+def test_comparator_far_estimate_fails(tmp_path):
+    # Deliberate test fault in a copy of the deck: the estimate nine cells high, beyond the checks' bound.
+    old, new = SHIFTED_ESTIMATE
+    edit = (old, new.replace("3*cell - 5*cell*index", "9*cell"))
     run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[edit])
     assert run.voided
-    assert "Error: coarse trial at" in run.log
+    assert "Error: the 10 ps check did not settle within 8 trials" in run.log
+
+
+@pytest.mark.parametrize("trial", ["    if step < 9\n      tran 10p 18n 0 100p\n", "    else\n      tran 10p 18n 0 10p\n"])
+def test_comparator_trial_cut_short_fails(tmp_path, trial):
+    # Deliberate test fault in a copy of the deck: offset trials end at 15 ns, before q is read.
+    run = run_deck(tmp_path, "comparator", COMPARATOR_CELLS, COMPARATOR, edits=[(trial, trial.replace("18n", "15n"))])
+    assert run.voided
+    assert "with q still low" in run.log
 
 
 def test_comparator_that_never_switches_fails(tmp_path):

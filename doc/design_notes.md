@@ -424,3 +424,29 @@ picks code 20, whose fine step of 257 kHz gives the model's window proof a gap o
 of random time error, so the wake had to hold within 0.391 LSB of its final mean. Its word stayed at
 104 from ready and moved to 105 at cycle 104, which put the lock at 35.0 us. The same grid with the kick
 one cycle earlier gives 1.594 LSB, so the extra wake cycle is not the cause.
+
+## Comparator bench cost
+
+**The offset search spent most of the comparator row's CPU time on 10 ps trials.** The row runs 180
+samples a CI run. The search now bisects nine times with the step left to the error tolerances
+(reltol 1e-4, trtol 1, at most 100 ps), which costs under half of a 10 ps trial, and then tries the
+ends of that cell at 10 ps, moving it one step towards an end that disagrees. The offset is therefore
+the one a 10 ps bisection finds, and the regeneration trials, which keep 10 ps, still see 1 mV of
+overdrive. Every trial stops once q has passed its level. Note that the 10 ps threshold is not the
+converged one. At 1.05 V the tolerance trials lay up to 0.2 mV from it, and on ff_hot sample 4 a
+5 ps bisection agreed with them, but with tolerance-stepped regeneration trials the figure moved by
+up to 1.95 %. The table is from `signoff sim -j 1 signoff/teatouchlock.toml comparator --samples 6`
+on the working copy (extracted comparator) with the old and the new deck, at a load average of 5 to
+9 on eight cores. All 18 samples kept their offsets and regeneration times to the printed digits.
+
+| corner | CPU-seconds a sample, old deck | new deck |
+| --- | --- | --- |
+| tt | 32.2 | 19.4 |
+| ss_cold | 32.0 | 21.0 |
+| ff_hot | 24.9 | 17.0 |
+
+**The noise bench carried both comparators through its 5 us oscillator run**, where they took 43 %
+of the time at tt without loading the tank. They now sit behind a parameter that alterparam and
+reset turn on after that run. At tt the bench took 115 CPU-seconds against 175 (`signoff sim`), and
+its printed figures were unchanged at tt and ss_cold and moved in the sixth significant digit at
+ff_hot.
