@@ -435,15 +435,19 @@ the one a 10 ps bisection finds, and the regeneration trials, which keep 10 ps, 
 overdrive. Every trial stops once q has passed its level. Note that the 10 ps threshold is not the
 converged one. At 1.05 V the tolerance trials lay up to 0.2 mV from it, and on ff_hot sample 4 a
 5 ps bisection agreed with them, but with tolerance-stepped regeneration trials the figure moved by
-up to 1.95 %. The table is from `signoff sim -j 1 signoff/teatouchlock.toml comparator --samples 6`
-on the working copy (extracted comparator) with the old and the new deck, at a load average of 5 to
-9 on eight cores. All 18 samples kept their offsets and regeneration times to the printed digits.
+up to 1.95 %. The table gives CPU-seconds a sample for six samples a corner on the working copy
+(extracted comparator) at a load average of 5 to 9 on eight cores. The first pair of columns is
+`signoff sim -j 1 signoff/teatouchlock.toml comparator --samples 6`, run at different times for
+the two decks. The second pair ran the same netlists through ngspice with both decks side by side,
+so both saw the same load. All 18 samples kept their offsets and regeneration times to the printed
+digits, and so did two samples of the drawn core at tt (ngspice alone, 40.4 against 23.9 CPU-seconds
+a sample).
 
-| corner | CPU-seconds a sample, old deck | new deck |
-| --- | --- | --- |
-| tt | 32.2 | 19.4 |
-| ss_cold | 32.0 | 21.0 |
-| ff_hot | 24.9 | 17.0 |
+| corner | signoff sim, old deck | signoff sim, new deck | side by side, old deck | side by side, new deck |
+| --- | --- | --- | --- | --- |
+| tt | 32.2 | 21.0 | 34.4 | 21.7 |
+| ss_cold | 32.0 | 22.0 | 30.7 | 21.1 |
+| ff_hot | 24.9 | 21.7 | 30.8 | 20.5 |
 
 **The noise bench carried both comparators through its 5 us oscillator run**, where they took 43 %
 of the time at tt without loading the tank. They now sit behind a parameter that alterparam and
