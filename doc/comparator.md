@@ -57,7 +57,7 @@ The symmetry was not there in the first layout, which placed every unit left to 
 
 The regeneration bench is a plain deck. The clock comes from a PWL source with 100 ps edges through an sg13g2_buf_4, the inputs come through 500 ohm each, and q drives an sg13g2_inv_1. Each trial is one transient with two clock edges. The first edge decides a 50 mV preset input, so the latch starts from a known state, and the input then steps to the trial value while the clock is low. The second edge is the trial.
 
-For each input common mode (0.5 V and 1.05 V) the deck finds the offset by a 9-step bisection over plus and minus 25 mV (0.1 mV resolution), with q preset to 0. It then runs two more trials, 1 mV above the offset with q preset to 0 and 1 mV below it with q preset to 1, and times each from the 50 % point of the second rising edge of clk to q at 90 % (rising) or 10 % (falling) of vdd. The worse of the two is the figure for that common mode. The bench fails if a trial gives no value or no clock edge, if the preset leaves q in the wrong state, if q never reaches the level, or if the offset lands at the end of the search range.
+For each input common mode (0.5 V and 1.05 V) the deck first estimates the offset by a 9-step bisection over plus and minus 25 mV (0.1 mV resolution), with q preset to 0, at loose step settings (reltol 1e-4, trtol 1, at most 100 ps). It then tries both ends of the estimate's 0.1 mV cell at a 10 ps step and moves the cell one step towards any end that disagrees, which lands on the offset that a 10 ps bisection finds at about half the cost. Two more trials follow, 1 mV above the offset with q preset to 0 and 1 mV below it with q preset to 1, and each is timed from the 50 % point of the second rising edge of clk to q at 90 % (rising) or 10 % (falling) of vdd. The worse of the two is the figure for that common mode. Every trial stops once q has passed its level after the trial edge. The bench fails if a trial gives no value or no clock edge, if the preset leaves q in the wrong state, if q never reaches the level, if a trial ends before 17.9 ns with q still low, if the check has not settled within 8 trials, or if the offset lands at the end of the search range.
 
 Every trial repeats `tran` on the same netlist without `reset`, so a mismatch sample stays the same for the whole search. On the first cut, a copy of the ss_cold deck with a 5 mV source added in series with inp read an offset of -5.03 mV at both common modes, which confirms the sign and scale of the search. That copy was run once and is not kept as a test.
 
