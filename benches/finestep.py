@@ -66,17 +66,23 @@ def mean_frequency(times, values, start, stop):
     return (phase(stop) - phase(start)) / (stop - start)
 
 
-def steps(frequencies):
-    """Fine steps in Hz from the mean frequencies of the four cases, keyed by ones in four."""
-    missing = [ones for ones in CASES if ones not in frequencies]
+def cases(static=True):
+    """The cases to read, keyed by ones in four; without static, bs high throughout is left out."""
+    return [ones for ones in CASES if static or ones != 4]
+
+
+def steps(frequencies, static=True):
+    """Fine steps in Hz from the mean frequencies of the cases, keyed by ones in four."""
+    missing = [ones for ones in cases(static) if ones not in frequencies]
     if missing:
         raise StepError(f"no frequency for ones = {missing}")
     off = frequencies[0]
     result = {
-        "static": off - frequencies[4],
         "density_025": (off - frequencies[1]) / 0.25,
         "density_075": (off - frequencies[3]) / 0.75,
     }
+    if static:
+        result["static"] = off - frequencies[4]
     for name, value in result.items():
         if not value > 0:
             raise StepError(f"fine step {name} is {value:.4g} Hz, not positive")
@@ -85,19 +91,19 @@ def steps(frequencies):
     return result
 
 
-def measure(folder):
+def measure(folder, static=True):
     """Mean frequency of each case and the fine steps from them."""
     # Each toggling case is the mean of two runs whose bs edges lie a quarter
     # tank period apart. The switching kick depends on the tank phase at the
     # edge, and a free-running tank walks through that phase only slowly.
     frequencies = {}
-    for ones in CASES:
+    for ones in cases(static):
         runs = []
         for shift in SHIFTS[ones]:
             times, values = read_wave(Path(folder) / f"finestep_ones{ones}_shift{shift}.txt")
             runs.append(mean_frequency(times, values, START_S, START_S + WINDOW_S))
         frequencies[ones] = sum(runs) / len(runs)
-    return frequencies, steps(frequencies)
+    return frequencies, steps(frequencies, static)
 
 
 def main(folder):

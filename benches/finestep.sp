@@ -10,6 +10,9 @@
 .param coarse_code=19 tail_code=108 ones=1 shift=0
 .param tref=333.333n edge=100p quarter=10.4n
 
+* The model bench needs no static-high case and sets this to 0.
+.csparam static_on=1
+
 * supplies and bench current
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -106,11 +109,13 @@ tran 0.2n 6.9u 0 0.2n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones0_shift0.txt vd
 
-alterparam ones = 4
-reset
-tran 0.2n 6.9u 0 0.2n
-let vd = v(tank_p) - v(tank_n)
-wrdata finestep_ones4_shift0.txt vd
+if static_on > 0.5
+  alterparam ones = 4
+  reset
+  tran 0.2n 6.9u 0 0.2n
+  let vd = v(tank_p) - v(tank_n)
+  wrdata finestep_ones4_shift0.txt vd
+end
 
 alterparam ones = 1
 reset

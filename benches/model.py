@@ -25,6 +25,7 @@ DENSITIES = (0.25, 1 / 3, DENSITY_AIM, 0.4922, 0.5)
 SEED = 1
 BANDWIDTHS_HZ = (300, 1000, 3000, 10000, 30000)
 PARALLEL = 2
+STATIC_ON = ".csparam static_on=1"
 MODEL_PROCESSES = 3
 
 COMPARATOR_FIGURES = ["amplitude_v", "frequency_mhz", "slope_mv_per_ns", "time_ps"]
@@ -37,9 +38,15 @@ SWITCHING_GAIN = (2 / math.pi) ** 2
 
 
 def fine_step_run(env):
-    folder = ngspice(env["folder"] / "finestep", block_deck("benches/finestep.sp", env, BLOCKS))
-    frequencies, steps = finestep.measure(folder)
-    return {"f_off": frequencies[0], "f_on": frequencies[4], "step_025": steps["density_025"],
+    # The loop model takes its fine step from the toggling cases alone, so the
+    # deck's static-high transient is switched off here.
+    deck = block_deck("benches/finestep.sp", env, BLOCKS)
+    if STATIC_ON not in deck:
+        raise BenchError(f"benches/finestep.sp has no line {STATIC_ON!r}")
+    deck = deck.replace(STATIC_ON, ".csparam static_on=0")
+    folder = ngspice(env["folder"] / "finestep", deck)
+    frequencies, steps = finestep.measure(folder, static=False)
+    return {"f_off": frequencies[0], "step_025": steps["density_025"],
             "step_075": steps["density_075"], "mismatch_pct": steps["mismatch_pct"]}
 
 

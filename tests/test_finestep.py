@@ -67,6 +67,14 @@ def test_mean_frequency_of_each_density():
         assert found == pytest.approx(F_OFF - STEP * ones / 4, abs=20.0)
 
 
+def test_mean_frequency_at_the_bench_step():
+    for ones in (0, 1, 3, 4):
+        times, values = tank(ones, time_step=0.4e-9)
+        found = finestep.mean_frequency(times, values, finestep.START_S,
+                                        finestep.START_S + finestep.WINDOW_S)
+        assert found == pytest.approx(F_OFF - STEP * ones / 4, abs=20.0)
+
+
 def test_window_outside_the_waveform_fails():
     times, values = tank(1)
     with pytest.raises(finestep.StepError):
@@ -163,3 +171,34 @@ def test_truncated_waveform_fails(tmp_path):
 def test_missing_case_in_steps_fails():
     with pytest.raises(finestep.StepError):
         finestep.steps({0: 24.4e6, 4: 24.16e6, 1: 24.34e6})
+
+
+# the model bench's cases, without bs high throughout
+
+def test_toggling_steps_without_the_static_case(tmp_path):
+    write_cases(tmp_path, linger=0.25)
+    (tmp_path / "finestep_ones4_shift0.txt").unlink()
+    frequencies, result = finestep.measure(tmp_path, static=False)
+    assert 4 not in frequencies and "static" not in result
+    assert result["density_025"] == pytest.approx(300e3, abs=500)
+    assert result["density_075"] == pytest.approx(260e3, abs=500)
+    assert result["mismatch_pct"] == pytest.approx(15.38, abs=0.2)
+
+
+def test_static_case_still_needed_by_the_bench(tmp_path):
+    write_cases(tmp_path)
+    (tmp_path / "finestep_ones4_shift0.txt").unlink()
+    with pytest.raises(OSError):
+        finestep.measure(tmp_path)
+
+
+def test_missing_toggling_case_fails_without_static():
+    with pytest.raises(finestep.StepError):
+        finestep.steps({0: 24.4e6, 1: 24.34e6}, static=False)
+
+
+def test_deck_has_the_switch_that_the_model_bench_turns_off():
+    deck = (Path(finestep.__file__).parent / "finestep.sp").read_text()
+    assert deck.count(".csparam static_on=1") == 1
+    guarded = deck.split("if static_on > 0.5", 1)[1].split("\nend\n", 1)[0]
+    assert "alterparam ones = 4" in guarded and "wrdata finestep_ones4_shift0.txt" in guarded
