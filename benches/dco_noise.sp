@@ -116,7 +116,8 @@ let corner = 0
 let tail_2f0 = 0
 
 * free-running DCO at three bench currents
-* Maximum step 0.2 ns, as in every bench that measures a frequency. The amplitude is settled by
+* Maximum step 0.4 ns. It reads every frequency about 6 kHz low against 0.2 ns and moves the
+* pushing by under 1 %, at half the cost. The amplitude is settled by
 * 3 us (checked against its peak over 3 to 3.5 us), so we measure over 4 to 5 us. The pushing
 * runs move the bench current by 5 % either way, which moves every DAC unit alike.
 let currents[0] = 40u
@@ -126,7 +127,7 @@ let run = 0
 while run < 3
   alter iref dc = currents[run]
   save v(tank_p) v(tank_n) i(vtail)
-  tran 0.2n 5u 0 0.2n
+  tran 0.4n 5u 0 0.4n
   let tank = v(tank_p) - v(tank_n)
   let bench = currents[run]
 

@@ -103,26 +103,26 @@ save v(tank_p) v(tank_n)
 alterparam bs_first = 0
 alterparam bs_second = 0
 reset
-tran 0.2n 6u 0 0.2n
+tran 0.4n 6u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata fineloss_off.txt vd
 
 alterparam bs_first = 1
 alterparam bs_second = 1
 reset
-tran 0.2n 6u 0 0.2n
+tran 0.4n 6u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata fineloss_on.txt vd
 
 alterparam bs_second = 0
 reset
-tran 0.2n 6u 0 0.2n
+tran 0.4n 6u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata fineloss_toggle_shift0.txt vd
 
 alterparam shift = 1
 reset
-tran 0.2n 6u 0 0.2n
+tran 0.4n 6u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata fineloss_toggle_shift1.txt vd
 
@@ -130,7 +130,7 @@ alterparam bs_first = 0
 alterparam shift = 0
 alterparam cal = 1
 reset
-tran 0.2n 6u 0 0.2n
+tran 0.4n 6u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata fineloss_cal.txt vd
 let rcal_ohm = @rcal[resistance]

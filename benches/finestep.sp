@@ -102,30 +102,33 @@ save v(tank_p) v(tank_n)
 * case's frequency depends on the tank phase at the bs edges (1 to 4 kHz between
 * the two shifts at tt) and the start-up sets that phase. Each transient ends
 * 67 ns, one and a half tank periods, after the window that the script reads.
+* The maximum step is 0.4 ns. The trapezoidal rule then reads every case about
+* 6 kHz low, which cancels in the steps, and the mismatch moves by 0.1 % against
+* a 0.2 ns step, for half the run time.
 alterparam ones = 0
 alterparam shift = 0
 reset
-tran 0.2n 6.9u 0 0.2n
+tran 0.4n 6.9u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones0_shift0.txt vd
 
 if static_on > 0.5
   alterparam ones = 4
   reset
-  tran 0.2n 6.9u 0 0.2n
+  tran 0.4n 6.9u 0 0.4n
   let vd = v(tank_p) - v(tank_n)
   wrdata finestep_ones4_shift0.txt vd
 end
 
 alterparam ones = 1
 reset
-tran 0.2n 6.9u 0 0.2n
+tran 0.4n 6.9u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift0.txt vd
 
 alterparam shift = 1
 reset
-tran 0.2n 6.9u 0 0.2n
+tran 0.4n 6.9u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones1_shift1.txt vd
 
@@ -135,7 +138,7 @@ wrdata finestep_ones1_shift1.txt vd
 alterparam ones = 3
 save v(bs) v(xdco.xfine.charge_b)
 reset
-tran 0.2n 6.9u 0 0.2n
+tran 0.4n 6.9u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones3_shift1.txt vd
 meas tran bs_top max v(bs) > /dev/null
@@ -147,7 +150,7 @@ echo "pulse_ns = $&pulse_ns"
 
 alterparam shift = 0
 reset
-tran 0.2n 6.9u 0 0.2n
+tran 0.4n 6.9u 0 0.4n
 let vd = v(tank_p) - v(tank_n)
 wrdata finestep_ones3_shift0.txt vd
 .endc

@@ -22,7 +22,9 @@ Rpd pd_src pd 1k
 
 .control
 save v(tank_p) v(tank_n) v(ready) v(clk_cmp) v(vdda) i(vdda)
-tran 0.2n 36u 0 0.2n
+* A 0.4 ns maximum step reads the power 0.4 uW below a 0.2 ns step at tt. The lock
+* comes one reference period earlier, so the window holds 20 periods instead of 19.
+tran 0.4n 36u 0 0.4n
 
 * whole reference periods of tracking, from the first clk_cmp edge after ready
 * to the last one

@@ -89,6 +89,8 @@ set num_threads=1
 * device below xdco to the budget over the whole transient, kick included.
 * Cases 1 to 3 are code 0, which has the largest swing, with bs low, high and
 * toggling, and cases 4 and 5 code 31, the most units on, with bs low and high.
+* The maximum step is 0.4 ns. It reads the least margin within 0.5 mV of a
+* 0.2 ns step at tt and ff_hot, and halves the run and the raw files.
 foreach case 1 2 3 4 5
   if $case = 1
     alterparam coarse_code = 0
@@ -117,7 +119,7 @@ foreach case 1 2 3 4 5
   end
   reset
   save all
-  tran 0.2n 5u 0 0.2n
+  tran 0.4n 5u 0 0.4n
 
 * steady window, the last microsecond, against the one before
   let steady = time ge 4u

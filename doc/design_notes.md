@@ -419,6 +419,44 @@ fine DAC's 14 roughly doubled the cost of a whole-loop step. The time-outs now c
 the whole-loop simulations ask for a higher scheduling priority, because they are the longest chain.
 The run had used 436 CPU-minutes after 62 minutes of wall time, against a budget of 200.
 
+**The DCO benches run at a 0.4 ns maximum step.** Most of CI's CPU time went into DCO transients at
+a 0.2 ns step. At 0.4 ns the trapezoidal rule still takes about a hundred points a tank period and
+reads every tank frequency about 6 kHz low, at tt and ff_hot alike, and that shift is the same with
+the fine DAC on and off, so it cancels in every step. We compared both steps with `signoff sim -j 1`
+on the working copy (extracted pair and fine DAC, schematic tail and coarse DACs), on eight cores
+shared with other runs at a load of 4 to 6. A cut was kept only where every figure of the bench
+moved by less than a tenth of its margin to its limit. For the fineloss bench that limit is the
+planned 1 % of Rp, and for the pushing it is the resolution row, which the pushing reaches through
+the tail current's flicker.
+
+| bench, corner | figure | 0.2 ns | 0.4 ns | CPU seconds, 0.2 / 0.4 ns |
+|---|---|---|---|---|
+| finestep, tt | step_mismatch_pct (at most 2) | 0.604 | 0.507 | 871 / 426 |
+| finestep, ff_hot | step_mismatch_pct | 0.649 | 0.579 | 867 / 445 |
+| swing, tt | device_voltage_margin_v (at least 0) | 0.1249 | 0.1254 | 609 / 274 |
+| swing, ff_hot | device_voltage_margin_v | 0.0078 | 0.0079 | 507 / 261 |
+| fineloss, tt | toggle_loss_pct | 1.4917 | 1.4921 | 569 / 314 |
+| fineloss, ff_hot | toggle_loss_pct | 1.4093 | 1.3942 | 641 / 346 |
+| dco_noise, tt | push_hz_per_ua | -1284.1 | -1274.0 | 239 / 137 |
+| dco_noise, ff_hot | push_hz_per_ua | -1158.7 | -1159.0 | 304 / 163 |
+| power, tt | analog_uw (at most 360) | 344.04 | 343.61 | 1142 / 721 |
+
+The mismatch moved by 0.07 to 0.1 %, against about 1 % between the two bs shifts of one
+density (1.12 % and 0.09 % at tt), which the bench averages away. The swing bench's raw files
+shrink from 605 MB to 305 MB at ff_hot. The pushing moved by under 1 %, which by our estimate moves
+the model's resolution by about 0.2 Hz against a margin of 5.1 Hz at ss_cold (the model bench was
+not rerun). The tank noise, amplitude and tail noise of the dco_noise bench agree to four
+digits. The power bench saves only 37 %, and its lock came one reference period earlier at
+0.4 ns (28.75 us against 29.08 us), so its window held 20 reference periods instead of 19.
+
+**The model bench skips the static-high fine step.** Its fine step is the mean of the steps at
+densities 0.25 and 0.75, which need bs low throughout but never bs high throughout, so the model
+sets `static_on` of the finestep deck to 0 and runs five transients instead of six. The finestep
+bench itself keeps all six, because it also prints the static step.
+
+The sequence, loop and comparator noise benches still run at 0.2 ns. The loop bench may change only
+against whole runs at tt before and after, which take about an hour each.
+
 **The lock at ss_cold moved past 30 us with the new trim code.** With the off level the ss_cold trim
 picks code 20, whose fine step of 257 kHz gives the model's window proof a gap of 1.609 LSB with 5 ps
 of random time error, so the wake had to hold within 0.391 LSB of its final mean. Its word stayed at
