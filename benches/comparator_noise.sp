@@ -21,7 +21,7 @@ Xcoil tank_p tank_n 0 coil
 Xpair tank_p tank_n tail kick vdda 0 pair
 Xtaildac tail ibias t0 t1 t2 t3 t4 t5 t6 t7 en en_b vdda 0 taildac
 Xcoarse tank_p tank_n c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 settle voff vdda 0 coarsedac
-Xfine tank_p tank_n bs bs_b voff vdda 0 finedac
+Xfine tank_p tank_n bs bs_b settle voff vdda 0 finedac
 
 * static lines through 1 kohm
 Ven en_src 0 {vdd}

@@ -98,7 +98,7 @@ Xtaildac tail ibias tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7
 + en en_b vdda 0 taildac
 Xcoarse bank_p bank_n coarse0 coarse1 coarse2 coarse3 coarse4
 + coarse0_b coarse1_b coarse2_b coarse3_b coarse4_b settle voff vdda 0 coarsedac
-Xfine fine_p fine_n bs bs_b voff vdda 0 finedac
+Xfine fine_p fine_n bs bs_b settle voff vdda 0 finedac
 
 .control
 set num_threads=1

@@ -168,30 +168,34 @@ DEVICES = [
     ("XPL", "pmos", 0.5, 0.5, 5.5, "vdda", "charge_b", "gate"),
     ("XBP", "pmos", 0.5, 0.13, 7.5, "voff", "bs", "line"),
 ]
-upper = {}
-lower = {}
 
 
-def strip(x, y1, net):
-    """A source or drain strip up to its track, or up to the tap for vssa."""
-    if net == "vssa":
-        box(M1, x - 0.08, y1, x + 0.08, TAP_Y)
-        return
-    box(M1, x - 0.08, y1, x + 0.08, TRACK[net])
-    via1(x, TRACK[net])
-    upper.setdefault(net, []).append(x)
+def device_row(devices, row_y, tracks, gate_tracks, tap_y):
+    """One row of single-finger devices; returns the x of every connection on each band's tracks."""
+    upper, lower = {}, {}
+
+    def strip(x, y1, net):
+        if net == "vssa":
+            box(M1, x - 0.08, y1, x + 0.08, tap_y)
+            return
+        box(M1, x - 0.08, y1, x + 0.08, tracks[net])
+        via1(x, tracks[net])
+        upper.setdefault(net, []).append(x)
+
+    for name, kind, w, l, x, left, gate, right in devices:
+        place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, db.DTrans(db.DVector(x, row_y)))
+        strip(x + 0.15, row_y + w, left)
+        strip(x + l + 0.53, row_y + w, right)
+        gate_x = x + 0.34 + l / 2
+        box(POLY, gate_x - 0.15, row_y - 0.7, gate_x + 0.15, row_y - 0.17)
+        square(CONT, gate_x, row_y - 0.55, 0.16)
+        box(M1, gate_x - 0.13, gate_tracks[gate], gate_x + 0.13, row_y - 0.42)
+        via1(gate_x, gate_tracks[gate])
+        lower.setdefault(gate, []).append(gate_x)
+    return upper, lower
 
 
-for name, kind, w, l, x, left, gate, right in DEVICES:
-    place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, db.DTrans(db.DVector(x, ROW_Y)))
-    strip(x + 0.15, ROW_Y + w, left)
-    strip(x + l + 0.53, ROW_Y + w, right)
-    gate_x = x + 0.34 + l / 2
-    box(POLY, gate_x - 0.15, ROW_Y - 0.7, gate_x + 0.15, ROW_Y - 0.17)
-    square(CONT, gate_x, ROW_Y - 0.55, 0.16)
-    box(M1, gate_x - 0.13, GATE_TRACK[gate], gate_x + 0.13, ROW_Y - 0.42)
-    via1(gate_x, GATE_TRACK[gate])
-    lower.setdefault(gate, []).append(gate_x)
+upper, lower = device_row(DEVICES, ROW_Y, TRACK, GATE_TRACK, TAP_Y)
 
 # n-well over the PMOS devices, tapped to vdda
 place("ntap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(8.6, ROW_Y)))
@@ -273,11 +277,66 @@ for side in (-1, 1):
     square(M2, x, TAP_Y, 0.39)
 
 
+# settle row below the delay resistor, with its own substrate tap
+# The followers' sources rise on Metal3 to the nodes' Metal2 at the bias
+# resistors' inner ends, and vdda, voff and vssa come down on Metal3.
+SETTLE_ROW_Y = -20.6
+SETTLE_TRACK = {"vdda": -15.6, "settle": -16.2, "rail": -16.8, "sw_p": -17.4, "sw_n": -18.0}
+SETTLE_GATE_TRACK = {"rail": -22.0, "voff": -22.6, "vssa": -23.2}
+SETTLE_TAP_Y = -14.5
+SETTLE_DEVICES = [
+    ("XRK", "nmos", 0.5, 8.0, -18.0, "rail", "voff", "vssa"),
+    ("XSP", "nmos", 1.0, 0.5, -8.0, "vdda", "rail", "sw_p"),
+    ("XSN", "nmos", 1.0, 0.5, -5.5, "vdda", "rail", "sw_n"),
+    ("XRS", "pmos", 0.3, 1.2, 2.0, "settle", "vssa", "rail"),
+    ("XRF", "pmos", 2.0, 0.5, 8.0, "rail", "voff", "vssa"),
+]
+settle_upper, settle_lower = device_row(SETTLE_DEVICES, SETTLE_ROW_Y, SETTLE_TRACK, SETTLE_GATE_TRACK, SETTLE_TAP_Y)
+
+place("ptap1", {"w": "32u", "l": "1u"}, db.DTrans(db.DVector(-20.0, SETTLE_TAP_Y - 0.5)))
+place("ntap1", {"w": "1u", "l": "1u"}, db.DTrans(db.DVector(10.5, SETTLE_ROW_Y)))
+box(M1, 10.85, SETTLE_ROW_Y + 0.5, 11.15, SETTLE_TRACK["vdda"])
+via1(11.0, SETTLE_TRACK["vdda"])
+settle_upper["vdda"].append(11.0)
+box(NWELL, 1.4, SETTLE_ROW_Y - 0.6, 12.0, SETTLE_ROW_Y + 2.6)
+
+# jumpers, the rail's two tracks and the grounded gate to the tap
+vline(M1, -3.5, SETTLE_GATE_TRACK["rail"], SETTLE_TRACK["rail"])
+via1(-3.5, SETTLE_GATE_TRACK["rail"])
+via1(-3.5, SETTLE_TRACK["rail"])
+settle_upper["rail"].append(-3.5)
+settle_lower["rail"].append(-3.5)
+vline(M1, -19.0, SETTLE_GATE_TRACK["vssa"], SETTLE_TAP_Y)
+via1(-19.0, SETTLE_GATE_TRACK["vssa"])
+settle_lower["vssa"].append(-19.0)
+
+# Metal3 drops from the core
+for x, net, y_top, y_bottom, band in ((-5.39, "sw_p", 3.35, SETTLE_TRACK["sw_p"], settle_upper),
+                                      (5.39, "sw_n", 3.35, SETTLE_TRACK["sw_n"], settle_upper),
+                                      (3.0, "vdda", TRACK["vdda"], SETTLE_TRACK["vdda"], settle_upper),
+                                      (6.6, "voff", TRACK["voff"], SETTLE_GATE_TRACK["voff"], settle_lower)):
+    via2(x, y_top)
+    vline(M3, x, y_bottom, y_top)
+    via2(x, y_bottom)
+    band[net].append(x)
+square(M1, -3.0, TAP_Y, PAD)
+via1(-3.0, TAP_Y)
+via2(-3.0, TAP_Y)
+square(M2, -3.0, TAP_Y, 0.39)
+vline(M3, -3.0, SETTLE_TAP_Y, TAP_Y)
+via2(-3.0, SETTLE_TAP_Y)
+via1(-3.0, SETTLE_TAP_Y)
+square(M2, -3.0, SETTLE_TAP_Y, 0.39)
+settle_upper["settle"].append(0.5)
+label(M2, "settle", 0.5, SETTLE_TRACK["settle"] - 0.15, 0.9, SETTLE_TRACK["settle"] + 0.15)
+label(M2, "rail", -1.0, SETTLE_TRACK["rail"] - 0.15, -0.7, SETTLE_TRACK["rail"] + 0.15)
+
 half(-1, "tank_p", "sw_p")
 half(1, "tank_n", "sw_n")
 
 # tracks, each from its first to its last connection
-for band, tracks in ((upper, TRACK), (lower, GATE_TRACK)):
+for band, tracks in ((upper, TRACK), (lower, GATE_TRACK), (settle_upper, SETTLE_TRACK),
+                     (settle_lower, SETTLE_GATE_TRACK)):
     for net, xs in band.items():
         hline(M2, min(xs), max(xs), tracks[net])
 

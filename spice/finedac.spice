@@ -1,5 +1,5 @@
 * 1-bit fine capacitor bank, 1.6 pF differential, with its recharge pulse
-.subckt finedac tank_p tank_n bs bs_b voff vdda vssa
+.subckt finedac tank_p tank_n bs bs_b settle voff vdda vssa
 
 * series MIM pair, 3.2 pF each, bottom plate on the tank pin
 XCP sw_p tank_p cap_cmim w=46.14u l=46.14u
@@ -50,4 +50,20 @@ XGL gate charge_b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * whatever the phase.
 XFP vdda gate sw_p vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XFN vdda gate sw_n vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* settle rail, about one PMOS gate voltage above voff while settle is high
+* When the tail starts, the tank's common mode falls by 0.3 to 0.5 V and the
+* off nodes follow it through the MIMs. The bias resistors alone would take
+* the charge back from voff, which the string cannot supply, so the nodes are
+* lifted from vdda under settle instead, and voff drives only gates. The rail
+* takes 1.5 to 4.5 uA from settle and falls to 0 V through XRK when settle falls.
+* XRS is kept small because its channel charge, drawn as settle rises, pulls
+* the rail below ground (to -0.17 V at ff_hot with a 0.5/4 um device).
+XRS rail vssa settle vdda sg13_lv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRF vssa voff rail vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRK rail voff vssa vssa sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* settle followers, nodes within 0.1 V of voff by the end of settle
+XSP vdda rail sw_p vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSN vdda rail sw_n vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends

@@ -3,7 +3,7 @@
 * swing, and with bs high at 0 V. The bs state goes out on swing_bs. The
 * switch is a device stand-in for the device budget.
 
-.subckt finedac tank_p tank_n bs bs_b voff vdda vssa
+.subckt finedac tank_p tank_n bs bs_b settle voff vdda vssa
 Bp sw_p vssa V = v(bs_b,vssa)*(1 + fine_couple*v(tank_p,tank_n)/(2*vdd))
 Bn sw_n vssa V = v(bs_b,vssa)*(1 - fine_couple*v(tank_p,tank_n)/(2*vdd))
 XSWITCH sw_p bs sw_n vssa sg13_lv_nmos w=1u l=0.13u

@@ -402,6 +402,61 @@ line come from voff, which the string holds only through megaohms. With bs toggl
 the plan gave as the low end. The nodes still stay inside the device budget there, and the frequency
 with bs low moved only 1.0 kHz between 8 and 26.5 us while voff settled (sequence bench, tt).
 
+**The fine DAC's off nodes were still low at the first decision.** When the tail starts at a wake,
+the tank's common mode falls by about 0.4 V (1.19 to 0.78 V at tt) and the fine DAC's off nodes
+follow it through the MIMs, to 0.29 V at tt. Their 250 kohm bias then takes the charge back from
+voff, which the string holds only through megaohms, so voff itself fell to 0.53 V and the nodes
+stood at 0.55 V (tt) and 0.28 V (ss_cold) in the reference period before the first decision
+(sequence bench, extracted fine DAC, before the change). At ss_cold the pin swing took them below 0
+V, and the tank started more slowly.
+
+The fine DAC now has a settle port and a settle path of five devices in a row of its own below the
+delay resistor. A 0.3/1.2 um PMOS fed from settle and a 2/0.5 um PMOS follower with its gate on voff
+hold a rail at about one PMOS gate voltage above voff while settle is high, and two 1/0.5 um NMOS
+followers from vdda lift the nodes from that rail. A 0.5/8 um NMOS with its gate on voff pulls the
+rail to 0 V when settle falls, so voff drives only gates. In a scratch deck of the schematic with
+the coarse DAC and the pins stepped down as at the tail's start (not a project bench), the nodes
+were 64 mV above voff at the end of settle at tt, 21 mV above at ss_cold and 99 mV above at ff_hot.
+
+| corner | first_decision_error before | after | sequence_device_margin after | forward after |
+|---|---|---|---|---|
+| ss_cold | 50.9 kHz | 15.44 kHz | +0.181 V | 0.174 V |
+| tt | 13.1 kHz | 8.65 kHz | +0.071 V | 0.192 V |
+| ff_hot | 0.88 kHz | 1.642 kHz | -0.022 V | 0.202 V |
+
+The figures before are those of signoff/pending. The figures after come from `signoff sim
+signoff/teatouchlock.toml sequence` on the working copy of this change, one run a corner, with the
+extracted comparator, pair and fine DAC and the coarse and tail DACs on their schematics. The
+ss_cold and tt runs were made with the first feed device (0.5/4 um) and were not repeated with the
+final one, which only moves the rail during settle. The swing bench at tt reads a
+device_voltage_margin of +0.126 V with the final fine DAC (settle low throughout). At tt the margin
+is 2 mV below the run before the change (+0.073 V), at the comparator's latch output (1.329 against
+1.327 V from drain to source), which the fine DAC does not touch.
+
+**The first settle feed kicked the rail below ground.** The first cut fed the rail through a 0.5/4
+um PMOS, whose channel charge, drawn as settle rose, took the rail to -0.17 V. With settle at 1.31 V
+that put 1.47 V from drain to source on the feed device at ff_hot (sequence bench, margin -0.075 V,
+first_decision_error 0.011 kHz). A 0.3/1.2 um feed has a fifth of the channel area, and in the
+scratch deck the rail dipped by 21 mV instead of 240 mV at ff_hot, for a rail 0.1 V higher.
+
+**The rest of the first-decision error is the tank's own start-up.** The comparator clock starts
+five cycles after the kick, and in the reference period before the first decision the tank frequency
+is still falling, by about 70 kHz/us at tt and 100 kHz/us at ss_cold, with the amplitude up to 3 %
+below its final value and the tail node up to 15 mV above it. Three attempts on the fine DAC's nodes
+were made in scratch copies of the bench's wake before the change, stopped at 5 us and compared with
+the late frequency of the bench's run before the change (not project runs):
+
+| attempt | tt | ss_cold |
+|---|---|---|
+| ideal switch holding the nodes at voff while settle is high | 8.5 kHz | 13.6 kHz |
+| the same at voff less 0.1 V, to allow for the common mode rising at the kick | 9.0 kHz | 13.9 kHz |
+| the same held until 4.2 us, after the kick | 34 kHz | not run |
+
+The level of the nodes before the kick therefore no longer matters within 0.1 V, and holding them
+into the running tank is worse, because a node released at a random tank phase keeps the pin's phase
+as an offset. More cycles between the kick and the first decision would give the tank longer to
+settle. That belongs to the wake-up sequencer and was not tried.
+
 **The planted long delay could not be drawn alone.** signoff's extraction refuses a layout whose
 resistor is ten times the schematic's, so tests/faults/finedac_long_delay.patch lengthens the
 schematic resistor with the drawn one, and the extracted view carries the long delay. Under it the
