@@ -38,7 +38,7 @@ The bias current reaches the tail 4.5 times amplified at tail code 108. The dco_
 
 ## Wake-up
 
-The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at every corner. The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it.
+The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at tt and ff_hot and within 35 us at ss_cold, where the limit is not met (signoff/pending). The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it.
 
 When pd rises the tail current and the swing fade out over a few microseconds, so the tank's stored energy does not flow back into vdda. The coarse bank keeps its code through power-down, and rst_n switches every coarse unit on; neither lifts the floating tank. Every device stays inside 1.5 V from gate to any other terminal, 1.4 V from drain to source and 0.3 V of forward junction voltage through wakes, power-down, resets and code changes (sequence bench), except where signoff/pending says otherwise.
 
@@ -142,7 +142,7 @@ The comparator, the cross-coupled pair and the fine DAC with its recharge pulse 
 | row or item | figure | reason |
 |---|---|---|
 | lock_time at ss_cold | 35.00 us (run A) | the trim's fine step of 257 kHz leaves the lock test 0.391 LSB of tolerance after the model's window proof |
-| sequence rows | see the table above | the comparator's precharged nodes 0.2 V above vdda at ff_hot, the fine DAC's off nodes not settled at the first decision, a small back-flow into vdda at ss_cold |
+| sequence rows | see the table above | the comparator's precharged nodes 0.2 V above vdda at ff_hot, the tank's own start-up still moving its frequency at the first decision (after the fine DAC's settle path), a small back-flow into vdda at ss_cold |
 | fine DAC toggling loss | 1.54 % of Rp at tt (fineloss bench, run B) | the recharge holds each node's lowest point at 0.2 V, which leaves energy on the MIMs |
 | voff under a toggling bs | 0.524 V at tt | the fine DAC's recharge and bias line take their last charge from voff |
 | tail step | 1.55 to 2.45 uA over the corners | an uncascoded tail, as the specification asks |

@@ -14,6 +14,7 @@ The oscillator is a complementary cross-coupled pair on an off-chip tank. The PM
 | coarsedac, off level | 2 x 5.5 Mohm rhigh with an NMOS and a PMOS diode around voff, 2 pF MIM | about 0.13 uA at ff_hot, voff at 0.585 V (ss_cold) to 0.79 V (ss, 1.32 V, -20 C) |
 | coarsedac, settle path | per unit a 0.5u/2.6u PMOS limiter, a bit switch, NMOS and PMOS followers per node | about 5 uA a unit from vdda, only while settle is high |
 | finedac | 2 x 3.2 pF MIM, switch 24u/0.13u, two 4u clamps, 250 kohm rhigh to a bias line at voff or 0 V, two 8u NMOS recharge followers, an RC delay of 100 kohm and 2 x 190 fF with a NAND | loss about 1.5 % of Rp while toggling, a step that does not depend on the bs pattern |
+| finedac, settle path | a 0.3u/1.2u PMOS from settle and a 2u/0.5u PMOS follower on voff make a rail, two 1u/0.5u NMOS followers from vdda lift the nodes from it, a 0.5u/8u NMOS grounds the rail after settle | the off nodes near voff before the kick, 1.5 to 4.5 uA from the settle line while it is high |
 
 We keep PMOS fingers under 4 um. A single wide finger of the kit model shows a threshold about 0.2 V higher at ss_cold (Vsg 0.79 V against 0.56 V at 90 uA), and the ss_cold stack cannot afford it.
 
@@ -27,6 +28,8 @@ A unit that turns on is pulled to 0 V by two small clamps gated by its bit, with
 
 The fine DAC moves its nodes between 0 V and voff after every bs edge. With bs high the switch and two 4 um clamps hold both nodes at 0 V. After a falling bs an RC of 100 kohm and 380 fF and a NAND make a pulse of 57 ns (ff_hot) to 144 ns (ss_cold), during which two 8 um NMOS followers from vdda hold the nodes' lowest point at about 0.2 V. A node released at a random tank phase then lands near the clamp level plus the swing, close to voff, and its 250 kohm bias to a line at voff does the rest. A short clamp to voff itself would leave a node at voff plus twice the swing when released at a peak (about 1.67 V at ff_hot). The recharge's last part and the line come from voff, so a toggling bs pulls voff down to about 0.52 V at tt (signoff/pending).
 
+When the tail starts at a wake the tank's common mode falls (from 1.19 to 0.78 V at tt) and the fine DAC's off nodes follow it down through the MIMs, to about 0.29 V. During settle a rail one PMOS gate voltage above voff and two NMOS followers from vdda lift them back, so voff only drives gates. bs is low throughout settle in every wake. In the sequence bench this took the first-decision error at ss_cold from 50.9 to 15.4 kHz. What is left is the tank's own start-up, whose frequency still falls by 70 to 100 kHz/us when the first decision comes five cycles after the kick (design notes).
+
 The low coarse bits carry 0.1 to 1.4 % more MIM area. Every bit has the same two bias resistors, whose parasitic capacitance costs a small bit a larger share of its step. Without the correction the carry from code 15 to 16 was 0.776 pF against 0.733 pF for the LSB, and the worst step ratio at tt was 0.4998.
 
 ## Ports
@@ -37,7 +40,7 @@ The low coarse bits carry 0.1 to 1.4 % more MIM area. Every bit has the same two
 | pair | tank_p tank_n tail kick vdda vssa |
 | taildac | tail ibias code0..7 en en_b vdda vssa |
 | coarsedac | tank_p tank_n coarse0..4 coarse0_b..4_b settle voff vdda vssa |
-| finedac | tank_p tank_n bs bs_b voff vdda vssa |
+| finedac | tank_p tank_n bs bs_b settle voff vdda vssa |
 
 Every control input is a full-swing logic level from a kit standard cell, and every complement must come from its own cell.
 
@@ -109,7 +112,7 @@ The fine DAC is drawn by `layout/finedac.py` with the kit's PCells (`make layout
 
 ![fine DAC layout](layout_finedac.png)
 
-The drawn cell is 7789 um2. It has no DRC errors in the kit's deck and matches its schematic in LVS (22 devices, 7 ports). The extracted netlist holds 146.6 fF of wiring, 8.8 fF from sw_p and 8.4 fF from sw_n to vssa and 2.7 fF between the two switch nodes.
+The settle path sits in a row of its own below the delay resistor, reached by Metal3 drops. The drawn cell is 105.5 by 84.1 um (8870 um2). It has no DRC errors in the kit's deck and matches its schematic in LVS (27 devices, 8 ports). The extracted netlist holds 146.6 fF of wiring, 8.8 fF from sw_p and 8.4 fF from sw_n to vssa and 2.7 fF between the two switch nodes.
 
 ## Open points
 
