@@ -459,7 +459,8 @@ def test_power_of_a_known_tail(tmp_path):
     run = run_deck(tmp_path, "power", MACRO_CELLS, DRIVEN)
     assert run["analog_uw"] == pytest.approx(1.2 * (216 + 40 + 0.5), rel=1e-3)
     swing = 0.2e-3 / abs(tank_admittance(DRIVEN, 24e6, 22, 0))
-    assert run["swing_v"] == pytest.approx(swing, rel=2e-3)
+    # the 0.4 ns step moves the driven tank's resonance, and so its swing, by about 0.5 %
+    assert run["swing_v"] == pytest.approx(swing, rel=1e-2)
 
 
 def test_power_waits_for_ready(tmp_path):
@@ -625,7 +626,7 @@ def test_dco_noise_of_known_sources(tmp_path, noise_osdi):
     expected = dco_noise_expected(DCO_NOISE)
     # flicker over white crosses at 3.1e-18 / 1e-22, 31 kHz, which the deck's tenth-decade grid bends a little
     assert expected["tail_corner_khz"] == pytest.approx(31.0, rel=0.02)
-    loose = {"amplitude_v": 3e-3}  # as in the comparator_noise test
+    loose = {"amplitude_v": 1e-2}  # the 0.4 ns step reads the driven tank about 0.4 % high
     for name, value in expected.items():
         assert run[name] == pytest.approx(value, rel=loose.get(name, 1e-3)), name
 

@@ -512,6 +512,8 @@ bench itself keeps all six, because it also prints the static step.
 The sequence, loop and comparator noise benches still run at 0.2 ns. The loop bench may change only
 against whole runs at tt before and after, which take about an hour each.
 
+**The whole loop stays at 0.2 ns.** One tt run of the loop bench at a 0.4 ns maximum step (signoff sim on a copy of the working tree before the fine DAC's settle path) took 34 CPU-minutes and 17 minutes of wall time. Against the loop bench at 0.2 ns in the CI run of df6e779, the trim frequencies read 5.5 kHz lower and the trim code stayed 22, the lock moved from 28.67 to 28.33 us, the frequency error from 1.38 to 1.80 kHz (at the trim point) and from -0.67 to -1.68 kHz (stepped), the stepped density from 0.516 to 0.500, and the model agreement from 0.59 to 1.56 %. Every figure stayed inside its limit, but the frequency error and the model agreement moved by more than a tenth of their margins, and we had no repeat of either step to tell a numerical move from a one-decision change of the wake. The lock rows therefore keep the 0.2 ns step, and the loop remains the largest share of CI's CPU time.
+
 **The lock at ss_cold moved past 30 us with the new trim code.** With the off level the ss_cold trim
 picks code 20, whose fine step of 257 kHz gives the model's window proof a gap of 1.609 LSB with 5 ps
 of random time error, so the wake had to hold within 0.391 LSB of its final mean. Its word stayed at
