@@ -55,10 +55,10 @@ if {$have_divided_clocks} {
     set_input_delay -clock clk_cmp -max 12.0 [get_ports dec]
     set_input_delay -clock clk_cmp -min 0.5 [get_ports dec]
 
-    # Analog loads (fine DAC, kick device, bias enable, DAC switches) must have
+    # Analog loads (fine DAC, kick device, bias enable, settle paths, DAC switches) must have
     # switched a quarter period before the next comparator sample. The last to
     # leave is the loop clear on clk_dlf falling, which then gets 20 ns.
-    set analog_outputs [get_ports {bs kick en coarse_q[*] tail_q[*]}]
+    set analog_outputs [get_ports {bs kick en settle coarse_q[*] tail_q[*]}]
     set_output_delay -clock clk_cmp -max [expr {0.25 * $cmp_period - 20.0}] $analog_outputs
     set_output_delay -clock clk_cmp -min 0.0 $analog_outputs
 

@@ -26,37 +26,35 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 ## Results
 
 doc/datasheet.md has the results table with each figure's run and view, the plots and the limits
-that are not met. Run A is `.ci/run` on a clean clone of commit df6e779 with an empty HOME, in a
-cpuacct cgroup. It had not finished when this README was written: the figures below from run A are
-the benches that had ended after 60 minutes, and its loop bench ran with its simulations reniced by
-hand for the last 33 minutes, because the time-outs of that commit (loop 60 minutes) were too short
-for the loaded machine. The time-outs were raised after it (loop 100, sequence 60, model 45, swing
-40 minutes), and the rest of the table comes from run B, `signoff sim` of single benches on a working
-copy with the same circuits, one corner at a time. Every bench simulates the extracted comparator,
-pair and fine DAC and the schematics of the tail and coarse DACs.
+that are not met. Run A is `.ci/run` on a clean clone of commit 318796d with an empty HOME, in a
+cpuacct cgroup. Every bench simulates the extracted comparator, pair and fine DAC and the schematics
+of the tail and coarse DACs.
 
 | row | limit | figure (worst over corners and samples) | run | view |
 |---|---|---|---|---|
-| lock_time | at most 30 us | 35.00 us at ss_cold, not met (28.67 us tt, 19.33 us ff_hot) | A | whole loop |
-| startup_margin | at least 2 | 3.59 at ss_cold, 30 samples | A | extracted pair |
+| lock_time | at most 30 us | 29.33 us at tt (23.33 us ss_cold, 20.33 us ff_hot) | A | whole loop |
+| startup_margin | at least 2 | 3.60 at ss_cold, 30 samples | A | extracted pair |
 | comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner | A | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484 at ff_hot, 30 samples a corner | A | extracted fine DAC |
-| analog_power | at most 360 uW | 343.9 uW at tt, tracking after ready | B | extracted core |
-| powerdown_current | at most 1 uA | 0.280 uA at ff_hot | A | extracted core |
+| coarse_step_ratio | at most 0.6 | 0.483 at ss_cold, 30 samples a corner | A | extracted fine DAC |
+| analog_power | at most 360 uW | 343.7 uW at tt, tracking after ready | A | extracted core |
+| powerdown_current | at most 1 uA | 0.281 uA at ff_hot | A | extracted core |
+| resolution | at most 41 Hz rms | 35.5 Hz at ss_cold | A | model from block simulations |
 | function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop |
-| function_locked | at most 5 kHz | 2.59 kHz at ss_cold (1.38 tt, 1.47 ff_hot) | A | whole loop |
-| model_agreement | at most 5 % of the fine span | 0.68 % at ff_hot (0.59 tt, 0.10 ss_cold) | A | model against the whole loop |
+| function_locked | at most 5 kHz | 1.44 kHz at tt | A | whole loop |
+| model_agreement | at most 5 % of the fine span | 0.88 % at ff_hot | A | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 | A | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | A | RTL in Icarus |
 | tank_loading (stretch) | at most 5 % | 2.92 % at ss_cold | A | schematic banks |
-| device_voltage_margin (own) | at least 0 V | 0.0078 V at ff_hot (0.125 tt, 0.211 ss_cold) | B | extracted fine DAC |
-| sequence rows (own) | see signoff/pending | device margin -0.022 V at ff_hot; forward at most 0.20 V; vdda current -0.16 uA at ss_cold; first decision 51 kHz at ss_cold | B | whole macro |
-| fine_step_agreement (own) | at most 2 % | 0.47 % at tt | B | extracted fine DAC |
+| device_voltage_margin (own) | at least 0 V | 0.0093 V at ff_hot | A | extracted fine DAC |
+| sequence rows (own) | see signoff/pending | device margin -0.022 V at ff_hot; forward at most 0.202 V; vdda current -0.161 uA at ss_cold; first decision 14.3 kHz at ss_cold | A | whole macro |
+| fine_step_agreement (own) | at most 2 % | 0.58 % | A | extracted fine DAC |
 
-resolution, dither_criterion, the flow rows and the four planted faults had not finished in run A;
-their last figures from a finished CI are those of the previous design in doc/datasheet.md. The
-planted faults are the fine DAC's MIM plates reversed (core LVS), the coarse DAC's LSB at twice its
-area (coarse_step_ratio), the fine DAC's recharge-pulse resistor ten times too long, drawn and in the
-schematic (fine_step_agreement), and the delta-sigma carry from the wrong bit (logic_bench).
+The flow rows stopped in run A on an output constraint missing for the settle line, which was added
+after it; their last figures from a finished CI are those of the previous design in doc/datasheet.md.
+The planted faults are the fine DAC's MIM plates reversed (core LVS, caught), the coarse DAC's LSB at
+twice its area (coarse_step_ratio, caught), the delta-sigma carry from the wrong bit (logic_bench,
+caught), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic,
+which fine_step_agreement no longer catches (signoff/pending).
 
 A locked loop's response to a touch comes from `make step` (the model, a loop at density 0.4 and a
 48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it stays in tracking with
@@ -67,14 +65,12 @@ What is not met or not built stands in `signoff/pending`, which CI prints at the
 
 ## CI run time
 
-Run A used 421 CPU-minutes in its first 60 minutes of wall time on 8 cores (cpuacct cgroup), with the
-loop bench, the sequence bench, the model and flow benches and the planted faults still to finish, so
-the whole run exceeds the 200 CPU-minutes that a 2-core machine allows. The loop bench took 3220 to
-3447 s a corner in it (trim 1087 to 1489 s), and finestep and power ran past their 30-minute
-time-outs with about twenty simulations sharing the eight cores. The time-outs now come from that run
-(loop 100, model 75, sequence, finestep, power and the drawn core's benches 60, flow 45, swing 40
-minutes), and the whole-loop simulations ask for a higher scheduling priority, because they set the
-wall time. Neither change was run through a whole CI in this session. This stands in signoff/pending.
+Run A took 4016 s of wall time and 435 CPU-minutes (cpuacct cgroup) on 8 cores, with one long
+simulation outside the cgroup sharing the machine. That is more than twice the 200 CPU-minutes that
+a 2-core machine allows, which stands in signoff/pending. The longest chains were the loop bench,
+2161 to 2324 s a corner, and the drawn core's configuration, 3306 s at a lower priority beside the
+macro's. The time-outs (loop 100, model 75, sequence, finestep, power and the drawn core's benches
+60, flow 45, swing 40 minutes) come from an earlier, more loaded run.
 
 ## Using it
 
@@ -136,28 +132,21 @@ everything that failed stands in `signoff/pending` with its reason.
 | doc/ | design documents, the design review table, the design notes and the layout pictures |
 | signoff/ | the two configurations, the locked limits and the pending list |
 
-## Bench wall times
+## Bench run times
 
-Single thread, one sample, while other runs shared the machine (finding R13 of the design review). The
-table is from the design before the off level; in the CI run of df6e779 the loop bench took 3220 to
-3447 s a corner and the sequence bench about 20 to 25 minutes a corner under signoff sim.
+CPU time of one run under `signoff sim -j 1`, measured with /usr/bin/time while four to eight other
+simulations shared the eight cores, so an idle machine runs each in about half of it.
 
-| bench | wall time |
+| bench | CPU time |
 |---|---|
-| comparator, one corner, 30 samples | 390 to 460 s |
-| startup, one sample | about 10 s |
-| steps, one sample | about 9 to 12 s |
-| finestep, one corner (six 7 us transients) | about 5 min |
-| comparator_noise, one corner | about 1 min |
-| dco_noise, one corner (three 5 us transients and two .noise) | about 2 min |
-| model, one corner (finestep, comparator_noise and dco_noise decks, ten one-second model runs) | 634 to 655 s in CI of 6de6ab5, 379 to 486 s alone |
-| logic (both Icarus benches) | about 20 s |
-| flow (OpenROAD, two cores) | 717 s in CI of 6de6ab5 |
-| loading, one sample | about 10 s |
-| power (14 us transient) | about 5 min |
-| powerdown (6 us transient, 1 ns step) | about 40 s |
-| swing, one corner (eight 5 us transients) | 4.5 to 7 min |
-| tail_lsb, one corner (dc sweeps) | 3 to 6 s |
-| fineloss, one corner (five 6 us transients) | about 4 min |
-| loop, one corner (trim and one or two 53 us wakes) | 725 to 810 s with two corners side by side, 1264 to 1473 s in CI of 6de6ab5 |
-| signoff/core.toml, whole | 2079 s in CI of 6de6ab5, at lower priority beside the other configuration |
+| comparator, one sample | 21 to 22 s |
+| startup, one sample | about 5 s |
+| steps, one sample | about 8 to 12 s |
+| finestep, one corner (six 6.9 us transients) | 430 to 450 s |
+| swing, one corner (five 5 us transients) | 260 to 275 s |
+| fineloss, one corner | 310 to 350 s |
+| dco_noise, one corner | 140 to 160 s |
+| power (36 us) | about 720 s |
+| sequence, one corner | about 1260 s |
+| model, one corner | 1808 s before its finestep and noise decks were made cheaper, not measured since |
+| loop, tt | about 40 minutes of wall time in run A with its two wakes side by side |

@@ -56,34 +56,34 @@ The plot shows the free-running frequency with the fine capacitor off at every c
 
 Every figure names its run and its view. The runs are:
 
-- A: `.ci/run` on a clean clone of commit df6e779 (the off level, the merged leaves and the redrawn fine DAC), which runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml. It had not finished when this page was written; the figures from A are those of the benches that had ended, with every row at its corners and 30 fixed-seed mismatch samples where it asks for them.
+- A: `.ci/run` on a clean clone of commit 318796d (the off level, the merged leaves, the fine DAC with its settle path), which runs `signoff run` on signoff/teatouchlock.toml and signoff/core.toml, with every row at its corners and 30 fixed-seed mismatch samples where it asks for them. Its flow rows stopped on a constraint missing for the settle output (fixed after it), and its fault stage did not catch the long recharge delay (signoff/pending).
 - B: `signoff sim` of single benches on a working copy with the same circuits, one corner at a time, nominal sample.
 - C: the previous CI run on the design before the off level (commit 8a5f56d, 44.7 minutes), for rows that A had not reached. The plots are from that design too.
 
 | row | limit | figure (worst over corners and samples) | run | view |
 |---|---|---|---|---|
-| lock_time | at most 30 us | 35.00 us at ss_cold, not met (28.67 us tt, 19.33 us ff_hot) | A | whole loop, extracted core |
-| startup_margin | at least 2 | 3.59, ss_cold, 30 samples | A | extracted pair |
-| comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner (2.81 ns tt, 2.58 ns ff_hot) | A | extracted comparator |
-| coarse_step_ratio | at most 0.6 | 0.484 at ff_hot, 30 samples a corner (0.482 tt, 0.483 ss_cold) | A | extracted pair and fine DAC |
-| analog_power | at most 360 uW | 343.9 uW at tt, kp = ki = 9, 13 reference periods after ready | B | extracted core |
-| powerdown_current | at most 1 uA | 0.280 uA at ff_hot | A | extracted core |
-| resolution | at most 41 Hz rms | 35.9 Hz at ss_cold | C | model from block simulations |
+| lock_time | at most 30 us | 29.33 us at tt (23.33 us ss_cold, 20.33 us ff_hot) | A | whole loop, extracted core |
+| startup_margin | at least 2 | 3.60, ss_cold, 30 samples | A | extracted pair |
+| comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner (2.44 ns best) | A | extracted comparator |
+| coarse_step_ratio | at most 0.6 | 0.483 at ss_cold, 30 samples a corner (0.480 best) | A | extracted pair and fine DAC |
+| analog_power | at most 360 uW | 343.7 uW at tt, kp = ki = 9, whole reference periods after ready | A | extracted core |
+| powerdown_current | at most 1 uA | 0.281 uA at ff_hot | A | extracted core |
+| resolution | at most 41 Hz rms | 35.5 Hz at ss_cold (32.9 Hz best) | A | model from block simulations |
 | function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop, extracted core |
-| function_locked | at most 5 kHz | 2.59 kHz at ss_cold (1.38 kHz tt, 1.47 kHz ff_hot) | A | whole loop, extracted core |
-| model_agreement | at most 5 % of the fine span | 0.68 % at ff_hot (0.59 % tt, 0.10 % ss_cold) | A | model against the whole loop |
-| dither_criterion | at least 1 | 2.00 at every corner | C | model |
+| function_locked | at most 5 kHz | 1.44 kHz at tt (0.59 kHz best) | A | whole loop, extracted core |
+| model_agreement | at most 5 % of the fine span | 0.88 % at ff_hot (0.10 % best) | A | model against the whole loop |
+| dither_criterion | at least 1 | 2.00 at every corner | A | model |
 | logic_bench | 0 failures | 0 | A | RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | A | RTL in Icarus |
 | flow rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | C | routed logic |
-| fine_step_agreement (own) | at most 2 % | 0.47 % at tt | B | extracted fine DAC |
-| device_voltage_margin (own) | at least 0 V | 0.0078 V at ff_hot (0.125 V tt, 0.211 V ss_cold) | B | extracted fine DAC, DCO |
-| sequence_device_margin (own) | at least 0 V | -0.022 V at ff_hot, not met (0.073 V tt, 0.170 V ss_cold) | B | whole macro |
-| sequence_forward_junction (own) | at most 0.3 V | 0.202 V at ff_hot (0.191 V tt, 0.174 V ss_cold) | B | whole macro |
-| sequence_vdda_current (own) | at least 0 uA | -0.16 uA at ss_cold, not met (0.054 uA tt, 0.277 uA ff_hot) | B | whole macro |
-| first_decision_error (own) | at most 5 kHz | 50.9 kHz at ss_cold, not met (13.1 kHz tt, 0.62 kHz ff_hot) | B | whole macro |
+| fine_step_agreement (own) | at most 2 % | 0.58 % worst over the corners | A | extracted fine DAC |
+| device_voltage_margin (own) | at least 0 V | 0.0093 V worst, at ff_hot | A | extracted fine DAC, DCO |
+| sequence_device_margin (own) | at least 0 V | -0.022 V at ff_hot, not met (0.071 V tt, 0.181 V ss_cold) | A | whole macro |
+| sequence_forward_junction (own) | at most 0.3 V | 0.202 V at ff_hot (0.192 V tt, 0.174 V ss_cold) | A | whole macro |
+| sequence_vdda_current (own) | at least 0 uA | -0.161 uA at ss_cold, not met (0.054 uA tt, 0.278 uA ff_hot) | A | whole macro |
+| first_decision_error (own) | at most 5 kHz | 14.3 kHz at ss_cold, not met (7.9 kHz tt, 1.6 kHz ff_hot) | A | whole macro |
 | tank_loading (stretch) | at most 5 % | 2.92 % at ss_cold | A | schematic banks |
-| resolution_stretch | at most 20.5 Hz rms | 35.9 Hz, not met | C | model |
+| resolution_stretch | at most 20.5 Hz rms | 35.5 Hz, not met | A | model |
 
 Before the off level (commit aa092fa), the sequence bench at ff_hot read -0.587 V of device margin, 0.294 V of forward junction voltage, -24.9 uA back into vdda over 100 ns and 30.6 kHz at the first decision, and at tt -0.400 V, 0.600 V, -15.8 uA and 26.0 kHz (run B on that design).
 
@@ -141,13 +141,12 @@ The comparator, the cross-coupled pair and the fine DAC with its recharge pulse 
 
 | row or item | figure | reason |
 |---|---|---|
-| lock_time at ss_cold | 35.00 us (run A) | the trim's fine step of 257 kHz leaves the lock test 0.391 LSB of tolerance after the model's window proof |
 | sequence rows | see the table above | the comparator's precharged nodes 0.2 V above vdda at ff_hot, the tank's own start-up still moving its frequency at the first decision (after the fine DAC's settle path), a small back-flow into vdda at ss_cold |
 | fine DAC toggling loss | 1.54 % of Rp at tt (fineloss bench, run B) | the recharge holds each node's lowest point at 0.2 V, which leaves energy on the MIMs |
 | voff under a toggling bs | 0.524 V at tt | the fine DAC's recharge and bias line take their last charge from voff |
 | tail step | 1.55 to 2.45 uA over the corners | an uncascoded tail, as the specification asks |
-| resolution_stretch | 35.9 Hz rms in 3 kHz (stretch limit 20.5) | the tail current's flicker through the pushing and the loop's tracking error near simple fractions of the fine step |
-| CI run time | over 421 CPU-minutes | see the README |
+| resolution_stretch | at most 20.5 Hz rms | 35.5 Hz, not met | A | model |
+| CI run time | 435 CPU-minutes (run A) | see the README |
 | touch within a wake | not re-acquired until the next wake | runs of slipped cycles never reach the run limit (doc/logic.md) |
 | lock in the model's grid | 0.04 to 0.31 % of wakes fall back to the search (make scan) | the run limit is reached in tracking at a few densities |
 

@@ -518,7 +518,11 @@ against whole runs at tt before and after, which take about an hour each.
 picks code 20, whose fine step of 257 kHz gives the model's window proof a gap of 1.609 LSB with 5 ps
 of random time error, so the wake had to hold within 0.391 LSB of its final mean. Its word stayed at
 104 from ready and moved to 105 at cycle 104, which put the lock at 35.0 us. The same grid with the kick
-one cycle earlier gives 1.594 LSB, so the extra wake cycle is not the cause.
+one cycle earlier gives 1.594 LSB, so the extra wake cycle is not the cause. After the fine DAC's settle path the ss_cold fine step reads 256.97 kHz, the same grid's gap is 1.000 LSB, and the wake locks at 23.33 us with a tolerance of 1.000 LSB (CI run of 318796d). The gap moves by 0.6 LSB for 0.3 kHz of fine step because it is the worst of 556 noisy wakes, each on one seeded draw, so the row is met with little to spare (signoff/pending).
+
+**The flow bench stopped on the settle output.** The settle line was added to the logic without an output delay in flow/constraint.sdc, and the flow bench refuses any unconstrained port but the forwarded comparator clock, so all five flow rows gave no value in two CI runs (df6e779 and 318796d). settle now has the output delay of the other analog loads, a quarter comparator period before the next sample.
+
+**The fine step no longer sees a long recharge pulse.** With the fine DAC's settle path, the planted fault that makes the recharge-pulse resistor ten times too long moved fine_step_agreement only to 1.86 % at tt and 2.00 % at ff_hot (fault stage of the CI run of 318796d), against 3.75 and 4.51 % before. A copy of the faulty tt run at the old 0.2 ns step read 1.88 %, so the change of step is not the cause. The fault stands in signoff/pending.
 
 ## Comparator bench cost
 
