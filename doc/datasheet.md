@@ -87,7 +87,7 @@ Every figure names its run and its view. The runs are:
 
 Before the off level (commit aa092fa), the sequence bench at ff_hot read -0.587 V of device margin, 0.294 V of forward junction voltage, -24.9 uA back into vdda over 100 ns and 30.6 kHz at the first decision, and at tt -0.400 V, 0.600 V, -15.8 uA and 26.0 kHz (run B on that design).
 
-The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passed DRC, LVS and extraction for the comparator, pair and redrawn fine DAC; its rows had not finished when this page was written. The coarse DAC and the tail DAC are not drawn, and their core rows stand in signoff/pending. Four planted faults are in CI: the fine DAC's MIM plates reversed (LVS), the coarse DAC's LSB at twice its area (coarse_step_ratio), the delta-sigma carry from the wrong bit (logic_bench), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic, which put fine_step_agreement at 3.75 % at tt and 4.51 % at ff_hot in a copy with the fault (finestep.py on the written waveforms, before the pulse measurement moved to density 0.75).
+The drawn core on its own (signoff/core.toml in run A, Magic's extraction with every finger a device) passed DRC, LVS and extraction for the comparator, pair and fine DAC, and ended SIGNOFF OPEN: its three rows are met on the extracted leaves but read the undrawn tail and coarse DACs as schematics. The coarse DAC and the tail DAC are not drawn, and their core rows stand in signoff/pending. Four planted faults are in CI: the fine DAC's MIM plates reversed (LVS), the coarse DAC's LSB at twice its area (coarse_step_ratio), the delta-sigma carry from the wrong bit (logic_bench), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic, which put fine_step_agreement at 3.75 % at tt and 4.51 % at ff_hot before the fine DAC's settle path and at only 1.86 to 2.00 % after it (run A), so it is no longer caught (signoff/pending).
 
 Three benches run under `signoff sim` only. The tail_lsb bench holds the tail at its balanced voltage and reads 1.985 uA a step at tt, 1.55 uA at ss_cold and 2.45 uA at ff_hot. The fineloss bench reads the tank loss of bs toggling at 1010 as 1.54 % of Rp at tt and 1.43 % at ff_hot (schematic, run B). The swing bench holds every MOS device of the DCO to the device budget over five 5 us transients (codes 0 and 31, bs low, high and toggling) and is the device_voltage_margin row.
 
