@@ -49,8 +49,9 @@ of the tail and coarse DACs.
 | sequence rows (own) | see signoff/pending | device margin -0.022 V at ff_hot; forward at most 0.202 V; vdda current -0.161 uA at ss_cold; first decision 14.3 kHz at ss_cold | A | whole macro |
 | fine_step_agreement (own) | at most 2 % | 0.58 % | A | extracted fine DAC |
 
-The flow rows stopped in run A on an output constraint missing for the settle line, which was added
-after it; their last figures from a finished CI are those of the previous design in doc/datasheet.md.
+The flow rows stopped in run A on an output constraint missing for the settle line. With it added,
+`signoff sim signoff/teatouchlock.toml flow` routes the logic with no violation and 17.09 ns of
+setup and 0.115 ns of hold slack at the worse corner.
 The planted faults are the fine DAC's MIM plates reversed (core LVS, caught), the coarse DAC's LSB at
 twice its area (coarse_step_ratio, caught), the delta-sigma carry from the wrong bit (logic_bench,
 caught), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic,

@@ -75,7 +75,7 @@ Every figure names its run and its view. The runs are:
 | dither_criterion | at least 1 | 2.00 at every corner | A | model |
 | logic_bench | 0 failures | 0 | A | RTL in Icarus |
 | logic_reset | 0 unknown bits | 0 | A | RTL in Icarus |
-| flow rows | 0 violations, slack at least 0 | 0; setup 16.69 and 18.60 ns, hold 0.287 and 0.122 ns | C | routed logic |
+| flow rows | 0 violations, slack at least 0 | 0; setup 17.09 and 18.76 ns, hold 0.274 and 0.115 ns (slow and fast) | B | routed logic |
 | fine_step_agreement (own) | at most 2 % | 0.58 % worst over the corners | A | extracted fine DAC |
 | device_voltage_margin (own) | at least 0 V | 0.0093 V worst, at ff_hot | A | extracted fine DAC, DCO |
 | sequence_device_margin (own) | at least 0 V | -0.022 V at ff_hot, not met (0.071 V tt, 0.181 V ss_cold) | A | whole macro |
