@@ -19,9 +19,12 @@ import noise_model  # noqa: E402
 BLOCKS = ["comparator", "pair", "taildac", "coarsedac", "finedac"]
 INDUCTANCE = 550e-9
 DENSITY_AIM = 0.4
-# The resolution row takes the worst of these: the aim, simple fractions, and a
-# density one word LSB from 1/2, where the pattern beats slowly.
-DENSITIES = (0.25, 1 / 3, DENSITY_AIM, 0.4922, 0.5)
+# The resolution row takes the worst of these: the aim, simple fractions, a density
+# one word LSB from 1/2, and densities 0.0003 beside simple fractions, where the
+# bitstream's pattern slips once every few hundred microseconds and its beat falls
+# inside the 3 kHz band.
+DENSITIES = (0.25, 1 / 3, DENSITY_AIM, 0.4922, 0.5,
+             0.2003, 0.2503, 0.33363, 0.4997, 0.5003, 0.66637, 0.7497)
 SEED = 1
 BANDWIDTHS_HZ = (300, 1000, 3000, 10000, 30000)
 PARALLEL = 2
@@ -118,6 +121,11 @@ def resolution_runs(fine, noise):
     return contributions, totals, done[DENSITY_AIM][2], falls, done[DENSITY_AIM][3]
 
 
+def density_tag(density):
+    """Five decimals of the density, so 0.2503 and 0.25 get names of their own."""
+    return f"{round(density * 1e5):05d}"
+
+
 def write_curves(folder, bits, fine):
     """Spectrum and resolution against bandwidth of the run at the aim, for the datasheet's plot."""
     frequency, psd = noise_model.bitstream_spectrum(bits, fine)
@@ -165,7 +173,7 @@ def main():
         share = math.sqrt(max(contributions[name] ** 2 - quantisation ** 2, 0.0))
         print(f"resolution_{name}_hz = {share:.2f}")
     for density, value in totals.items():
-        print(f"resolution_at_{round(density * 1000):04d}_hz = {value:.2f}")
+        print(f"resolution_at_{density_tag(density)}_hz = {value:.2f}")
     print(f"resolution_hz = {max(totals.values()):.2f}")
     write_curves(env["folder"], aim_bits, fine)
 
