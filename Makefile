@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 CONFIG := signoff/teatouchlock.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout extract layout-png test loop long-wake crossed crossed-supply step scan flow logic plots signoff pending clean
+.PHONY: all setup cosim layout extract layout-png test loop long-wake crossed crossed-supply step ramp scan flow logic plots signoff pending clean
 
 all: setup cosim layout extract
 
@@ -67,6 +67,11 @@ crossed-supply: setup cosim layout extract
 step: setup
 	mkdir -p build/step
 	$(VPY) model/loop_model.py --step 0.4 48 | tee build/step/results.txt
+
+# the reading while a finger ramps the frequency by 48 kHz (density 0.3 to 0.5 at 240 kHz) in the model
+ramp: setup
+	mkdir -p build/ramp
+	$(VPY) model/noise_model.py --ramp-ms 20 50 100 200 | tee build/ramp/results.txt
 
 # the model's lock grid with densities in steps of 0.005, for the rate of wakes that fall back to the search
 scan: setup

@@ -97,14 +97,15 @@ def noisy_resolution(density, fine, source):
     run = noise_model.run_noisy(density, fine, noise_model.ONE_SECOND, SEED, **source)
     gear = run.gear
     falls = int(np.sum((gear[1:] == loop_model.SEARCH) & (gear[:-1] == loop_model.TRACK)))
-    return (noise_model.resolution_hz(run.bits, fine), falls, run.bits,
-            noise_model.random_time_error(run, fine))
+    backs = int(np.sum((run.step[1:] == 1) & (run.step[:-1] == 2)))
+    random = [noise_model.random_time_error(run, fine, step) for step in range(len(loop_model.STEP_CYCLES) + 1)]
+    return noise_model.resolution_hz(run.bits, fine), (falls, backs), run.bits, random
 
 
 def resolution_runs(fine, noise):
     """One second of the loop for each source alone and for all of them; rms frequency error in 3 kHz.
 
-    A re-acquisition in a run stays in it, and the row sees its error.
+    A re-acquisition or a step back in a run stays in it, and the row sees its error.
     """
     everything = {key: value for source in noise.values() for key, value in source.items()}
     cases = {"quantisation": (DENSITY_AIM, {})}
@@ -117,8 +118,9 @@ def resolution_runs(fine, noise):
         done = {key: run.result() for key, run in runs.items()}
     contributions = {key: done[key][0] for key in ["quantisation"] + list(noise)}
     totals = {density: done[density][0] for density in DENSITIES}
-    falls = sum(done[density][1] for density in DENSITIES)
-    return contributions, totals, done[DENSITY_AIM][2], falls, done[DENSITY_AIM][3]
+    falls = sum(done[density][1][0] for density in DENSITIES)
+    backs = sum(done[density][1][1] for density in DENSITIES)
+    return contributions, totals, done[DENSITY_AIM][2], (falls, backs), done[DENSITY_AIM][3]
 
 
 def density_tag(density):
@@ -165,8 +167,9 @@ def main():
     print(f"phase_noise_1k_dbc = {noise_model.phase_noise_dbc(1e3, derived['white_fm'], derived['tail_fm_1k']):.1f}")
 
     # one second at each density
-    contributions, totals, aim_bits, falls, random = resolution_runs(fine, noise)
+    contributions, totals, aim_bits, (falls, backs), random = resolution_runs(fine, noise)
     print(f"resolution_reacquisitions = {falls}")
+    print(f"resolution_step_backs = {backs}")
     quantisation = contributions["quantisation"]
     print(f"resolution_quantisation_hz = {quantisation:.2f}")
     for name in noise:
@@ -177,14 +180,20 @@ def main():
     print(f"resolution_hz = {max(totals.values()):.2f}")
     write_curves(env["folder"], aim_bits, fine)
 
-    # limit-cycle criterion at the tracking gains, from the run at the aim with every source
-    bound = noise_model.dither_bound_s(noise_model.proportional_step_hz(fine))
-    print(f"limit_cycle_bound_ps = {bound * 1e12:.2f}")
-    print(f"dither_time_ps = {random['dither'] * 1e12:.2f}")
-    print(f"sample_time_ps = {random['sample'] * 1e12:.2f}")
-    print(f"dco_time_ps = {random['dco'] * 1e12:.3f}")
-    print(f"random_time_ps = {random['total'] * 1e12:.2f}")
-    print(f"dither_margin = {random['total'] / bound:.3f}")
+    # limit-cycle criterion in each tracking step at its gains, from the run at the
+    # aim with every source; the row takes the worst step
+    margins = []
+    for step, terms in enumerate(random):
+        kp, _ = loop_model.step_shifts(loop_model.TRACK_KP, loop_model.TRACK_KI, step)
+        bound = noise_model.dither_bound_s(noise_model.proportional_step_hz(fine, int(kp)))
+        margins.append(terms["total"] / bound)
+        print(f"limit_cycle_bound_ps_step{step} = {bound * 1e12:.2f}")
+        print(f"dither_time_ps_step{step} = {terms['dither'] * 1e12:.2f}")
+        print(f"sample_time_ps_step{step} = {terms['sample'] * 1e12:.2f}")
+        print(f"dco_time_ps_step{step} = {terms['dco'] * 1e12:.3f}")
+        print(f"random_time_ps_step{step} = {terms['total'] * 1e12:.2f}")
+        print(f"dither_margin_step{step} = {margins[-1]:.3f}")
+    print(f"dither_margin = {min(margins):.3f}")
 
     # lock grid at this corner's fine step, without noise and with the random time error
     physical = math.hypot(noise["comparator"]["comparator_s"], noise["reference"]["reference_s"])

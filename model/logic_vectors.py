@@ -379,8 +379,20 @@ def reset_while_running(v):
     v.power_down(4)
 
 
+def tracking_steps(v):
+    v.case("tracking_steps")
+    v.power_down(3)
+    v.change(kp=9, ki=9)
+    v.cycle()
+    decisions = simulated(0.2, 0.5003, 9, 9, 2600)
+    v.wake(decisions)
+    v.require(v.gears()[-1] == loop_model.TRACK and int(v.logic.filter.step[0]) == 2, "the last tracking step")
+    v.run([1 - decisions[-1]] * loop_model.STEP_BACK_RUN + [decisions[-1]])
+    v.require(v.gears()[-1] == loop_model.TRACK and int(v.logic.filter.step[0]) == 1, "back in the middle step")
+
+
 CASES = (cold_wake, pd_in_search, pd_in_estimate, pins_while_running, saturation_top, saturation_bottom,
-         reacquire, clock_stop, reset_while_running)
+         reacquire, tracking_steps, clock_stop, reset_while_running)
 
 
 def generate(seed=SEED):

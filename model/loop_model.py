@@ -30,14 +30,28 @@ LATE_CROSSING = 6
 LEAD_CYCLES = 6
 LONG_SPAN = 32
 SHORT_SPAN = 16
-RUN_LIMIT = 100
-RUN_TOP = 127
 COUNT_TOP = 127
-# Tracking adds v_k - v_k-1 to the delta-sigma word, v from a 16-bit LFSR, so the
-# sampled phase carries a known-random term of 1/16 of the fine step wide that
-# breaks limit cycles (the reference paper's dither criterion counts it at its rms).
+# Tracking lowers its gains in two steps: ki by 4 after STEP_CYCLES[0] cycles, then
+# kp by 4 and ki by 8 after STEP_CYCLES[1]. The slow last step no longer answers the
+# beat of the bitstream's pattern near simple fractions of the density. Its slew is
+# small, so a run of STEP_BACK_RUN equal decisions there sends it back to the middle
+# step, where a frequency ramp is caught up with, instead of to the search.
+STEP_CYCLES = (256, 2304)
+KP_DROP = (0, 0, 4)
+KI_DROP = (0, 4, 8)
+RUN_LIMIT = 100
+STEP_BACK_RUN = 150
+RUN_TOP = 255
+# The delta-sigma adds a dither u_k to its quantiser's input, which is the same as
+# adding u_k - u_k-1 to its word, so the tank phase carries u_k x fine step / 2^16.
+# The first step takes u from the top 12 bits of a 16-bit LFSR, 1/16 of a fine step
+# wide, against the loop's own limit cycles. The later steps take the sum of two
+# 15-bit fields of a 32-bit xorshift generator, triangular over a whole fine step,
+# so the delta-sigma's own pattern near simple fractions turns into noise.
 DITHER_BITS = 12
 LFSR_SEED = 0xACE1
+WIDE_SEED = 0x2545F491
+WIDE_FIELD = 15
 
 # tracking shifts of the bench and the datasheet: 1 word LSB and 1/64 of it
 TRACK_KP = DSM_BITS - WORD_BITS
@@ -70,6 +84,29 @@ def lfsr_next(state):
     return ((state << 1) | feedback) & 0xFFFF
 
 
+def xorshift_next(state):
+    """32-bit xorshift generator, shifts 13, 17 and 5."""
+    state = state ^ ((state << 13) & 0xFFFFFFFF)
+    state = state ^ (state >> 17)
+    return state ^ ((state << 5) & 0xFFFFFFFF)
+
+
+def wide_dither(state):
+    """Sum of the generator's top and bottom 15-bit fields, 0 to 2^16 - 2."""
+    return (state >> (32 - WIDE_FIELD)) + (state & ((1 << WIDE_FIELD) - 1))
+
+
+def tracking_step(tracked):
+    """Gain step (0, 1 or 2) after this many tracking cycles."""
+    return (np.asarray(tracked) >= STEP_CYCLES[0]).astype(np.int64) + (np.asarray(tracked) >= STEP_CYCLES[1])
+
+
+def step_shifts(kp, ki, step):
+    """The pins' shifts lowered for a gain step, never below 0."""
+    step = np.asarray(step)
+    return (np.maximum(kp - np.take(KP_DROP, step), 0), np.maximum(ki - np.take(KI_DROP, step), 0))
+
+
 def triangle_weight(count, span):
     """Weight of the count-th estimate cycle; the weights add up to span^2.
 
@@ -88,7 +125,8 @@ class Filter:
     decision's polarity, and runs the loop as a sigma-delta through the fine DAC
     (bs = decision). After LEAD_CYCLES it estimates the density from bs over
     2 span - 1 cycles under a triangular window, loads the integrator with it and
-    tracks with the bang-bang PI at the pin shifts and the dithered delta-sigma.
+    tracks with the bang-bang PI and the dithered delta-sigma, at the pin shifts
+    first and then at the lower gains of the later steps.
     """
 
     def __init__(self, cases, kp=TRACK_KP, ki=TRACK_KI):
@@ -108,7 +146,10 @@ class Filter:
         self.accumulator = np.zeros(cases, dtype=np.int64)
         self.bs = np.zeros(cases, dtype=np.int64)
         self.lfsr = np.full(cases, LFSR_SEED, dtype=np.int64)
+        self.wide = np.full(cases, WIDE_SEED, dtype=np.int64)
         self.dither = np.zeros(cases, dtype=np.int64)
+        self.tracked = np.zeros(cases, dtype=np.int64)
+        self.step = np.zeros(cases, dtype=np.int64)
 
     def clock(self, dec):
         """One clk_dlf edge. Returns the delta-sigma input word and bs."""
@@ -121,18 +162,22 @@ class Filter:
         polarity = np.where(crossing, np.where(self.bs == 1, dec, ~dec), self.polarity)
         early = dec ^ polarity
 
-        # tracking: bang-bang PI, saturating
-        step = np.left_shift(np.int64(1), self.ki)
-        integrated = np.clip(np.where(early, self.counts + step, self.counts - step), 0, INTEGRATOR_TOP)
-        kick = np.left_shift(np.int64(1), self.kp)
+        # tracking: bang-bang PI at the step's shifts, saturating
+        step = tracking_step(self.tracked)
+        kp, ki = step_shifts(self.kp, self.ki, step)
+        increment = np.left_shift(np.int64(1), ki)
+        integrated = np.clip(np.where(early, self.counts + increment, self.counts - increment), 0, INTEGRATOR_TOP)
+        kick = np.left_shift(np.int64(1), kp)
         whole = self.counts >> FRACTION_BITS
         word = np.where(track, np.clip(np.where(early, (integrated >> FRACTION_BITS) + kick,
                                                 (integrated >> FRACTION_BITS) - kick), 0, WORD - 1), whole)
+
+        # delta-sigma with the dither at its quantiser
         lfsr = lfsr_next(self.lfsr)
-        dither = lfsr >> (16 - DITHER_BITS)
-        word = np.where(track, np.clip(word + dither - self.dither, 0, WORD - 1), word)
-        total = self.accumulator + word
-        carry = total >> DSM_BITS
+        wide = xorshift_next(self.wide)
+        dither = np.where(track, np.where(step == 0, lfsr >> (16 - DITHER_BITS), wide_dither(wide)), 0)
+        total = self.accumulator + word + dither
+        carry = (total >= WORD).astype(np.int64)
 
         # bs: held while searching, the decision itself while estimating
         held = np.where(self.upward, 0, 1)
@@ -148,12 +193,14 @@ class Filter:
         # runs of equal decisions in tracking send the loop back to the search
         change = dec != self.last_dec
         run = np.where(change | ~self.started | ~track, 1, np.minimum(self.run + 1, RUN_TOP))
-        fall_back = track & (run >= RUN_LIMIT)
+        step_back = track & (step == 2) & (run >= STEP_BACK_RUN)
+        fall_back = track & (step < 2) & (run >= RUN_LIMIT)
 
         # state
         self.counts = np.where(track, integrated, np.where(estimate_done, np.minimum(estimated, INTEGRATOR_TOP),
                                                            self.counts))
-        self.accumulator = np.where(track, total & (WORD - 1), np.where(estimate_done, HALF, self.accumulator))
+        self.accumulator = np.where(track, self.accumulator + word - carry * WORD,
+                                    np.where(estimate_done, HALF, self.accumulator))
         self.triangle = np.where(estimate, triangle, 0)
         self.span = np.where(crossing, np.where(self.cycle > LATE_CROSSING, SHORT_SPAN, LONG_SPAN), self.span)
         self.polarity = polarity
@@ -164,38 +211,45 @@ class Filter:
         self.gear = np.where(fall_back, SEARCH, np.where(crossing, ESTIMATE,
                                                           np.where(estimate_done, TRACK, gear)))
         self.started = np.where(fall_back, False, True)
-        self.run = np.where(fall_back, 0, run)
+        self.run = np.where(fall_back | step_back, 0, run)
         self.last_dec = dec
         self.cycle = np.where(fall_back, 0, np.minimum(self.cycle + 1, 255))
         self.bs = bs
         self.lfsr = np.where(track, lfsr, self.lfsr)
-        self.dither = np.where(track, dither, 0)
+        self.wide = np.where(track & (step > 0), wide, self.wide)
+        self.dither = dither
+        self.step = np.where(track, step, 0)
+        self.tracked = np.where(step_back, STEP_CYCLES[0],
+                                np.where(track & ~fall_back, np.minimum(self.tracked + 1, STEP_CYCLES[-1]), 0))
         return word, bs
 
     def control_word(self):
         return self.counts >> WORD_SHIFT
 
     def record(self):
-        return {"counts": self.counts.copy(), "word": self.control_word(), "gear": self.gear.copy()}
+        return {"counts": self.counts.copy(), "word": self.control_word(), "gear": self.gear.copy(),
+                "dither": self.dither.copy(), "step": self.step.copy()}
 
 
 def filter_decisions(decisions, kp=TRACK_KP, ki=TRACK_KI):
     """Run the filter on one sequence of decisions from a wake.
 
     Returns per cycle the integrator counts, the control word, the delta-sigma
-    input, bs and gear after the clk_dlf edge that read each decision.
+    input word and its dither, bs, gear and the tracking step after the clk_dlf
+    edge that read each decision.
     """
     decisions = [int(d) for d in decisions]
     if not decisions or any(d not in (0, 1) for d in decisions):
         raise ValueError("decisions must be a non-empty sequence of 0 and 1")
     loop = Filter(1, kp=kp, ki=ki)
-    out = {name: [] for name in ("counts", "word", "dsm", "bs", "gear")}
+    names = ("counts", "word", "gear", "dither", "step")
+    out = {name: [] for name in ("dsm", "bs") + names}
     for dec in decisions:
         dsm, bs = loop.clock(np.array([dec]))
         state = loop.record()
         out["dsm"].append(int(dsm[0]))
         out["bs"].append(int(bs[0]))
-        for name in ("counts", "word", "gear"):
+        for name in names:
             out[name].append(int(state[name][0]))
     return out
 
@@ -209,8 +263,8 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
     8 x f_ref. Arguments broadcast against each other. noise_ps is the rms of a
     Gaussian time noise added at each sample. With step_cycle, the density moves
     to density_after from that cycle on (an inductance step of a locked loop). Returns arrays of shape
-    (cases, cycles): counts, word, dsm, bs, dec, gear, and phase (the tank phase
-    at each sample, without the noise).
+    (cases, cycles): counts, word, dsm, bs, dec, gear, step, and phase (the tank
+    phase at each sample, without the noise).
     """
     start_phase, density, fine_step_hz = np.broadcast_arrays(
         np.asarray(start_phase, dtype=float), np.asarray(density, dtype=float),
@@ -241,7 +295,7 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
     loop = Filter(cases, kp=kp, ki=ki)
     bs = np.zeros(cases, dtype=np.int64)
 
-    names = ("counts", "word", "dsm", "bs", "dec", "gear")
+    names = ("counts", "word", "dsm", "bs", "dec", "gear", "step")
     out = {name: np.zeros((cases, cycles), dtype=np.int64) for name in names}
     out["phase"] = np.zeros((cases, cycles))
 
@@ -264,6 +318,7 @@ def simulate(start_phase, density, fine_step_hz, kp=TRACK_KP, ki=TRACK_KI, cycle
         out["counts"][:, k] = state["counts"]
         out["word"][:, k] = state["word"]
         out["gear"][:, k] = state["gear"]
+        out["step"][:, k] = state["step"]
         out["dsm"][:, k] = dsm
         out["bs"][:, k] = bs
         out["dec"][:, k] = dec

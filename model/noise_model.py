@@ -1,6 +1,8 @@
 """Errors and noise of the teatouchlock loop over long runs, on the bit-exact filter of loop_model."""
 
+import argparse
 import math
+import sys
 from typing import NamedTuple
 
 import numpy as np
@@ -48,7 +50,11 @@ class ScalarFilter:
         self.accumulator = 0
         self.bs = 0
         self.lfsr = lm.LFSR_SEED
+        self.wide = lm.WIDE_SEED
         self.dither = 0
+        self.tracked = 0
+        self.step = 0
+        self.shifts = [tuple(int(value) for value in lm.step_shifts(kp, ki, step)) for step in range(3)]
 
     def clock(self, dec):
         """One clk_dlf edge on a decision (bool). Returns the delta-sigma word and bs."""
@@ -90,40 +96,56 @@ class ScalarFilter:
         self.cycle = min(self.cycle + 1, 255)
         self.bs = bs
         self.dither = 0
+        self.tracked = 0
+        self.step = 0
         return word, bs
 
     def _track(self, dec, early):
-        step = 1 << self.ki
-        integrated = self.counts + step if early else self.counts - step
+        step = (self.tracked >= lm.STEP_CYCLES[0]) + (self.tracked >= lm.STEP_CYCLES[1])
+        kp, ki = self.shifts[step]
+        increment = 1 << ki
+        integrated = self.counts + increment if early else self.counts - increment
         integrated = min(max(integrated, 0), lm.INTEGRATOR_TOP)
-        kick = 1 << self.kp
+        kick = 1 << kp
         word = (integrated >> lm.FRACTION_BITS) + (kick if early else -kick)
         word = min(max(word, 0), lm.WORD - 1)
+
         lfsr = lm.lfsr_next(self.lfsr)
-        dither = lfsr >> (16 - lm.DITHER_BITS)
-        word = min(max(word + dither - self.dither, 0), lm.WORD - 1)
-        total = self.accumulator + word
-        bs = total >> lm.DSM_BITS
+        if step == 0:
+            dither = lfsr >> (16 - lm.DITHER_BITS)
+        else:
+            self.wide = lm.xorshift_next(self.wide)
+            dither = lm.wide_dither(self.wide)
+        total = self.accumulator + word + dither
+        bs = 1 if total >= lm.WORD else 0
         run = 1 if (dec != self.last_dec or not self.started) else min(self.run + 1, lm.RUN_TOP)
 
         self.counts = integrated
-        self.accumulator = total & (lm.WORD - 1)
+        self.accumulator += word - bs * lm.WORD
         self.triangle = 0
         self.last_dec = dec
         self.bs = bs
         self.lfsr = lfsr
         self.dither = dither
-        if run >= lm.RUN_LIMIT:
+        self.step = step
+        if step == 2 and run >= lm.STEP_BACK_RUN:
+            self.started = True
+            self.run = 0
+            self.cycle = min(self.cycle + 1, 255)
+            self.tracked = lm.STEP_CYCLES[0]
+        elif step < 2 and run >= lm.RUN_LIMIT:
             self.gear = lm.SEARCH
             self.upward = False
             self.count = 0
             self.started = False
             self.run = 0
             self.cycle = 0
+            self.tracked = 0
         else:
             self.started = True
             self.run = run
             self.cycle = min(self.cycle + 1, 255)
+            self.tracked = min(self.tracked + 1, lm.STEP_CYCLES[-1])
         return word, bs
 
     def control_word(self):
@@ -176,36 +198,42 @@ def proportional_step_hz(fine_step_hz, kp=lm.TRACK_KP):
     return fine_step_hz * (1 << kp) / lm.WORD
 
 
-def dither_time_s(fine_step_hz):
-    """rms time error of the differenced LFSR dither at the sample, for a uniform dither.
+def dither_time_s(fine_step_hz, step=0):
+    """rms time error that the delta-sigma's dither leaves at the sample in a tracking step.
 
-    v(k) - v(k-1) on the delta-sigma word leaves v(k) / 2^16 of a fine step's phase
-    per reference period in the tank phase, uniform over 2^12 values.
+    A dither u(k) at the quantiser leaves u(k) / 2^16 of a fine step's phase in the
+    tank. The first step's u is uniform over 2^12 values, the later steps' the sum
+    of two uniform 15-bit fields.
     """
-    width = (1 << lm.DITHER_BITS) / lm.WORD * fine_step_hz / F_REF / F_TANK
-    return width / math.sqrt(12)
+    phase = fine_step_hz / F_REF / F_TANK / lm.WORD
+    if step == 0:
+        return (1 << lm.DITHER_BITS) * phase / math.sqrt(12)
+    return math.sqrt(2) * (1 << lm.WIDE_FIELD) * phase / math.sqrt(12)
 
 
 class NoisyRun(NamedTuple):
-    """A long wake: bs, gear, the dither word and the random tank-phase errors (cycles) per cycle."""
+    """A long wake, per cycle: bs, gear, the tracking step (-1 outside tracking), the dither and the
+    random tank-phase errors (cycles)."""
     bits: np.ndarray
     gear: np.ndarray
+    step: np.ndarray
     dither: np.ndarray
     sample: np.ndarray
     wander: np.ndarray
 
 
-def random_time_error(run, fine_step_hz, minimum_cycles=1000):
-    """rms random time error (s) at the phase detector over the run's tracking cycles.
+def random_time_error(run, fine_step_hz, step=0, minimum_cycles=lm.STEP_CYCLES[0]):
+    """rms random time error (s) at the phase detector over the run's cycles in one tracking step.
 
-    The dither term is the phase that the differenced dither words of this run
-    leave in the tank, step x v(k) / 2^16, the sample term the comparator and
-    reference errors drawn at each sample, and the DCO term the tank phase that
-    its noise adds over one reference period.
+    The dither term is the phase that the dither of this run leaves in the tank,
+    step x u(k) / 2^16, the sample term the comparator and reference errors drawn
+    at each sample, and the DCO term the tank phase that its noise adds over one
+    reference period. The first step lasts STEP_CYCLES[0] cycles a wake, which is
+    the least that is measured.
     """
-    tracking = run.gear == lm.TRACK
+    tracking = run.step == step
     if np.count_nonzero(tracking) < minimum_cycles:
-        raise ValueError("too few tracking cycles to measure the random time error")
+        raise ValueError(f"too few cycles in tracking step {step} to measure the random time error")
     step = fine_step_hz / F_REF
     terms = {
         "dither": float(np.std(run.dither[tracking] * step / lm.WORD)) / F_TANK,
@@ -243,6 +271,7 @@ def run_noisy(density, fine_step_hz, cycles, seed, comparator_s=0.0, reference_s
     loop = ScalarFilter(kp, ki)
     bs_out = np.zeros(cycles, dtype=np.int8)
     gear_out = np.zeros(cycles, dtype=np.int8)
+    step_out = np.zeros(cycles, dtype=np.int8)
     dither_out = np.zeros(cycles, dtype=np.int32)
     phase = start_phase
     bs = 0
@@ -252,13 +281,15 @@ def run_noisy(density, fine_step_hz, cycles, seed, comparator_s=0.0, reference_s
     for k in range(cycles):
         sample = phase + noise[k]
         dec = sample - math.floor(sample) < 0.5
+        tracking = loop.gear == lm.TRACK
         _, bs_new = loop.clock(dec)
         phase += drift - step * (lm.DLF_DELAY * bs + late * bs_new) + wander[k]
         bs = bs_new
         bs_out[k] = bs
         gear_out[k] = loop.gear
+        step_out[k] = loop.step if tracking else -1
         dither_out[k] = loop.dither
-    return NoisyRun(bs_out, gear_out, dither_out, sample_noise, walk)
+    return NoisyRun(bs_out, gear_out, step_out, dither_out, sample_noise, walk)
 
 
 def sinc2(bits, decimation=DECIMATION):
@@ -294,3 +325,60 @@ def bitstream_spectrum(bits, fine_step_hz, segment=1 << 16, settle=SETTLE_CYCLES
         total += np.abs(np.fft.rfft(window * (piece - piece.mean()))) ** 2
         count += 1
     return np.fft.rfftfreq(segment, 1 / F_REF), total * scale / count
+
+
+def ramp_error_hz(ramp_ms, fine_step_hz, density=0.3, swing=0.2, settle_ms=2.0, after_ms=10.0, start_phase=0.1):
+    """rms and peak error (Hz) of the sinc2 reading while the density ramps by swing over ramp_ms.
+
+    The loop wakes at density, has settle_ms to reach its last tracking step, and is
+    read from the start of the ramp to after_ms past its end, against the sinc2 of
+    the true density. No noise is added.
+    """
+    if not (ramp_ms > 0 and settle_ms > 0 and after_ms > 0):
+        raise ValueError("ramp, settling and after times must be positive")
+    if not (0 <= density <= 1 and 0 <= density + swing <= 1):
+        raise ValueError("the ramp must stay within densities 0 to 1")
+    start = int(round(settle_ms * 1e-3 * F_REF))
+    length = int(round(ramp_ms * 1e-3 * F_REF))
+    cycles = start + length + int(round(after_ms * 1e-3 * F_REF))
+    target = np.full(cycles, density + swing)
+    target[:start] = density
+    target[start:start + length] = density + swing * np.arange(length) / length
+    step = fine_step_hz / F_REF
+    loop = ScalarFilter()
+    bits = np.zeros(cycles)
+    phase, bs = start_phase, 0
+    for k, value in enumerate(target.tolist()):
+        _, bs_new = loop.clock(phase - math.floor(phase) < 0.5)
+        phase += value * step - step * (lm.DLF_DELAY * bs + (1 - lm.DLF_DELAY) * bs_new)
+        bs = bs_new
+        bits[k] = bs
+    return reading_error_hz(bits[start:], target[start:], fine_step_hz)
+
+
+def reading_error_hz(bits, density, fine_step_hz, decimation=DECIMATION):
+    """rms and peak (Hz) of the sinc2 reading of bits less the sinc2 of the true density, cycle by cycle."""
+    bits = np.asarray(bits, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if bits.shape != density.shape:
+        raise ValueError("one true density per bit is needed")
+    error = (sinc2(bits, decimation) - sinc2(density, decimation)) * fine_step_hz
+    return float(np.sqrt(np.mean(error ** 2))), float(np.max(np.abs(error)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the loop's reading while a finger ramps the density (model)")
+    parser.add_argument("--ramp-ms", type=float, nargs="+", required=True)
+    parser.add_argument("--fine-khz", type=float, default=240.0)
+    parser.add_argument("--swing", type=float, default=0.2, help="density change over the ramp")
+    args = parser.parse_args(argv)
+    for ramp_ms in args.ramp_ms:
+        rms, peak = ramp_error_hz(ramp_ms, args.fine_khz * 1e3, swing=args.swing)
+        tag = f"{ramp_ms:g}ms"
+        print(f"ramp_error_rms_hz_{tag} = {rms:.1f}")
+        print(f"ramp_error_peak_hz_{tag} = {peak:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,26 +1,29 @@
 // First-order delta-sigma, the carry is the bitstream
 //
-// The accumulator runs only while the filter tracks. It restarts at half scale
-// when the estimate loads the integrator, so the first tracking cycles put the
-// sampled phase in the middle of the pattern.
+// The dither is added at the quantiser, which is the same as adding its first
+// difference to the word, so the accumulator is signed and never wraps. It restarts
+// at half scale when the estimate loads the integrator, so the first tracking cycles
+// put the sampled phase in the middle of the pattern.
 module dsm (
     input  logic        clk,
     input  logic        clear_n,
     input  logic [15:0] word,
+    input  logic [15:0] dither,
     input  logic        run,
     input  logic        recentre,
     output logic        carry
 );
 
-    logic [15:0] accumulator;
-    logic [16:0] sum;
+    // accumulator from -(2^16 - 2) to 2^16 - 1, total below 3 x 2^16
+    logic signed [17:0] accumulator;
+    logic signed [18:0] total;
 
-    assign sum   = {1'b0, accumulator} + {1'b0, word};
-    assign carry = sum[16];
+    assign total = accumulator + $signed({3'b000, word}) + $signed({3'b000, dither});
+    assign carry = total >= 19'sd65536;
 
     always_ff @(posedge clk or negedge clear_n)
-        if (!clear_n)      accumulator <= 16'd0;
-        else if (recentre) accumulator <= 16'h8000;
-        else if (run)      accumulator <= sum[15:0];
+        if (!clear_n)      accumulator <= 18'sd0;
+        else if (recentre) accumulator <= 18'sd32768;
+        else if (run)      accumulator <= accumulator + $signed({2'b00, word}) - (carry ? 18'sd65536 : 18'sd0);
 
 endmodule

@@ -5,8 +5,9 @@
 // the decision polarity. The loop then runs as a sigma-delta through the fine DAC
 // (bs = decision), and after LEAD_CYCLES a triangular window of 2 span - 1 cycles
 // counts bs to estimate the density, which loads the integrator. Tracking is a PI
-// with the pin shifts and a differenced LFSR dither on the delta-sigma word, and
-// the integrator's top seven bits are the control word.
+// with the pin shifts, lowered in two steps once the word has settled, and the
+// delta-sigma gets a dither at its quantiser, narrow in the first step and a whole
+// fine step wide after it. The integrator's top seven bits are the control word.
 module loopfilter (
     input  logic        clk,
     input  logic        clear_n,
@@ -17,10 +18,12 @@ module loopfilter (
     output logic [21:0] integrator,
     output logic [6:0]  word,
     output logic [15:0] dsm_word,
+    output logic [15:0] dsm_dither,
     output logic        dsm_run,
     output logic        dsm_recentre,
     output logic        bs,
     output logic [1:0]  gear,
+    output logic [1:0]  step,
     output logic        ready
 );
 
@@ -30,11 +33,16 @@ module loopfilter (
     localparam logic [6:0]  SEARCH_TURN   = 7'd15;
     localparam logic [7:0]  LATE_CROSSING = 8'd6;
     localparam logic [6:0]  LEAD_CYCLES   = 7'd6;
-    localparam logic [6:0]  RUN_LIMIT     = 7'd100;
+    localparam logic [7:0]  RUN_LIMIT     = 8'd100;
+    localparam logic [7:0]  STEP_BACK_RUN = 8'd150;
+    localparam logic [11:0] FIRST_STEP    = 12'd256;
+    localparam logic [11:0] LAST_STEP     = 12'd2304;
     localparam logic [21:0] MID_SCALE     = 22'h200000;
     localparam logic [21:0] TOP           = 22'h3fffff;
 
-    logic [6:0]  count, run;
+    logic [6:0]  count;
+    logic [7:0]  run;
+    logic [11:0] tracked;
     logic [7:0]  cycle;
     logic [10:0] triangle;
     logic        started, last_dec, upward, polarity, long_span;
@@ -54,12 +62,21 @@ module loopfilter (
     assign polarity_now = crossing ? (bs ? dec : !dec) : polarity;
     assign early        = dec ^ polarity_now;
 
+    // tracking step and its shifts: ki less 4 from FIRST_STEP cycles on, then kp
+    // less 4 and ki less 8 from LAST_STEP on, never below 0
+    logic [3:0] kp_now, ki_now;
+
+    assign step   = !track ? 2'd0 : (tracked >= LAST_STEP) ? 2'd2 : (tracked >= FIRST_STEP) ? 2'd1 : 2'd0;
+    assign kp_now = (step == 2'd2) ? ((kp > 4'd4) ? kp - 4'd4 : 4'd0) : kp;
+    assign ki_now = (step == 2'd2) ? ((ki > 4'd8) ? ki - 4'd8 : 4'd0)
+                  : (step == 2'd1) ? ((ki > 4'd4) ? ki - 4'd4 : 4'd0) : ki;
+
     // tracking integrator, saturating
     logic [22:0] integrator_sum;
     logic [21:0] integrated;
 
-    assign integrator_sum = early ? {1'b0, integrator} + (23'd1 << ki)
-                                  : {1'b0, integrator} - (23'd1 << ki);
+    assign integrator_sum = early ? {1'b0, integrator} + (23'd1 << ki_now)
+                                  : {1'b0, integrator} - (23'd1 << ki_now);
 
     always_comb
         if (!early && integrator_sum[22])     integrated = 22'd0;
@@ -70,30 +87,34 @@ module loopfilter (
     logic [16:0] word_sum;
     logic [15:0] track_word;
 
-    assign word_sum = early ? {1'b0, integrated[21:6]} + (17'd1 << kp)
-                            : {1'b0, integrated[21:6]} - (17'd1 << kp);
+    assign word_sum = early ? {1'b0, integrated[21:6]} + (17'd1 << kp_now)
+                            : {1'b0, integrated[21:6]} - (17'd1 << kp_now);
 
     always_comb
         if (!early && word_sum[16])     track_word = 16'h0000;
         else if (early && word_sum[16]) track_word = 16'hffff;
         else                            track_word = word_sum[15:0];
 
-    // dither, v(k) - v(k-1) with v the top 12 bits of an LFSR
-    // The sampled phase then carries a pseudo-random term of 1/16 fine step
-    // width, which breaks the loop's limit cycles.
+    // dither at the delta-sigma's quantiser
+    // The first step takes the top 12 bits of an LFSR, 1/16 of a fine step wide,
+    // against the loop's own limit cycles. The later steps take the sum of two
+    // 15-bit fields of a xorshift generator, triangular over a whole fine step,
+    // because a narrow dither leaves the delta-sigma's pattern near simple
+    // fractions of the density, and the slow loop cannot take its beat out.
     logic [15:0] lfsr, lfsr_next;
-    logic [11:0] dither, dither_last;
-    logic [17:0] dithered;
+    logic [31:0] wide, wide_shift, wide_mix, wide_next;
 
-    assign lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-    assign dither    = lfsr_next[15:4];
-    assign dithered  = {2'b00, track_word} + {6'd0, dither} - {6'd0, dither_last};
+    assign lfsr_next  = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+    assign wide_shift = wide ^ (wide << 13);
+    assign wide_mix   = wide_shift ^ (wide_shift >> 17);
+    assign wide_next  = wide_mix ^ (wide_mix << 5);
 
     always_comb
-        if (!track)          dsm_word = integrator[21:6];
-        else if (dithered[17]) dsm_word = 16'h0000;
-        else if (dithered[16]) dsm_word = 16'hffff;
-        else                   dsm_word = dithered[15:0];
+        if (!track)           dsm_dither = 16'd0;
+        else if (step == 2'd0) dsm_dither = {4'd0, lfsr_next[15:4]};
+        else                  dsm_dither = {1'b0, wide_next[31:17]} + {1'b0, wide_next[14:0]};
+
+    assign dsm_word = track ? track_word : integrator[21:6];
 
     assign dsm_run  = track;
 
@@ -114,12 +135,15 @@ module loopfilter (
     assign dsm_recentre  = estimate_done;
 
     // runs of equal decisions while tracking
-    logic [6:0] run_next;
-    logic       fall_back;
+    // The last step slews slowly, so a long run there means a frequency ramp, and
+    // it goes back to the middle step instead of to the search.
+    logic [7:0] run_next;
+    logic       fall_back, step_back;
 
-    assign run_next  = (dec != last_dec || !started || !track) ? 7'd1
-                     : (run == 7'd127) ? run : run + 7'd1;
-    assign fall_back = track && run_next >= RUN_LIMIT;
+    assign run_next  = (dec != last_dec || !started || !track) ? 8'd1
+                     : (run == 8'd255) ? run : run + 8'd1;
+    assign fall_back = track && step != 2'd2 && run_next >= RUN_LIMIT;
+    assign step_back = track && step == 2'd2 && run_next >= STEP_BACK_RUN;
 
     // bs: held while searching, the decision while estimating, the carry while tracking
     logic bs_next;
@@ -140,14 +164,18 @@ module loopfilter (
             polarity   <= 1'b0;
             long_span  <= 1'b1;
             triangle   <= 11'd0;
-            run        <= 7'd0;
+            run        <= 8'd0;
+            tracked    <= 12'd0;
             integrator <= MID_SCALE;
             bs         <= 1'b0;
-            lfsr        <= 16'hACE1;
-            dither_last <= 12'd0;
+            lfsr       <= 16'hACE1;
+            wide       <= 32'h2545F491;
         end else begin
             if (track) lfsr <= lfsr_next;
-            dither_last <= track ? dither : 12'd0;
+            if (track && step != 2'd0) wide <= wide_next;
+            if (!track || fall_back)       tracked <= 12'd0;
+            else if (step_back)            tracked <= FIRST_STEP;
+            else if (tracked != LAST_STEP) tracked <= tracked + 12'd1;
 
             if (track)              integrator <= integrated;
             else if (estimate_done) integrator <= estimated[22] ? TOP : estimated[21:0];
@@ -167,7 +195,7 @@ module loopfilter (
             else if (estimate_done) gear <= TRACK;
 
             started  <= !fall_back;
-            run      <= fall_back ? 7'd0 : run_next;
+            run      <= (fall_back || step_back) ? 8'd0 : run_next;
             last_dec <= dec;
             cycle    <= fall_back ? 8'd0 : (cycle == 8'd255) ? cycle : cycle + 8'd1;
             bs       <= bs_next;

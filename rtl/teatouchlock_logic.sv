@@ -21,9 +21,9 @@ module teatouchlock_logic (
 
     logic clk_cmp_free, clk_dlf_free, clk_loop, loop_clear_n;
     logic [3:0] kp_q, ki_q;
-    logic [1:0] gear;
+    logic [1:0] gear, step;
     logic [21:0] integrator;
-    logic [15:0] dsm_word;
+    logic [15:0] dsm_word, dsm_dither;
     logic dsm_run, dsm_recentre, carry;
     logic bs_raw, locked;
 
@@ -65,10 +65,12 @@ module teatouchlock_logic (
         .integrator   (integrator),
         .word         (freq),
         .dsm_word     (dsm_word),
+        .dsm_dither   (dsm_dither),
         .dsm_run      (dsm_run),
         .dsm_recentre (dsm_recentre),
         .bs           (bs_raw),
         .gear         (gear),
+        .step         (step),
         .ready        (locked)
     );
 
@@ -76,6 +78,7 @@ module teatouchlock_logic (
         .clk      (clk_loop),
         .clear_n  (loop_clear_n),
         .word     (dsm_word),
+        .dither   (dsm_dither),
         .run      (dsm_run),
         .recentre (dsm_recentre),
         .carry    (carry)

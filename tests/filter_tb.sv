@@ -7,25 +7,26 @@ module filter_tb;
     logic [3:0]  kp, ki;
     logic [21:0] integrator;
     logic [6:0]  word;
-    logic [15:0] dsm_word;
-    logic [1:0]  gear;
+    logic [15:0] dsm_word, dsm_dither;
+    logic [1:0]  gear, step;
     logic        ready, bs, carry, dsm_run, dsm_recentre;
-    logic        decisions [0:1023];
+    logic        decisions [0:8191];
     string       path;
     integer      value, count, cycle;
 
     loopfilter loopfilter (
         .clk (clk), .clear_n (clear_n), .dec (dec), .kp (kp), .ki (ki), .carry (carry),
-        .integrator (integrator), .word (word), .dsm_word (dsm_word), .dsm_run (dsm_run),
-        .dsm_recentre (dsm_recentre), .bs (bs), .gear (gear), .ready (ready)
+        .integrator (integrator), .word (word), .dsm_word (dsm_word), .dsm_dither (dsm_dither),
+        .dsm_run (dsm_run), .dsm_recentre (dsm_recentre), .bs (bs), .gear (gear), .step (step),
+        .ready (ready)
     );
 
-    dsm dsm (.clk (clk), .clear_n (clear_n), .word (dsm_word), .run (dsm_run),
+    dsm dsm (.clk (clk), .clear_n (clear_n), .word (dsm_word), .dither (dsm_dither), .run (dsm_run),
              .recentre (dsm_recentre), .carry (carry));
 
     initial begin
         if (!$value$plusargs("decisions=%s", path) || !$value$plusargs("count=%d", count)
-            || count < 1 || count > 1024) begin
+            || count < 1 || count > 8192) begin
             $display("error: need +decisions=FILE +count=N +kp=N +ki=N");
             $fatal(1);
         end
@@ -41,11 +42,11 @@ module filter_tb;
         // The clear is pulsed because a register that starts low gives no negedge.
         #1 clear_n = 1'b0;
         #9 clear_n = 1'b1;
-        $display("# cycle dec dsm bs gear counts word");
+        $display("# cycle dec dsm dither step bs gear counts word");
         for (cycle = 0; cycle < count; cycle = cycle + 1) begin
             dec = decisions[cycle];
             #4 $write("%0d %0d ", cycle + 1, dec);
-            $write("%0d ", dsm_word);
+            $write("%0d %0d %0d ", dsm_word, dsm_dither, step);
             #1 clk = 1'b1;
             #1 $display("%0d %0d %0d %0d", bs, gear, integrator, word);
             #4 clk = 1'b0;

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop_model as model  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "filter_decisions.txt"
-HEADER = "# cycle dec dsm bs gear counts word"
+HEADER = "# cycle dec dsm dither step bs gear counts word"
 
 
 def build(tmp_path):
@@ -31,7 +31,7 @@ def run_rtl(image, decisions_path, count, kp, ki):
     lines = result.stdout.splitlines()
     assert lines and lines[0] == HEADER, result.stdout
     rows = [[int(field) for field in line.split()] for line in lines[1:]]
-    assert all(len(row) == 7 for row in rows)
+    assert all(len(row) == 9 for row in rows)
     return rows
 
 
@@ -42,13 +42,14 @@ def test_rtl_matches_model(tmp_path, kp, ki):
     expected = model.filter_decisions(decisions, kp=kp, ki=ki)
     assert len(rows) == len(decisions)
     for k, row in enumerate(rows):
-        want = [k + 1, decisions[k], expected["dsm"][k], expected["bs"][k], expected["gear"][k],
-                expected["counts"][k], expected["word"][k]]
+        want = [k + 1, decisions[k], expected["dsm"][k], expected["dither"][k], expected["step"][k],
+                expected["bs"][k], expected["gear"][k], expected["counts"][k], expected["word"][k]]
         assert row == want, f"cycle {k + 1}"
-    # the sequence passes every gear and falls back twice
+    # the sequence passes every gear and every tracking step, and falls back three times
     gears = expected["gear"]
     assert set(gears) == {model.SEARCH, model.ESTIMATE, model.TRACK}
-    assert sum(1 for a, b in zip(gears, gears[1:]) if a == model.TRACK and b == model.SEARCH) == 2
+    assert set(expected["step"]) == {0, 1, 2}
+    assert sum(1 for a, b in zip(gears, gears[1:]) if a == model.TRACK and b == model.SEARCH) == 3
     if ki == 15:
         assert max(expected["counts"]) == model.INTEGRATOR_TOP and min(expected["counts"]) == 0
 

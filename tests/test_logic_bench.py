@@ -209,7 +209,7 @@ def test_carry_bit_fault_is_caught(images, tmp_path):
 
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     subprocess.run(["git", "apply", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
-    assert "sum[15]" in (tmp_path / "rtl" / "dsm.sv").read_text()
+    assert "total >= 19'sd32768" in (tmp_path / "rtl" / "dsm.sv").read_text()
     patched, report = logic.run_logic(logic.build(logic.LOGIC_TB, tmp_path / "rtl", tmp_path / "tb.vvp"),
                                       vectors, count)
     assert patched > clean

@@ -68,10 +68,65 @@ def test_tracking_steps():
         step = -(1 << 9) if late else 1 << 9
         assert out["counts"][k] - before == step
         lfsr = int(model.lfsr_next(lfsr))
-        dither = lfsr >> (16 - model.DITHER_BITS)
         integer = out["counts"][k] >> model.FRACTION_BITS
-        assert out["dsm"][k] == integer + (-(1 << 9) if late else 1 << 9) + dither - last
-        before, last = out["counts"][k], dither
+        assert out["dsm"][k] == integer + (-(1 << 9) if late else 1 << 9)
+        assert out["dither"][k] == lfsr >> (16 - model.DITHER_BITS)
+        assert out["step"][k] == 0
+        before = out["counts"][k]
+
+
+def steady_tracking(cycles):
+    """A wake whose decisions alternate once it tracks, so the integrator steps up and down."""
+    lead = crossing_then(THREE_EIGHTHS * 12)
+    return lead, lead + [k % 2 for k in range(cycles)]
+
+
+def test_gains_step_down_after_256_and_2304_cycles():
+    lead, decisions = steady_tracking(2400)
+    out = model.filter_decisions(decisions, kp=9, ki=9)
+    first = out["gear"].index(model.TRACK) + 1
+    steps = out["step"][first:]
+    assert steps[:256] == [0] * 256
+    assert steps[256:2304] == [1] * 2048
+    assert set(steps[2304:]) == {2}
+    counts = np.array(out["counts"])
+    # integrator steps of 2^9, 2^5 and 2^1 counts
+    for index, size in ((first + 100, 1 << 9), (first + 1000, 1 << 5), (first + 2350, 1 << 1)):
+        assert abs(counts[index] - counts[index - 1]) == size
+    # the proportional kick falls from 2^9 to 2^5 in the last step
+    for index, kick in ((first + 1000, 1 << 9), (first + 2350, 1 << 5)):
+        integer = counts[index] >> model.FRACTION_BITS
+        assert abs(out["dsm"][index] - integer) == kick
+
+
+def test_step_shifts_stop_at_zero():
+    assert model.step_shifts(9, 9, 2) == (5, 1)
+    assert model.step_shifts(3, 5, 2) == (0, 0)
+    assert model.step_shifts(3, 5, 1) == (3, 1)
+
+
+def test_wide_dither_spans_a_fine_step():
+    # the generator's published first output from seed 2463534242
+    assert model.xorshift_next(2463534242) == 723471715
+    state, values = model.WIDE_SEED, []
+    for _ in range(100_000):
+        state = model.xorshift_next(state)
+        values.append(model.wide_dither(state))
+    values = np.array(values)
+    assert values.min() >= 0 and values.max() <= model.WORD - 2
+    # triangular: mean half a word, rms a word over sqrt(24)
+    assert values.mean() == pytest.approx(model.WORD / 2, rel=0.01)
+    assert values.std() == pytest.approx(model.WORD / np.sqrt(24), rel=0.02)
+
+
+def test_wide_dither_reaches_the_delta_sigma_after_256_cycles():
+    lead, decisions = steady_tracking(300)
+    out = model.filter_decisions(decisions)
+    first = out["gear"].index(model.TRACK) + 1 + 256
+    state = model.WIDE_SEED
+    for k in range(first, first + 20):
+        state = model.xorshift_next(state)
+        assert out["dither"][k] == model.wide_dither(state)
 
 
 def test_run_of_100_falls_back():
@@ -80,6 +135,15 @@ def test_run_of_100_falls_back():
     assert almost["gear"][-1] == model.TRACK
     out = model.filter_decisions(lead + [1] * model.RUN_LIMIT)
     assert out["gear"][-1] == model.SEARCH
+    # in the last step a run of 150 steps back to the middle step, where 100 more fall back
+    # the steady part ends on a 0, so the run starts with the added decisions
+    _, settled = steady_tracking(2401)
+    slow = model.filter_decisions(settled + [1] * 150)
+    assert slow["step"][-2:] == [2, 2] and slow["gear"][-1] == model.TRACK
+    back = model.filter_decisions(settled + [1] * 151)
+    assert back["step"][-1] == 1 and back["gear"][-1] == model.TRACK
+    assert model.filter_decisions(settled + [1] * 249)["gear"][-1] == model.TRACK
+    assert model.filter_decisions(settled + [1] * 250)["gear"][-1] == model.SEARCH
     # a long run while estimating is no fall-back
     estimating = model.filter_decisions([0, 0, 1] + [1] * 60)
     assert estimating["gear"][-1] == model.ESTIMATE
@@ -89,10 +153,10 @@ def test_saturates_at_both_ends():
     lead = crossing_then(THREE_EIGHTHS * 12)
     top = model.filter_decisions(lead + [0] * 70, kp=3, ki=15)
     assert max(top["counts"]) == model.INTEGRATOR_TOP
-    assert top["dsm"][-1] >= model.WORD - (1 << model.DITHER_BITS)
+    assert top["dsm"][-1] == model.WORD - 1
     bottom = model.filter_decisions(lead + [1] * 90, kp=3, ki=15)
     assert min(bottom["counts"]) == 0
-    assert bottom["dsm"][-1] < 1 << model.DITHER_BITS
+    assert bottom["dsm"][-1] == 0
 
 
 def test_simulate_agrees_with_filter_on_its_own_decisions():

@@ -74,6 +74,8 @@ def test_limit_cycle_bound_and_dither_at_240_khz():
     assert proportional == pytest.approx(1875.0)
     assert noise.dither_bound_s(proportional) == pytest.approx(30.07e-12, rel=1e-3)
     assert noise.dither_time_s(240e3) == pytest.approx(60.14e-12, rel=1e-3)
+    # the later steps' triangular dither over a whole fine step: 2^16 / sqrt(24) of it
+    assert noise.dither_time_s(240e3, 1) == pytest.approx(60.14e-12 * 16 / math.sqrt(2), rel=1e-3)
     # both scale with the fine step, so the ratio stays 2
     ratio = noise.dither_time_s(330e3) / noise.dither_bound_s(noise.proportional_step_hz(330e3))
     assert ratio == pytest.approx(2.0, rel=1e-3)
@@ -119,20 +121,50 @@ def test_quiet_loop_holds_its_density():
 
 
 def test_random_time_error_of_a_run():
-    run = noise.run_noisy(0.4, 240e3, 60_000, 1, comparator_s=10e-12, white_fm=400.0)
-    terms = noise.random_time_error(run, 240e3)
-    # the LFSR dither is uniform, so its measured rms meets the formula
-    assert terms["dither"] == pytest.approx(noise.dither_time_s(240e3), rel=0.03)
+    run = noise.run_noisy(0.4, 240e3, 60_000, 1, comparator_s=10e-12, white_fm=4.0)
+    # each step's dither has the rms of its formula, the first from its 256 cycles alone
+    first = noise.random_time_error(run, 240e3, 0)
+    assert first["dither"] == pytest.approx(noise.dither_time_s(240e3, 0), rel=0.1)
+    last = noise.random_time_error(run, 240e3, 2)
+    assert last["dither"] == pytest.approx(noise.dither_time_s(240e3, 2), rel=0.03)
+    assert last["dither"] > 10 * first["dither"]
+    terms = last
     assert terms["sample"] == pytest.approx(10e-12, rel=0.03)
-    # sqrt(400 / 6 MHz) of a tank cycle a period, 0.34 ps
-    assert terms["dco"] == pytest.approx(math.sqrt(400 / 6e6) / noise.F_TANK, rel=0.03)
+    # sqrt(4 / 6 MHz) of a tank cycle a period, 0.034 ps
+    assert terms["dco"] == pytest.approx(math.sqrt(4 / 6e6) / noise.F_TANK, rel=0.03)
     assert terms["total"] == pytest.approx(math.sqrt(terms["dither"] ** 2 + terms["sample"] ** 2
                                                      + terms["dco"] ** 2))
     # the dither term follows the fine step that this run was given
-    assert noise.random_time_error(run, 480e3)["dither"] == pytest.approx(2 * terms["dither"])
+    assert noise.random_time_error(run, 480e3, 2)["dither"] == pytest.approx(2 * terms["dither"])
 
 
 def test_random_time_error_needs_tracking_cycles():
     run = noise.run_noisy(0.4, 240e3, 200, 1)
     with pytest.raises(ValueError):
         noise.random_time_error(run, 240e3)
+    # a run that never reaches the last step cannot judge it
+    with pytest.raises(ValueError):
+        noise.random_time_error(noise.run_noisy(0.4, 240e3, 2000, 1), 240e3, 2)
+
+
+def test_reading_error_known_answers():
+    quarter = np.tile([1, 0, 0, 0], 2000)
+    assert noise.reading_error_hz(quarter, np.full(8000, 0.25), 240e3, decimation=100) == pytest.approx((0, 0))
+    # a reading 0.05 of a fine step low, 12 kHz at 240 kHz, and the same above it
+    assert noise.reading_error_hz(quarter, np.full(8000, 0.3), 240e3, decimation=100)[0] == pytest.approx(12e3)
+    assert noise.reading_error_hz(quarter, np.full(8000, 0.2), 240e3, decimation=100)[1] == pytest.approx(12e3)
+    with pytest.raises(ValueError):
+        noise.reading_error_hz(quarter, np.full(7999, 0.25), 240e3, decimation=100)
+    with pytest.raises(ValueError):
+        noise.reading_error_hz(quarter[:150], np.full(150, 0.25), 240e3, decimation=100)
+
+
+def test_the_last_step_lags_a_fast_ramp():
+    # 48 kHz over 200 ms is within the last step's slew, over 20 ms it is not
+    slow, _ = noise.ramp_error_hz(200, 240e3)
+    fast, _ = noise.ramp_error_hz(20, 240e3)
+    assert slow < 40 and fast > 80
+    with pytest.raises(ValueError):
+        noise.ramp_error_hz(20, 240e3, density=0.9)
+    with pytest.raises(ValueError):
+        noise.ramp_error_hz(0, 240e3)
