@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked
 concrete cases by hand. A second reading of the plan and the specification added cases S1 to S3.
 After the first landing, the loop section of the plan was revised and reviewed again (V1 to V8).
-W1 to W4 were found later by simulation, in the model bench, the logic benches and the model's step
+W1 to W5 were found later by simulation, in the model bench, the logic benches and the model's step
 response. The changes made for them were reviewed in the same way, by a reviewer who had no part in
 them and got the specification, the plan and the changes, and that review gave X1 to X6. Y1 to Y8
 were found afterwards by new benches (swing, tail_lsb, fineloss), the loop bench, the known-answer tests of the
@@ -232,6 +232,13 @@ built and run in CI today.
        instead (bias diode of 24 units at 40 uA, see doc/design_notes.md): 34.9 Hz at tt, 35.9 Hz at
        ss_cold and 32.6 Hz at ff_hot in the model bench (signoff sim, one corner each).
      - resolution from the model bench, worst of densities 0.25, 1/3, 0.4, 0.4922 and 0.5
+     - yes
+   * - W5
+     - Densities 0.0003 beside simple fractions: the pattern's slow slip returns through the
+       detector as an in-band tone, 72 to 78 Hz rms.
+     - high
+     - Tracking steps down to slow gains and a whole-step dither.
+     - model bench resolution, twelve densities
      - yes
    * - X1
      - The slip rule tried for W1 (two runs of 16 in a row send the filter back to the search) fell

@@ -5,7 +5,8 @@ in a watch. It locks an off-chip eddy-current coil oscillator (550 nH, 60 pF, ab
 times a 3 MHz reference with a bang-bang digital PLL. A StrongARM comparator sub-samples the tank once
 every eight oscillator cycles and acts as the phase detector. The loop filter finds a tank crossing,
 estimates the density with the loop running as a sigma-delta, and then tracks with a bang-bang PI
-whose 7-bit word a dithered first-order delta-sigma turns into a bitstream. The bitstream switches a
+whose 7-bit word a dithered first-order delta-sigma turns into a bitstream. Once the word has
+settled, the PI lowers its gains in two steps and the dither widens to a whole fine step. The bitstream switches a
 1.6 pF fine capacitor across the tank. The bitstream density is the coil frequency, so a finger over the metal shows up as a
 change in density. The watch duty-cycles the macro through its power-down pin.
 
@@ -27,8 +28,10 @@ change in density. The watch duty-cycles the macro through its power-down pin.
 
 doc/datasheet.md has the results table with each figure's run and view, the plots and the limits
 that are not met. Run A is `.ci/run` on a clean clone of commit 318796d with an empty HOME, in a
-cpuacct cgroup. Every bench simulates the extracted comparator, pair and fine DAC and the schematics
-of the tail and coarse DACs.
+cpuacct cgroup. Run D is `signoff sim` of the model, loop, flow and logic benches, one run a corner,
+on the tree of commit 4064a02, which adds the tracking steps; its loop bench reads the same figures
+as run A. Every bench simulates the extracted comparator, pair and fine DAC and the schematics of
+the tail and coarse DACs.
 
 | row | limit | figure (worst over corners and samples) | run | view |
 |---|---|---|---|---|
@@ -38,29 +41,31 @@ of the tail and coarse DACs.
 | coarse_step_ratio | at most 0.6 | 0.483 at ss_cold, 30 samples a corner | A | extracted fine DAC |
 | analog_power | at most 360 uW | 343.7 uW at tt, tracking after ready | A | extracted core |
 | powerdown_current | at most 1 uA | 0.281 uA at ff_hot | A | extracted core |
-| resolution | at most 41 Hz rms | 35.5 Hz at ss_cold | A | model from block simulations |
+| resolution | at most 41 Hz rms | 32.43 Hz at ss_cold, worst of twelve densities | D | model from block simulations |
 | function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop |
 | function_locked | at most 5 kHz | 1.44 kHz at tt | A | whole loop |
 | model_agreement | at most 5 % of the fine span | 0.88 % at ff_hot | A | model against the whole loop |
-| dither_criterion | at least 1 | 2.00 | A | model |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | A | RTL in Icarus |
+| dither_criterion | at least 1 | 1.96, in tracking step 0 | D | model |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | D | RTL in Icarus |
 | tank_loading (stretch) | at most 5 % | 2.92 % at ss_cold | A | schematic banks |
 | device_voltage_margin (own) | at least 0 V | 0.0093 V at ff_hot | A | extracted fine DAC |
 | sequence rows (own) | see signoff/pending | device margin -0.022 V at ff_hot; forward at most 0.202 V; vdda current -0.161 uA at ss_cold; first decision 14.3 kHz at ss_cold | A | whole macro |
 | fine_step_agreement (own) | at most 2 % | 0.58 % | A | extracted fine DAC |
 
 The flow rows stopped in run A on an output constraint missing for the settle line. With it added,
-`signoff sim signoff/teatouchlock.toml flow` routes the logic with no violation and 17.09 ns of
-setup and 0.115 ns of hold slack at the worse corner.
+`signoff sim signoff/teatouchlock.toml flow` routes the logic with no violation, and with the
+tracking steps (run D) with 16.80 ns of setup and 0.123 ns of hold slack at the worse corner.
 The planted faults are the fine DAC's MIM plates reversed (core LVS, caught), the coarse DAC's LSB at
-twice its area (coarse_step_ratio, caught), the delta-sigma carry from the wrong bit (logic_bench,
-caught), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic,
+twice its area (coarse_step_ratio, caught), the delta-sigma's carry compared with half its threshold
+(logic_bench, caught), and the fine DAC's recharge-pulse resistor ten times too long, drawn and in the schematic,
 which fine_step_agreement no longer catches (signoff/pending).
 
 A locked loop's response to a touch comes from `make step` (the model, a loop at density 0.4 and a
 48 kHz step, 8 start phases). The loop does not re-acquire within the wake: it stays in tracking with
-ready high, and 2 ms after the step the word is still 14 to 29 LSB from its target at fine steps of
-330 to 200 kHz (build/step/results.txt). The next wake acquires from reset.
+ready high, and 2 ms after the step the word is still 19 to 31 LSB from its target at fine steps of
+330 to 200 kHz (build/step/results.txt). The next wake acquires from reset. A gradual touch is
+followed within the wake, with a lag of 21 Hz rms for a 48 kHz ramp over 200 ms and 114 to 142 Hz
+rms for ramps over 100 to 20 ms, because the last tracking step slews slowly (`make ramp`, model).
 
 What is not met or not built stands in `signoff/pending`, which CI prints at the end of every run.
 
@@ -89,7 +94,8 @@ crossed` runs each block's shortest bench at the crossed corners (build/crossed/
 `make crossed-supply` runs only the supply corners (vdda 1.32 V with vddd 1.08 V, the reverse, and ss
 at 1.32 V and -20 C) for the comparator, swing, sequence and power-down benches. `make scan` runs the
 model's lock grid in density steps of 0.005 for the rate of wakes that fall back to the search.
-`make step` runs the model's response to a touch, `make logic` the logic bench and reset test,
+`make step` runs the model's response to a touch, `make ramp` the model's reading while a finger
+ramps the frequency, `make logic` the logic bench and reset test,
 `make flow` the OpenROAD flow of the logic, and `make plots` makes the datasheet's plots from
 signoff runs of the steps, loop and model benches (it installs matplotlib into build/venv).
 

@@ -276,6 +276,48 @@ fall back to the search and lock at 95.4 us. The transistor wake locked at 24.0 
 over 195 to 334 kHz in 1 kHz steps showed no other case, so it is rare, but the lock row does not
 hold for every start phase in the model there. It stands in signoff/pending.
 
+**Beside simple fractions the loop beat inside the band.** The model bench took the worst of
+densities 0.25, 1/3, 0.4, 0.4922 and 0.5, where the bitstream's pattern either never slips or beats
+far outside 3 kHz. At 0.0003 beside 1/4, 1/3, 1/2, 2/3 and 3/4 it read 72.06 Hz at tt, 77.75 Hz at
+ss_cold and 66.91 Hz at ff_hot (signoff sim of the model bench, one corner a run, before the change
+below). Every bit moves the tank phase by a whole fine step, so the sampled phase can only sit on a
+lattice of 1/q of a fine step near p/q, and the lattice slides by the density's distance from p/q
+each cycle. The bang-bang detector cannot see the phase move between lattice points, so the loop
+holds one point at the crossing, lets it slide and then jumps, and the word swings at q times that
+distance times 3 MHz. The attempts below ran on scratch copies of the model's scalar filter (not
+kept), one million cycles at tt's fine step with the tail noise and pushing of the dco_noise deck,
+a white frequency noise of 0.016 Hz^2/Hz in place of the deck's, and 3.4 ps at the sample.
+
+- Attempt 1, a wider dither. A dither at the quantiser of 14, 15 and 16 bits read 71.9, 69.5 and
+  67.1 Hz at 0.33363 and 65.1, 69.1 and 77.5 Hz at 0.4997, and random numbers in place of the LFSR
+  did no better (72.1 Hz at 0.4997 with 16 bits). A logic dither only picks other lattice points.
+  Gaussian time noise at the sample did break the beat, but only at the scale of the lattice: 300 ps
+  rms read 30.6 and 37.3 Hz at 0.4997 and 0.33363, and 1 ns read 30.7 and 27.7 Hz, against the
+  comparator's 3 ps.
+- Attempt 2, one step to slow gains. After 300 tracking cycles kp fell to 6 and ki to 1, 2 or 3,
+  with a 15-bit dither. At one seed the worst density read 32.4 to 37 Hz, but over three seeds and
+  start phases runs of 100 equal decisions sent the loop back to the search, up to 82 Hz at density
+  0.5. The integrator was still up to 90 delta-sigma LSB from its value when the gain fell, against a
+  proportional step of 64, and a dither half a fine step wide leaves the delta-sigma almost
+  deterministic when a lattice point sits at the edge of its window.
+- Attempt 3, two steps and a whole-step dither (kept). ki falls by 4 after 256 tracking cycles, and
+  kp by 4 and ki by 8 after 2304, with the sum of two 15-bit fields of a xorshift generator as the
+  dither. Over 13 densities and three seeds it read at most 33.3 Hz at ss_cold's fine step and
+  28.6 Hz at ff_hot's, with no re-acquisition, and a scan of 0.0001 to 0.0007 either side of ten
+  fractions at tt read at most 33.4 Hz.
+
+The slow step cannot follow a fast finger. With the run limit of 100 kept in step 2, a ramp of
+48 kHz over 100 ms sent the loop back to the search 71 times and read 176 Hz rms off. A run of 150
+in step 2 now sends it back to step 1 instead (the longest run in step 2 was 92 over ten densities
+and two seeds without a ramp), and `make ramp` reads 142, 124, 114 and 21 Hz rms off for ramps over
+20, 50, 100 and 200 ms, against 7 to 8 Hz with step 0 throughout. A detector of leaning decisions
+(three quarters of a 64- or 128-cycle block) caught ramps sooner but stepped back 100 to 380 times
+a second without one and raised the resolution to 45 Hz, so it was dropped. The model bench with
+the steps reads 30.80 Hz at tt, 32.43 Hz at ss_cold and 29.11 Hz at ff_hot, worst over its twelve
+densities (signoff sim of the model bench on commit 4064a02, one run a corner), and the 52 us wakes
+of the loop bench, which end in step 0, read the same lock times as before (29.33, 23.33 and
+20.33 us in the same runs of the loop bench).
+
 ## Logic benches
 
 **en and kick were unknown after reset with pd high first.** The sequencer's flops clear on the
