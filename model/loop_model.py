@@ -190,7 +190,8 @@ class Filter:
         log_span = np.where(self.span == LONG_SPAN, 5, 4)
         estimated = triangle << (INTEGRATOR_BITS - 2 * log_span)
 
-        # runs of equal decisions in tracking send the loop back to the search
+        # runs of equal decisions in tracking send the loop back to the search, or
+        # in the last step back to the middle one
         change = dec != self.last_dec
         run = np.where(change | ~self.started | ~track, 1, np.minimum(self.run + 1, RUN_TOP))
         step_back = track & (step == 2) & (run >= STEP_BACK_RUN)
