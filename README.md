@@ -71,12 +71,14 @@ What is not met or not built stands in `signoff/pending`, which CI prints at the
 
 ## CI run time
 
-Run A took 4016 s of wall time and 435 CPU-minutes (cpuacct cgroup) on 8 cores, with one long
-simulation outside the cgroup sharing the machine. That is more than twice the 200 CPU-minutes that
-a 2-core machine allows, which stands in signoff/pending. The longest chains were the loop bench,
-2161 to 2324 s a corner, and the drawn core's configuration, 3306 s at a lower priority beside the
-macro's. The time-outs (loop 100, model 75, sequence, finestep, power and the drawn core's benches
-60, flow 45, swing 40 minutes) come from an earlier, more loaded run.
+Run E is `.ci/run` on a clean clone of commit a16d2ab (the tracking steps) with an empty HOME, in a
+cpuacct cgroup, on 8 cores with nothing else running. It took 2275 s of wall time and 267
+CPU-minutes and ended with exit 0. That is over the 200 CPU-minutes that a 2-core machine allows,
+which stands in signoff/pending. The longest chains were the macro's configuration, 2242 s with the
+loop bench at 1136 to 1206 s a corner, and the drawn core's configuration, 1809 s at a lower
+priority beside it. Run A took 4016 s and 435 CPU-minutes with one long simulation outside the
+cgroup sharing the machine. The time-outs (loop 100, model 75, sequence, finestep, power and the
+drawn core's benches 60, flow 45, swing 40 minutes) come from an earlier, more loaded run.
 
 ## Using it
 
