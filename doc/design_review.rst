@@ -231,7 +231,7 @@ built and run in CI today.
      - A larger dither did not help, and the excess stays. The fourth attempt cut the DCO's own noise
        instead (bias diode of 24 units at 40 uA, see doc/design_notes.md): 34.9 Hz at tt, 35.9 Hz at
        ss_cold and 32.6 Hz at ff_hot in the model bench (signoff sim, one corner each).
-     - resolution from the model bench, worst of densities 0.25, 1/3, 0.4, 0.4922 and 0.5
+     - resolution from the model bench, worst of its twelve densities
      - yes
    * - W5
      - Densities 0.0003 beside simple fractions: the pattern's slow slip returns through the

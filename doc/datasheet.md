@@ -38,7 +38,7 @@ The bias current reaches the tail 4.5 times amplified at tail code 108. The dco_
 
 ## Wake-up
 
-The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at tt and ff_hot and within 35 us at ss_cold, where the limit is not met (signoff/pending). The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it. A longer wake lowers the tracking gains 256 and 2304 tracking cycles after ready, and bs reaches the resolution row's figure in 3 kHz from the second step on, about 0.8 ms after ready (doc/logic.md, Near simple fractions).
+The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at tt and ff_hot and within 35 us at ss_cold, where the limit is not met (signoff/pending). The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it. A longer wake lowers the tracking gains 256 and 2304 tracking cycles after ready, and bs reaches the resolution row's figure in 3 kHz from the second of these steps on, about 0.8 ms after ready (doc/logic.md, Near simple fractions).
 
 When pd rises the tail current and the swing fade out over a few microseconds, so the tank's stored energy does not flow back into vdda. The coarse bank keeps its code through power-down, and rst_n switches every coarse unit on; neither lifts the floating tank. Every device stays inside 1.5 V from gate to any other terminal, 1.4 V from drain to source and 0.3 V of forward junction voltage through wakes, power-down, resets and code changes (sequence bench), except where signoff/pending says otherwise.
 
@@ -86,7 +86,7 @@ Every figure names its run and its view. The runs are:
 | tank_loading (stretch) | at most 5 % | 2.92 % at ss_cold | A | schematic banks |
 | resolution_stretch | at most 20.5 Hz rms | 32.43 Hz, not met | D | model |
 
-The power row is read in tracking step 0. bs toggles no more often in the later steps (model, 10 ms wakes at 243 kHz of fine step: 0.44 toggles a cycle in steps 0 and 2 at density 0.22, 0.99 against 0.80 at 0.5), so the fine DAC draws no more there.
+The power row is read in tracking step 0. bs toggles no more often in the later steps (model: `noise_model.run_noisy` without noise, 30,000 cycles, seed 1, 243 kHz of fine step: 0.44 toggles a cycle in steps 0 and 2 at density 0.22, 0.99 against 0.80 at 0.5), so the fine DAC draws no more there.
 
 Before the off level (commit aa092fa), the sequence bench at ff_hot read -0.587 V of device margin, 0.294 V of forward junction voltage, -24.9 uA back into vdda over 100 ns and 30.6 kHz at the first decision, and at tt -0.400 V, 0.600 V, -15.8 uA and 26.0 kHz (run B on that design).
 
