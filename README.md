@@ -40,7 +40,7 @@ the tail and coarse DACs.
 | comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner | A | extracted comparator |
 | coarse_step_ratio | at most 0.6 | 0.483 at ss_cold, 30 samples a corner | A | extracted fine DAC |
 | analog_power | at most 360 uW | 343.7 uW at tt, tracking after ready | A | extracted core |
-| powerdown_current | at most 1 uA | 0.281 uA at ff_hot | A | extracted core |
+| powerdown_current | at most 1 uA | 0.281 uA at ff_hot, after a reset (tail code 0, every coarse unit on) | A | extracted core |
 | resolution | at most 41 Hz rms | 32.43 Hz at ss_cold, worst of twelve densities | D | model from block simulations |
 | function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop |
 | function_locked | at most 5 kHz | 1.44 kHz at tt | A | whole loop |
@@ -108,13 +108,19 @@ ready and the bitstream alone. Wherever 27 MHz, nine times the reference, falls 
 the loop locks there as well, with a density that looks just as plausible. The trim must therefore scan
 down from code 31, take only the first group of consecutive codes that reach ready, and pick the code of
 that group whose density is nearest 0.4. tests/test_loop_model.py runs the rule on the model with
-27 MHz inside the coarse range, where it ends at 24 MHz.
+27 MHz inside the coarse range, where it ends at 24 MHz. A trim holds at the supply and temperature where it
+was made, and is repeated when either changes: a code trimmed at 27 C and 1.2 V can leave a fast part
+near density 0 at 85 C and 1.32 V, where some wakes fall back to the search and lock later than 30 us.
+The benches trim at each operating corner.
 
 The codes (coarse, tail, kp, ki) are latched at pd release. Every wake starts the filter from its reset
 state, so a trim or a change of codes takes effect at the next wake. The coarse bank takes the new code
 one reference cycle after the bias is enabled and keeps it through power-down, and rst_n switches every
-coarse unit on, so the floating tank is never lifted by units turning off. The tracking pins are kp = 9 and
-ki = 9 (one word LSB and 1/64 of it); the model's lock figures hold for those.
+coarse unit on, so the floating tank is never lifted by units turning off. The power-down current in
+the results table is measured after a reset (tail code 0, every coarse unit on); a power-down after a
+wake keeps the latched tail code and draws more, a state the power-down bench does not measure. The
+tracking pins are kp = 9 and ki = 9 (one word LSB and 1/64 of it); the model's lock figures hold for
+those.
 
 ## Sign-off
 

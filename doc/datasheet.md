@@ -38,15 +38,17 @@ The bias current reaches the tail 4.5 times amplified at tail code 108. The dco_
 
 ## Wake-up
 
-The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at tt and ff_hot and within 35 us at ss_cold, where the limit is not met (signoff/pending). The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it. A longer wake lowers the tracking gains 256 and 2304 tracking cycles after ready, and bs reaches the resolution row's figure in 3 kHz from the second of these steps on, about 0.8 ms after ready (doc/logic.md, Near simple fractions).
+The codes are latched when pd falls, and every wake starts the loop from its reset state. pd is synchronised to the 3 MHz comparator clock, and en rises on the first clock edge after that, which enables the bias and the tail. One reference cycle later the coarse bank takes the new code, and for the next two cycles the units that turn off are brought to their off level. The oscillator is kicked one cycle after that, four cycles after en, and the comparator clock starts five cycles after the kick, so the first decision comes about 4 us after pd falls. ready rises when the density estimate has loaded the integrator, 20 to 29 us after pd falls, and the control word is within 2 LSB of its settled value within 30 us at every corner (lock_time in the results table). The density of bs over 64 reference cycles (21 us) after that is the reading. A wake of 52 us therefore gives one reading, and the watch can power the macro down again after it. A longer wake lowers the tracking gains 256 and 2304 tracking cycles after ready, and bs reaches the resolution row's figure in 3 kHz from the second of these steps on, about 0.8 ms after ready (doc/logic.md, Near simple fractions).
 
-When pd rises the tail current and the swing fade out over a few microseconds, so the tank's stored energy does not flow back into vdda. The coarse bank keeps its code through power-down, and rst_n switches every coarse unit on; neither lifts the floating tank. Every device stays inside 1.5 V from gate to any other terminal, 1.4 V from drain to source and 0.3 V of forward junction voltage through wakes, power-down, resets and code changes (sequence bench), except where signoff/pending says otherwise.
+When pd rises the tail current and the swing fade out over a few microseconds, so the tank's stored energy does not flow back into vdda. The coarse bank keeps its code through power-down, and rst_n switches every coarse unit on; neither lifts the floating tank. The power-down current in the results table and under Supply corners is measured after a reset, with tail code 0 and every coarse unit on. A power-down after a wake keeps the latched codes (tail code 108 in the benches) and draws more; the power-down bench does not measure that state. Every device stays inside 1.5 V from gate to any other terminal, 1.4 V from drain to source and 0.3 V of forward junction voltage through wakes, power-down, resets and code changes (sequence bench), except where signoff/pending says otherwise.
 
 A touch during a wake moves the frequency by about 48 kHz, which is 19 to 31 LSB of the control word at fine steps of 330 to 200 kHz. The loop does not re-acquire a sudden touch within the wake. It stays in tracking with ready high, and 2 ms after the step its word is still 19 to 31 LSB from the new target (model, `make step`, density 0.4, 8 start phases), so the reading of that wake is wrong. The next wake acquires from reset and reads the touch correctly. A wake should therefore be no longer than one reading. A finger that moves the frequency gradually is followed within the wake, but the last tracking step slews at about 0.35 MHz/s at most (at 240 kHz of fine step), so a 48 kHz ramp over 200 ms reads 21 Hz rms from the true value through the 3 kHz sinc2, and ramps over 100, 50 and 20 ms read 114, 124 and 142 Hz rms off, 0.2 to 0.3 % of the touch (model, `make ramp`).
 
 ## Trim
 
 The macro has no oscillator output, so its user trims the coarse code from ready and bs alone. Where 27 MHz, nine times the reference, falls inside the coarse range the loop locks there as well. The trim therefore scans down from code 31, takes the first group of consecutive codes that reach ready, and picks the code of that group whose density is nearest 0.4. tests/test_loop_model.py runs this rule on the model with 27 MHz inside the range: it ends at 24 MHz, and the same rule scanning upwards from code 0 ends at 27 MHz.
+
+A trim holds at the supply and temperature where it was made, and is repeated when either changes. A held code moves the density a long way over the operating range: a code trimmed at 27 C and 1.2 V can leave a fast part near density 0 at 85 C and 1.32 V, where some wakes fall back to the search and lock later than 30 us. The benches trim at each operating corner.
 
 ![DCO frequency against coarse code](ds_coarse.png)
 
@@ -68,7 +70,7 @@ Every figure names its run and its view. The runs are:
 | comparator_regeneration | at most 10 ns | 4.27 ns at ss_cold, 30 samples a corner (2.44 ns best) | A | extracted comparator |
 | coarse_step_ratio | at most 0.6 | 0.483 at ss_cold, 30 samples a corner (0.480 best) | A | extracted pair and fine DAC |
 | analog_power | at most 360 uW | 343.7 uW at tt, kp = ki = 9, whole reference periods after ready | A | extracted core |
-| powerdown_current | at most 1 uA | 0.281 uA at ff_hot | A | extracted core |
+| powerdown_current | at most 1 uA | 0.281 uA at ff_hot, after a reset (tail code 0, every coarse unit on) | A | extracted core |
 | resolution | at most 41 Hz rms | 32.43 Hz at ss_cold (29.11 Hz best), worst of twelve densities | D | model from block simulations |
 | function_typical | 0.12 to 0.30 | 0.219 at tt | A | whole loop, extracted core |
 | function_locked | at most 5 kHz | 1.44 kHz at tt (0.59 kHz best) | A | whole loop, extracted core |
@@ -154,6 +156,7 @@ The comparator, the cross-coupled pair and the fine DAC with its recharge pulse 
 | resolution_stretch | at most 20.5 Hz rms | 32.43 Hz, not met (run D) | the DCO's flicker and the last tracking step's dither |
 | CI run time | 267 CPU-minutes (.ci/run on a clean clone of a16d2ab) | see the README |
 | touch within a wake | not re-acquired until the next wake | runs of slipped cycles never reach the run limit (doc/logic.md) |
+| power-down after a wake | not measured | the power-down bench starts from a reset (tail code 0); the latched tail code after a wake draws more |
 | lock in the model's grid | 0.04 to 0.31 % of wakes fall back to the search (make scan) | the run limit is reached in tracking at a few densities |
 
 signoff/pending lists every open item with its reason, including checks that were not made (the crossed supply corners, a 1 ms transistor run).
