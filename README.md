@@ -74,7 +74,9 @@ What is not met or not built stands in `signoff/pending`, which CI prints at the
 Run E is `.ci/run` on a clean clone of commit a16d2ab (the tracking steps) with an empty HOME, in a
 cpuacct cgroup, on 8 cores with nothing else running. It took 2275 s of wall time and 267
 CPU-minutes and ended with exit 0. That is over the 200 CPU-minutes that a 2-core machine allows,
-which stands in signoff/pending. The longest chains were the macro's configuration, 2242 s with the
+which stands in signoff/pending. Three later runs with the same set-up, on commits that changed only
+documents (5fd1e03, a879d42, e20dac2), took 1637, 1582 and 1587 s and 192.3, 187.8 and 187.6
+CPU-minutes; what made run E 40 % dearer was not traced, so the budget is not shown to hold. The longest chains were the macro's configuration, 2242 s with the
 loop bench at 1136 to 1206 s a corner, and the drawn core's configuration, 1809 s at a lower
 priority beside it. Run A took 4016 s and 435 CPU-minutes with one long simulation outside the
 cgroup sharing the machine. The time-outs (loop 100, model 75, sequence, finestep, power and the

@@ -154,7 +154,7 @@ The comparator, the cross-coupled pair and the fine DAC with its recharge pulse 
 | voff under a toggling bs | 0.524 V at tt | the fine DAC's recharge and bias line take their last charge from voff |
 | tail step | 1.55 to 2.45 uA over the corners | an uncascoded tail, as the specification asks |
 | resolution_stretch | at most 20.5 Hz rms | 32.43 Hz, not met (run D) | the DCO's flicker and the last tracking step's dither |
-| CI run time | 267 CPU-minutes (.ci/run on a clean clone of a16d2ab) | see the README |
+| CI run time | 267 CPU-minutes (.ci/run on a clean clone of a16d2ab), 187.6 in the later run of e20dac2 | see the README |
 | touch within a wake | not re-acquired until the next wake | runs of slipped cycles never reach the run limit (doc/logic.md) |
 | power-down after a wake | not measured | the power-down bench starts from a reset (tail code 0); the latched tail code after a wake draws more |
 | lock in the model's grid | 0.04 to 0.31 % of wakes fall back to the search (make scan) | the run limit is reached in tracking at a few densities |
